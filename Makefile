@@ -1,0 +1,75 @@
+# =============================================================================
+# Makefile   JABOT netlists, demo, checks and plots
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+CONFIGS  := $(wildcard signoff/*.toml)
+RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+.PHONY: all setup netlist demo check test signoff plots clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# set-up
+# ----------------------------------------------------------------------------
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build "$(HOME)/.xschem"
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | build/.setup
+	mkdir -p build/xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	    -o build/xschem -N $*.spice $<
+	test -s $@
+
+# ----------------------------------------------------------------------------
+# demo: 1 kHz transient at typical in both ranges
+# ----------------------------------------------------------------------------
+
+demo: netlist
+	signoff sim signoff/jabot.toml tran --corner tt
+	signoff sim signoff/jabot.toml thd --corner tt
+	$(PYTHON) doc/plot_tran.py build/signoff/jabot.sim.tran/spec/tran doc/figures/tran.png
+
+plots: netlist
+	signoff sim signoff/jabot.toml loop --corner tt
+	$(PYTHON) doc/plot_loop.py build/signoff/jabot.sim.loop/spec/loop doc/figures/loop.png
+
+# ----------------------------------------------------------------------------
+# checks: tests, sign-off of every configuration, open items
+# ----------------------------------------------------------------------------
+
+check: test signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(RUNS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config || exit 1; \
+	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+clean:
+	rm -rf build

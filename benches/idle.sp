@@ -1,0 +1,28 @@
+* JABOT quiescent supply current from a settled transient
+
+.include ../spice/jabot.spice
+
+* supplies and GAIN pin
+vdd   vdd  0  {vdd}
+vss   vss  0  {vneg}
+vgain gain_pin 0 0
+
+* input at AGND through 100 ohm
+rsrc  in 0 100
+
+xdut  in out gain_pin 0 vdd vss jabot
+
+* receiver
+rload out 0 32
+cload out 0 1n
+
+.control
+save i(vdd) i(vss)
+tran 1u 300u
+meas tran positive_a avg i(vdd) from=200u to=300u
+meas tran negative_a avg i(vss) from=200u to=300u
+let supply_ua = max(abs(positive_a), abs(negative_a)) * 1e6
+print supply_ua
+.endc
+
+.end

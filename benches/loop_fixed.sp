@@ -1,0 +1,40 @@
+* JABOT main loop gain with A held at 1, for comparison
+
+.include ../spice/jabot.spice
+
+* amplifier with A held at 1: no sensor, shunt MOS resistor off
+.subckt jabot_amp_fixed INM INP OUT AGND VDD VSS
+xbias    VDD VSS AGND VBP VBN VCP VCN                 jabot_bias
+xinput   INM INP OUT1 VBP VCP VCN VDD VSS             jabot_input
+xstage2  OUT1 GP GN CASN VDD VBP VBN VCN VDD VSS      jabot_stage2
+xoutput  GP GN OUT VBP VBN VDD VSS                    jabot_output
+xcomp    OUT1 CASN OUT VSS                            jabot_comp
+.ends jabot_amp_fixed
+
+
+* supplies and GAIN pin
+vdd   vdd  0  {vdd}
+vss   vss  0  {vneg}
+vgain gain_pin 0 {gain * vdd}
+
+* input at AGND through 100 ohm
+rsrc  in 0 100
+
+* amplifier and feedback network, opened at OUT
+xamp       sum 0 out 0 vdd vss               jabot_amp_fixed
+xfeedback  in sum fbk gain_pin vdd vss 0     jabot_feedback
+vinj       fbk out dc 0 ac 1
+
+* receiver, with the output devices carrying iload
+rload out 0 32
+cl    out 0 {cload}
+iload 0 out dc {iload}
+
+.control
+save v(out) v(fbk)
+ac dec 40 10 100meg
+let t = -v(out) / v(fbk)
+wrdata loop.dat t
+.endc
+
+.end

@@ -1,0 +1,25 @@
+* JABOT output offset, +6 dB range, one mismatch sample a run
+
+.include ../spice/jabot.spice
+
+* supplies and GAIN pin
+vdd   vdd  0  {vdd}
+vss   vss  0  {vneg}
+vgain gain_pin 0 {vdd}
+
+* input at AGND through 100 ohm
+rsrc  in 0 100
+
+xdut  in out gain_pin 0 vdd vss jabot
+
+* receiver
+rload out 0 32
+
+.control
+op
+let output_mv = abs(v(out)) * 1000
+let bias_v = v(xdut.xamp.xbias.rs) - v(vss)
+print output_mv bias_v
+.endc
+
+.end

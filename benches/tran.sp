@@ -1,0 +1,30 @@
+* JABOT 1 kHz full-scale transient into the receiver load
+
+.include ../spice/jabot.spice
+
+.param vin_peak = {0.8 * 1.02329 / (1 + gain)}
+
+* supplies and GAIN pin
+vdd   vdd  0  {vdd}
+vss   vss  0  {vneg}
+vgain gain_pin 0 {gain * vdd}
+
+* source through 100 ohm
+vsrc  src  0  sin(0 {vin_peak} 1k)
+rsrc  src  in 100
+
+xdut  in out gain_pin 0 vdd vss jabot
+
+* receiver
+rload out 0 32
+cload out 0 1n
+
+.control
+save v(out)
+tran 0.5u 3m 1m
+meas tran vrms rms v(out) from=2m to=3m
+let pout_mw = vrms * vrms / 32 * 1000
+print pout_mw
+.endc
+
+.end

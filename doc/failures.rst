@@ -1,0 +1,93 @@
+=====================================
+JABOT design failures and their fixes
+=====================================
+
+Each note gives what failed, the cause, and the fix or its state. Figures are
+from the schematic at the typical corner unless a corner is named.
+
+1 Bias generator stuck at zero current
+======================================
+
+The beta multiplier settled in its zero-current state without a start-up
+device. A first start-up whose pull-down was 10/1 could not overcome the weak
+pull-up, and left its own switch half on. The pull-down is now a copy of the
+reference diode (20/2), so the start-up node falls to VSS within 0.5 us of the
+rails.
+
+2 Cascode bias PMOS raised by body effect
+=========================================
+
+The diode that sets VCP sat at -1.60 V instead of -1.06 V because its n-well
+was at VDD. Its well is tied to its source at AGND, and the input pair's well
+to its tail, which also removes their body effect.
+
+3 Second-stage node X pulled into triode
+========================================
+
+With M2b's current fed only through the series MOS resistor, node X sat
+50 mV above VSS, because the loop balances the mirror current and not the
+split. M2b now draws its DC from its own PMOS source, so the series resistor
+carries almost no DC and X sits near the mirror diode (0.76 V).
+
+4 Ahuja return of Cm1 oscillates at 12 MHz
+==========================================
+
+With Cm1 returned through the input stage's cascode node, the closed loop
+broke into a rail-to-rail limit cycle at about 4 MHz from a 1 mV step, at
+every load. The local Miller loop through Cm1 held up to 17 dB of gain at
+6 MHz, and the open outer loop showed the rising phase of a pair of
+right-half-plane poles near 12 MHz.
+
+Attempts, each a 3 us transient from a 10 mV step at 1 nF:
+
+* return to the NMOS cascode node instead of the PMOS one: 0.69 V peak to peak;
+* a 2 k, 10 k or 30 k resistor in series with Cm1: 0.76, 0.80, 0.97 V;
+* 1, 3 or 6 pF from OUT1 to VSS: 0.77, 0.91, 1.34 V;
+* Cm1 split half Ahuja, half plain Miller: 0.16 V, still growing.
+
+Cm1 is therefore plain Miller from OUT to OUT1 through a 5 k rppd nulling
+resistor. This costs supply rejection from VSS (psrr_negative reads
+57.5 dB at typical), which is pending.
+
+5 Idle 20 nF loop with plain nested Miller
+==========================================
+
+With plain Miller Cm1, Cm2 of 5.4 pF and a 15 pF noise-gain capacitor, the
+idle 20 nF loop peaked 8.7 dB above 0 dB at 1.6 MHz with the phase past
+-180 degrees. Cm2 (Ahuja) was raised to 43 pF, Cm1 to 19 pF, and the
+noise-gain network to 3 k and 70 pF. The phase margin is then 54 degrees
+and the gain margin 9.0 dB at typical.
+
+6 Dynamic transconductance control cost margin at high current
+==============================================================
+
+With a 10/0.5 shunt MOS resistor, A fell steeply and the 20 nF loop at
+25 mA grew a second 0 dB crossing near 6.5 MHz with negative margin, while
+the same loop with A held at 1 kept 57 degrees. The shunt device is now
+1/4, which limits A to about 0.5 at 25 mA.
+
+7 Operating point at +25 mA does not converge
+=============================================
+
+With OUT held at +0.8 V by a DC input, ngspice's operating point failed every
+stepping method and returned a state with OUT at 1.02 V, while a DC sweep
+from 0 V tracks the correct state. The loop and adjustment-factor benches
+therefore force the output current with a DC current source at OUT, so OUT
+stays near AGND and the output devices see about 1.65 V across them instead
+of 0.85 V. The case with OUT at iload x 32 ohm is pending.
+
+8 Level shifter over-voltage and stall at the slow corner
+=========================================================
+
+The first level shifter put 3.6 V across the off input PMOS at the fast
+corner, and did not flip within 20 us at ss and -20 C. A PMOS with its gate
+at AGND now protects each input device, the cascodes are 12/0.45 and the
+cross-coupled pair 0.5/2, so it flips within 284 ns at every corner tried.
+
+9 Switch ratio off by finger width
+==================================
+
+A 4 um finger does not have twice the resistance of an 8 um finger in the
+model (1.91 times), so the +6 dB gain was 0.19 % low at ss and -20 C. The
+dummy and 0 dB switches now use two 4 um fingers, the same finger as the
++6 dB switch.

@@ -1,0 +1,310 @@
+# ---------------------------------------------------------------------------
+# measure.py  Waveform measurements for the JABOT testbenches
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+
+# ===========================================================================
+# ngspice wrdata files
+# ===========================================================================
+
+def read_wrdata(path, complex_values=False):
+    """Read a file written by the ngspice ``wrdata`` command.
+
+    Every vector occupies one group of columns that starts with the scale,
+    (scale, value) for real data and (scale, real, imaginary) for complex
+    data.  The scale and a list holding one array per vector are returned.
+    A missing or empty file, a token that is not a finite number, rows of
+    unequal length, a column count that does not fit the groups, scale
+    columns that disagree and a scale that is not strictly monotonic all
+    raise ValueError.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read: {error.strerror or error}") from error
+
+    rows = []
+    width = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if width is None:
+            width = len(tokens)
+        elif len(tokens) != width:
+            raise ValueError(f"{path}:{number}: {len(tokens)} columns where {width} were expected")
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric token in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise ValueError(f"{path}: file holds no data")
+
+    group = 3 if complex_values else 2
+    if width % group:
+        kind = "complex" if complex_values else "real"
+        raise ValueError(f"{path}: {width} columns do not form {kind} vectors of {group} columns")
+
+    table = np.array(rows)
+    scale = table[:, 0].copy()
+    vectors = []
+    for first in range(0, width, group):
+        if not np.array_equal(table[:, first], scale):
+            raise ValueError(f"{path}: column {first + 1} does not repeat the scale")
+        if complex_values:
+            vectors.append(table[:, first + 1] + 1j * table[:, first + 2])
+        else:
+            vectors.append(table[:, first + 1].copy())
+
+    steps = np.diff(scale)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError(f"{path}: scale is not strictly monotonic")
+    return scale, vectors
+
+
+# ===========================================================================
+# Input checks
+# ===========================================================================
+
+def _waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be 1-D arrays of equal length")
+    if time.size < 2:
+        raise ValueError("waveform needs at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform contains NaN or infinite values")
+    if not np.all(np.diff(time) > 0):
+        raise ValueError("time base is not strictly increasing")
+    return time, value
+
+
+def _window(time, start, stop):
+    slack = 1e-9 * (time[-1] - time[0])
+    start = time[0] if start is None else float(start)
+    stop = time[-1] if stop is None else float(stop)
+    if not (start < stop):
+        raise ValueError(f"window start {start:g} s is not before stop {stop:g} s")
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise ValueError(f"window {start:g} s to {stop:g} s lies outside the data")
+    return max(start, time[0]), min(stop, time[-1])
+
+
+# ===========================================================================
+# Harmonic distortion
+# ===========================================================================
+
+class Distortion(NamedTuple):
+    db:            float        # THD, dB
+    fundamental_v: float        # H1, peak volts
+    harmonics_v:   np.ndarray   # H1 .. Hn, peak volts
+
+
+def thd_db(time, v, f0, harmonics=20, cycles=None):
+    """Total harmonic distortion of a transient waveform.
+
+    The waveform is resampled uniformly over the last whole number of
+    periods of f0 (or over the last ``cycles`` periods) and transformed with
+    a rectangular window that spans exactly those periods, so every harmonic
+    falls on one FFT bin.  THD = 20 log10(sqrt(H2^2 + ... + Hn^2) / H1) with
+    n = ``harmonics``.  Returns a Distortion with the THD in dB and the peak
+    amplitudes H1 .. Hn.
+    """
+    time, v = _waveform(time, v)
+    f0 = float(f0)
+    if not (math.isfinite(f0) and f0 > 0):
+        raise ValueError(f"fundamental frequency {f0} Hz is not positive")
+    if int(harmonics) != harmonics or harmonics < 2:
+        raise ValueError(f"harmonics = {harmonics}: need an integer of at least 2")
+    harmonics = int(harmonics)
+
+    # Window of whole periods
+    # ngspice saves its first point one step after tstart, so the window may
+    # begin up to one time step before the data, where the first value is held.
+    period = 1.0 / f0
+    lead = time[1] - time[0]
+    available = math.floor((time[-1] - time[0] + lead) / period * (1 + 1e-9))
+    if cycles is None:
+        cycles = available
+    elif int(cycles) != cycles:
+        raise ValueError(f"cycles = {cycles} is not a whole number")
+    cycles = int(cycles)
+    if cycles > available:
+        raise ValueError(f"{cycles} periods requested but the data span {available}")
+    if cycles < 2:
+        raise ValueError(f"data span {cycles} whole periods of {f0:g} Hz, at least 2 are needed")
+    stop = time[-1]
+    start = stop - cycles * period
+
+    # Resample
+    # Linear interpolation adds its own distortion near (2 pi step / period)^2 / 8,
+    # so the transient must be run with a maximum step well below the period.
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    largest_step = np.max(np.diff(time[first:]))
+    if largest_step > period / (2 * harmonics):
+        raise ValueError(f"time step {largest_step:.3g} s is too coarse to resolve "
+                         f"harmonic {harmonics} of {f0:g} Hz")
+    samples_per_period = max(4 * harmonics, math.ceil((time.size - first) / cycles))
+    count = cycles * samples_per_period
+    grid = start + (stop - start) * np.arange(count) / count
+    resampled = np.interp(grid, time, v)
+
+    # Spectrum
+    spectrum = np.fft.rfft(resampled) / count
+    bins = cycles * np.arange(1, harmonics + 1)
+    amplitudes = 2.0 * np.abs(spectrum[bins])
+    fundamental = amplitudes[0]
+    if not fundamental > 1e-9 * np.max(np.abs(resampled)):
+        raise ValueError(f"waveform has no component at {f0:g} Hz")
+    residue = math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
+    if residue == 0:
+        raise ValueError("waveform has no harmonic content, THD is minus infinity")
+    return Distortion(20 * math.log10(residue / fundamental), float(fundamental), amplitudes)
+
+
+# ===========================================================================
+# Loop stability
+# ===========================================================================
+
+class LoopMargins(NamedTuple):
+    pm_deg:       float   # worst phase margin, degrees
+    crossover_hz: float   # 0 dB crossing of the worst phase margin
+    gm_db:        float   # worst gain margin, dB
+    gm_hz:        float   # frequency of the worst gain margin
+    gm_in_range:  bool    # False when no phase crossing lies in the sweep
+
+
+def loop_margins(freq, t_complex):
+    """Phase and gain margin of a loop gain T sampled over frequency.
+
+    T is taken with the sign of a negative-feedback loop, so a stable loop
+    has T positive real at DC.  The phase is unwrapped from the principal
+    value at the lowest frequency.  Crossings are interpolated linearly in
+    log frequency, magnitude in dB and phase in degrees.
+
+    Phase margin is the lowest value of 180 + phase(T) over every crossing
+    of |T| = 1, downward or upward.  The unwrapped phase is used without
+    folding, so a loop whose phase has run past -180 at a crossing shows a
+    negative margin.
+
+    Gain margin is the lowest value of -20 log10 |T| over every crossing of
+    the phase through an odd multiple of 180 degrees (-180, -540, +180, ...)
+    above the last crossing of |T| = 1.  Phase crossings at lower
+    frequencies, where the gain of a conditionally stable loop may exceed
+    one, are left out.  When the phase crosses no such value above the last
+    0 dB crossing, -20 log10 |T| at the highest frequency is returned with
+    gm_in_range False.  That figure is only a bound and never infinity.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(t_complex, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape:
+        raise ValueError("frequency and loop gain must be 1-D arrays of equal length")
+    if freq.size < 3:
+        raise ValueError("loop gain needs at least 3 frequency points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise ValueError("loop gain data contain NaN or infinite values")
+    if not (freq[0] > 0 and np.all(np.diff(freq) > 0)):
+        raise ValueError("frequencies must be positive and strictly increasing")
+    if np.any(gain == 0):
+        raise ValueError("loop gain is exactly zero at some frequency")
+
+    x = np.log10(freq)
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+
+    # Unity-gain crossings
+    above = magnitude_db >= 0
+    segments = np.flatnonzero(above[1:] != above[:-1])
+    if segments.size == 0:
+        raise ValueError("|T| never crosses 1 in the sweep")
+    crossings = []
+    for i in segments:
+        fraction = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
+        x_cross = x[i] + fraction * (x[i + 1] - x[i])
+        phase_cross = phase_deg[i] + fraction * (phase_deg[i + 1] - phase_deg[i])
+        crossings.append((180 + phase_cross, x_cross))
+    pm_deg, x_crossover = min(crossings)
+    x_last = max(x_cross for _, x_cross in crossings)
+
+    # Phase crossings above the last unity-gain crossing
+    margins = []
+    for i in range(freq.size - 1):
+        if x[i + 1] <= x_last:
+            continue
+        x0, x1 = x[i], x[i + 1]
+        phase0, phase1 = phase_deg[i], phase_deg[i + 1]
+        gain0, gain1 = magnitude_db[i], magnitude_db[i + 1]
+        if x0 < x_last:
+            fraction = (x_last - x0) / (x1 - x0)
+            phase0 = phase0 + fraction * (phase1 - phase0)
+            gain0 = gain0 + fraction * (gain1 - gain0)
+            x0 = x_last
+        low, high = sorted((phase0, phase1))
+        for m in range(math.ceil((low + 180) / 360), math.floor((high + 180) / 360) + 1):
+            boundary = -180 + 360 * m
+            fraction = (boundary - phase0) / (phase1 - phase0) if phase1 != phase0 else 0.0
+            margins.append((-(gain0 + fraction * (gain1 - gain0)), x0 + fraction * (x1 - x0)))
+
+    if margins:
+        gm_db, x_gain = min(margins)
+        gm_in_range = True
+    else:
+        gm_db, x_gain = -magnitude_db[-1], x[-1]
+        gm_in_range = False
+    return LoopMargins(float(pm_deg), float(10 ** x_crossover), float(gm_db),
+                       float(10 ** x_gain), gm_in_range)
+
+
+# ===========================================================================
+# RMS and power
+# ===========================================================================
+
+def rms(time, v, start=None, stop=None):
+    """RMS of v over [start, stop], trapezoidal integration of v squared."""
+    time, v = _waveform(time, v)
+    start, stop = _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    square = np.interp(t, time, v) ** 2
+    area = np.sum(0.5 * (square[1:] + square[:-1]) * np.diff(t))
+    return math.sqrt(area / (stop - start))
+
+
+def power_mw(time, v, resistance, start=None, stop=None):
+    """Average power in mW that voltage v delivers into a resistor."""
+    resistance = float(resistance)
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise ValueError(f"resistance {resistance} ohm is not positive")
+    return rms(time, v, start, stop) ** 2 / resistance * 1e3
+
+
+# ===========================================================================
+# Attenuation factor
+# ===========================================================================
+
+def afactor(i_active, i_reference):
+    """A = |i_active| / |i_reference| for AC currents at one frequency.
+
+    i_active is the signal-path current with the MOS resistors active and
+    i_reference the same current with them held off.  Arrays are taken
+    element by element.
+    """
+    active = np.asarray(i_active, dtype=complex)
+    reference = np.asarray(i_reference, dtype=complex)
+    if not (np.all(np.isfinite(active)) and np.all(np.isfinite(reference))):
+        raise ValueError("currents contain NaN or infinite values")
+    if np.any(reference == 0):
+        raise ValueError("reference current is zero")
+    ratio = np.abs(active) / np.abs(reference)
+    return float(ratio) if ratio.ndim == 0 else ratio

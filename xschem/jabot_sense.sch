@@ -1,0 +1,99 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {jabot_sense.sch
+Output current sensor for adaptive gm} -700 -610 0 0 0.50 0.50 {}
+L 4 -700 -530 1700 -530 {}
+T {Ports} -700 -460 0 0 0.40 0.40 {}
+C {devices/ipin.sym} -640 -380 0 0 {name=p1 lab=GP}
+C {devices/ipin.sym} -640 -340 0 0 {name=p2 lab=GN}
+C {devices/opin.sym} -640 -300 0 0 {name=p3 lab=VRES1}
+C {devices/ipin.sym} -640 -260 0 0 {name=p4 lab=VBP}
+C {devices/ipin.sym} -640 -220 0 0 {name=p5 lab=VBN}
+C {devices/iopin.sym} -640 -180 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -640 -140 0 0 {name=p7 lab=VSS}
+T {Output replicas} -60 -300 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MSP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 20 -150 3 0 {name=l3 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {MSP  2/0.5: MOP over 1000} 120 -195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=MSN l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 -210 1 0 {name=l5 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 620 -180 0 0 {name=l6 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 660 -150 3 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 -180 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {MSN  0.8/0.5: MON over 1000} 760 -195 0 0 0.25 0.25 {}
+T {Replica mirror} -60 -60 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MM1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 1 0 {name=l9 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l10 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 20 90 3 0 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {MM1  4/1: diode for the PMOS replica} 120 45 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 60 0 0 {name=MM2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 30 1 0 {name=l13 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 620 60 0 0 {name=l14 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 660 90 3 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {MM2  4/1: unity copy of MM1} 760 45 0 0 0.25 0.25 {}
+T {Threshold and diodes} -60 180 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTH l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 1 0 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 330 3 0 {name=l19 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {MTH  20/4: two bias units, 9 uA threshold above the 0.9 uA idle replica sum} 120 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MD1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 270 1 0 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l22 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 660 330 3 0 {name=l23 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 660 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {MD1  2/1: VRES1 at -1.5 V for 25 mA} 760 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 300 0 0 {name=MD2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 270 1 0 {name=l25 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 1260 300 0 0 {name=l26 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 1300 330 3 0 {name=l27 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 1300 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {MD2  2/1: matches MD1} 1400 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 300 0 0 {name=CF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 270 0 0 {name=l90 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 1920 330 0 0 {name=l91 sig_type=std_logic lab=VDD}
+T {CF  2 pF: keeps the sensor loop slow; without it, 3 MHz limit cycle at the threshold} 2000 285 0 0 0.25 0.25 {}
+T {Wire loads} -60 420 0 0 0.40 0.40 {}
+C {sg13g2_pr/cap_cpara.sym} 20 540 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 20 510 0 0 {name=l29 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {Cw1  5f: local wiring} 200 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 540 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 440 510 0 0 {name=l31 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 440 570 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {Cw2  5f: local wiring} 620 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 540 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 860 510 0 0 {name=l33 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 860 570 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {Cw3  20f: port wiring} 1040 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 540 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 510 0 0 {name=l35 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1280 570 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {Cw4  20f: port wiring} 1460 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 540 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 510 0 0 {name=l37 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 1700 570 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {Cw5  20f: port wiring} 1880 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 20 680 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l39 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 710 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {Cw6  20f: port wiring} 200 665 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 680 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 440 650 0 0 {name=l41 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 440 710 0 0 {name=l42 sig_type=std_logic lab=VSS}
+T {Cw7  20f: port wiring} 620 665 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 680 0 0 {name=Cw8 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 860 650 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 710 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {Cw8  20f: port wiring} 1040 665 0 0 0.25 0.25 {}

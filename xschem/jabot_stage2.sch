@@ -1,0 +1,111 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {jabot_stage2.sch
+Current-mode second stage with adaptive gm} -700 -610 0 0 0.50 0.50 {}
+L 4 -700 -530 1700 -530 {}
+T {Ports} -700 -460 0 0 0.40 0.40 {}
+C {devices/ipin.sym} -640 -380 0 0 {name=p1 lab=OUT1}
+C {devices/opin.sym} -640 -340 0 0 {name=p2 lab=GP}
+C {devices/opin.sym} -640 -300 0 0 {name=p3 lab=GN}
+C {devices/iopin.sym} -640 -260 0 0 {name=p4 lab=CASN}
+C {devices/ipin.sym} -640 -220 0 0 {name=p5 lab=VRES1}
+C {devices/ipin.sym} -640 -180 0 0 {name=p6 lab=VBP}
+C {devices/ipin.sym} -640 -140 0 0 {name=p7 lab=VBN}
+C {devices/ipin.sym} -640 -100 0 0 {name=p8 lab=VCN}
+C {devices/iopin.sym} -640 -60 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -640 -20 0 0 {name=p10 lab=VSS}
+T {Transconductor} -60 -300 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -180 0 0 {name=M2 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 sig_type=std_logic lab=OUT1}
+C {devices/lab_pin.sym} 20 -150 3 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {M2  16/2: weak inversion, 4.5 uA into the mirror} 120 -195 0 0 0.25 0.25 {}
+T {Signal steering} -60 -60 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 60 0 0 {name=M21 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 30 1 0 {name=l17 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 620 60 0 0 {name=l18 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 660 90 3 0 {name=l19 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 660 60 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {M21  2/1: off at idle; on at 25 mA it brings A to about 0.5 at 1 MHz} 760 45 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 60 0 0 {name=MCAP l=40u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 30 1 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 60 0 0 {name=l22 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1300 90 3 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {MCAP  40/40: 7.0 pF DC block} 1400 45 0 0 0.25 0.25 {}
+T {Current mirror} -60 180 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 1 0 {name=l25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 20 330 3 0 {name=l27 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {MPD  4/1: diode, 4.4 uA at VSG 0.9 V} 120 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MPM l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 270 1 0 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l30 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 660 330 3 0 {name=l31 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 660 300 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {MPM  32/1: eight times MPD, 35 uA into GP} 760 285 0 0 0.25 0.25 {}
+T {Cascoded sink} -60 420 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MNC l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 510 1 0 {name=l33 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} -20 540 0 0 {name=l34 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 570 3 0 {name=l35 sig_type=std_logic lab=CASN}
+C {devices/lab_pin.sym} 20 540 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {MNC  20/1: 1/gm 3 kOhm at CASN} 120 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 540 0 0 {name=MSK l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 510 1 0 {name=l37 sig_type=std_logic lab=CASN}
+C {devices/lab_pin.sym} 620 540 0 0 {name=l38 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 660 570 3 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 540 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {MSK  160/2: eight bias units, 35 uA sink} 760 525 0 0 0.25 0.25 {}
+T {Wire loads} -60 660 0 0 0.40 0.40 {}
+C {sg13g2_pr/cap_cpara.sym} 20 780 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l41 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l42 sig_type=std_logic lab=VSS}
+T {Cw1  5f: local wiring} 200 765 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 780 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 860 750 0 0 {name=l45 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 860 810 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {Cw3  5f: local wiring} 1040 765 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 780 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 750 0 0 {name=l47 sig_type=std_logic lab=OUT1}
+C {devices/lab_pin.sym} 1280 810 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {Cw4  20f: port wiring} 1460 765 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 780 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 750 0 0 {name=l49 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1700 810 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {Cw5  20f: port wiring} 1880 765 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 20 920 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 20 890 0 0 {name=l51 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 20 950 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {Cw6  20f: port wiring} 200 905 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 920 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 440 890 0 0 {name=l53 sig_type=std_logic lab=CASN}
+C {devices/lab_pin.sym} 440 950 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {Cw7  20f: port wiring} 620 905 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 920 0 0 {name=Cw8 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 860 890 0 0 {name=l55 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 860 950 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {Cw8  20f: port wiring} 1040 905 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 920 0 0 {name=Cw9 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 890 0 0 {name=l57 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1280 950 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {Cw9  20f: port wiring} 1460 905 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 920 0 0 {name=Cw10 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 890 0 0 {name=l59 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1700 950 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {Cw10  20f: port wiring} 1880 905 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 20 1060 0 0 {name=Cw11 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l61 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 1090 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {Cw11  20f: port wiring} 200 1045 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 1060 0 0 {name=Cw12 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 440 1030 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 1090 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {Cw12  20f: port wiring} 620 1045 0 0 0.25 0.25 {}
