@@ -18,8 +18,8 @@ vgain gain_pin 0 0
 
 * driver under test and its reference, output devices carrying iload
 vsrc       src  0  dc 0 ac 1
-iload      0 out dc 0
-iload_ref  0 out_ref dc 0
+iload      0 out dc {iload}
+iload_ref  0 out_ref dc {iload}
 rsrc       src  in 100
 xamp       sum 0 out 0 vdd vss                 jabot_amp
 xfeedback  in sum out gain_pin vdd vss 0       jabot_feedback
@@ -32,26 +32,16 @@ xfeedback_ref  in_ref sum_ref out_ref gain_pin vdd vss 0  jabot_feedback
 rload_ref      out_ref 0 32
 cload_ref      out_ref 0 1n
 
+* starting guess: the operating point at ss and -20 C does not converge without it
+.nodeset v(in)=0 v(sum)=0 v(out)=0 v(in_ref)=0 v(sum_ref)=0 v(out_ref)=0
+
 .control
 save v(xamp.xstage2.d) v(xamp.out1) v(xamp_ref.xstage2.d) v(xamp_ref.out1)
-let currents = vector(13)
-let factors = vector(13)
-let point = 0
-foreach iload -25m -20m -15m -10m -5m -2.5m 0 2.5m 5m 10m 15m 20m 25m
-  alter iload dc = $iload
-  alter iload_ref dc = $iload
-  ac lin 1 1meg 1meg
-  let active = abs(v(xamp.xstage2.d) / v(xamp.out1))
-  let fixed = abs(v(xamp_ref.xstage2.d) / v(xamp_ref.out1))
-  let const.currents[point] = $iload
-  let const.factors[point] = active / fixed
-  let point = point + 1
-end
-setplot new
-let iload = const.currents
-let factor = const.factors
-setscale iload
-wrdata afactor.dat factor
+ac lin 1 1meg 1meg
+let active = abs(v(xamp.xstage2.d) / v(xamp.out1))
+let fixed = abs(v(xamp_ref.xstage2.d) / v(xamp_ref.out1))
+let factor = active / fixed
+print factor
 .endc
 
 .end

@@ -21,6 +21,9 @@ rload out 0 32
 cl    out 0 {cload}
 iload 0 out dc {iload}
 
+* starting guess: the operating point at ss and -20 C does not converge without it
+.nodeset v(in)=0 v(sum)=0 v(out)=0 v(fbk)=0
+
 .control
 save v(out) v(fbk)
 ac dec 40 10 100meg
