@@ -13,7 +13,7 @@ C {devices/iopin.sym} -640 -340 0 0 {name=p2 lab=CASN}
 C {devices/iopin.sym} -640 -300 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -640 -260 0 0 {name=p4 lab=VSS}
 T {Miller branch} -60 -300 0 0 0.40 0.40 {}
-C {sg13g2_pr/cap_cmim.sym} 20 -180 0 0 {name=CM1 model=cap_cmim w=72e-6 l=72e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 20 -180 0 0 {name=CM1 model=cap_cmim w=72e-6 l=72e-6 m=5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l1 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l2 sig_type=std_logic lab=OUT}
 T {CM1  113x113: 19.2 pF, gm1/Cm1 1.5 MHz} 200 -195 0 0 0.25 0.25 {}
