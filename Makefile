@@ -13,7 +13,7 @@ RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist demo check test signoff plots clean
+.PHONY: all setup netlist demo check test signoff plots afactor clean
 
 all: netlist
 
@@ -52,6 +52,10 @@ demo: netlist
 plots: netlist
 	signoff sim signoff/jabot.toml loop --corner tt
 	$(PYTHON) doc/plot_loop.py build/signoff/jabot.sim.loop/spec/loop doc/figures/loop.png
+
+afactor: netlist
+	signoff sim signoff/jabot.toml afactor_sweep --corner tt
+	cat build/signoff/jabot.sim.afactor_sweep/spec/afactor_sweep/tt/afactor.dat
 
 # ----------------------------------------------------------------------------
 # checks: tests, sign-off of every configuration, open items

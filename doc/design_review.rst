@@ -33,8 +33,8 @@ in signoff/pending.
      - PSRR of 54 dB with Cm1 in plain Miller, 0 dB range, 1 kHz, slow
        corner.
      - high
-     - Not fixed: Cm1 is plain Miller (doc/failures.rst, note 4), and
-       psrr_negative reads 57.5 dB at typical.
+     - Not fixed: Cm1 is plain Miller (doc/failures.rst, notes 4 and 13),
+       and psrr_negative reads 56.0 dB at the slow corner.
      - psrr_positive, psrr_negative; the model's psrr_20k is pending
    * - 3
      - THD budget used the wrong loop gain and only the third harmonic.
@@ -46,7 +46,7 @@ in signoff/pending.
    * - 4
      - Input offset sigma of 1.3 mV fails the 30-sample run one time in four.
      - medium
-     - PMOS input pair of 144 um2 each and NMOS load of 160 um2 each.
+     - PMOS input pair of 288 um2 each and NMOS load of 320 um2 each.
      - offset (30 samples), offset_bias_state
    * - 5
      - The dummy switch cancels the switch resistance in the 0 dB range only.
@@ -72,10 +72,11 @@ in signoff/pending.
    * - 8
      - The current sensor cannot take A from 1 at idle to 0.1 at 25 mA.
      - medium
-     - The sensor subtracts a 5 uA threshold current, larger than the idle
-       replica current, so the shunt MOS resistor stays off at idle.
-     - adjustment_idle, adjustment_full_source, adjustment_full_sink,
-       adjustment_monotonic, phase_margin_mid, phase_margin_fixed_a
+     - The sensor subtracts a 10 uA threshold current, larger than the idle
+       replica current, so the shunt MOS resistor stays off at idle; A is
+       1.00 at idle and 0.51 at 25 mA at typical.
+     - adjustment_idle, adjustment_full, adjustment_curve,
+       phase_margin_mid, phase_margin_fixed_a
    * - 9
      - The CPU estimate was about half the real count.
      - medium

@@ -45,26 +45,26 @@ Attempts, each a 3 us transient from a 10 mV step at 1 nF:
 * 1, 3 or 6 pF from OUT1 to VSS: 0.77, 0.91, 1.34 V;
 * Cm1 split half Ahuja, half plain Miller: 0.16 V, still growing.
 
-Cm1 is therefore plain Miller from OUT to OUT1 through a 5 k rppd nulling
-resistor. This costs supply rejection from VSS (psrr_negative reads
-57.5 dB at typical), which is pending.
+Cm1 is therefore plain Miller from OUT to OUT1 through a 9 k rppd nulling
+resistor. This costs supply rejection from VSS, which is pending (note 13).
 
 5 Idle 20 nF loop with plain nested Miller
 ==========================================
 
 With plain Miller Cm1, Cm2 of 5.4 pF and a 15 pF noise-gain capacitor, the
 idle 20 nF loop peaked 8.7 dB above 0 dB at 1.6 MHz with the phase past
--180 degrees. Cm2 (Ahuja) was raised to 43 pF, Cm1 to 19 pF, and the
-noise-gain network to 3 k and 70 pF. The phase margin is then 54 degrees
-and the gain margin 9.0 dB at typical.
+-180 degrees. Cm2 (Ahuja) was raised, Cm1 with it, and the noise-gain
+network was made stronger; the values now in the schematics came from a
+sweep of Cm1, Cm2, Rz, Rc and Cc on the loop bench at typical.
 
 6 Dynamic transconductance control cost margin at high current
 ==============================================================
 
 With a 10/0.5 shunt MOS resistor, A fell steeply and the 20 nF loop at
 25 mA grew a second 0 dB crossing near 6.5 MHz with negative margin, while
-the same loop with A held at 1 kept 57 degrees. The shunt device is now
-1/4, which limits A to about 0.5 at 25 mA.
+the same loop with A held at 1 kept 57 degrees. The shunt was made weaker,
+and after note 10 it sits at the mirror diode, where A falls to about 0.5
+at 25 mA.
 
 7 Operating point at +25 mA does not converge
 =============================================
@@ -91,3 +91,61 @@ A 4 um finger does not have twice the resistance of an 8 um finger in the
 model (1.91 times), so the +6 dB gain was 0.19 % low at ss and -20 C. The
 dummy and 0 dB switches now use two 4 um fingers, the same finger as the
 +6 dB switch.
+
+10 Split second stage locked into a 10 MHz limit cycle
+======================================================
+
+After power-up with 1 nF the driver settled into a 10 MHz limit cycle of
+190 mV peak to peak, with the high-impedance node X between M2b and its own
+current source swinging from rail to rail. Small-signal runs at the
+operating point did not show it. The split second stage was dropped: M2
+feeds the mirror diode D directly, and the shunt MOS resistor and its
+DC-blocking MOS capacitor hang on D. The start-up run now ends quiet
+(startup_quiet).
+
+11 Operating point does not converge at the slow corner
+=======================================================
+
+At ss, 1.5 V and -20 C the operating point failed in several benches,
+although a transient from zero settles in under a microsecond. Node
+guesses at the top-level nets, rshunt = 1e12 and itl1 = itl2 = 5000 in the
+simulator options make every locked row converge. Three runs of the
+stretch row adjustment_curve at the slow corner still fail to converge
+and are printed as not measured.
+
+12 Sensor loop relaxation near its threshold
+============================================
+
+With the output held near 6 mA by a 20 nF step, the sensor sat at its
+threshold and VRES1 swung between -0.35 V and 1.55 V at 3.1 MHz. Attempts:
+
+* threshold raised from 5 to 10 uA: moved the case, did not remove it;
+* wider sensor diodes (8/1) without a filter: 23 mV limit cycle;
+* a bleed device from the MOS capacitor to D: 33 mV limit cycle, and the
+  1 nF loop at 2.5 mA lost its margin;
+* 2 pF from M21's gate to D: the idle 20 nF loop lost its margin;
+* 2 pF from VRES1 to VDD (kept): no limit cycle in the step or start-up
+  runs, but at the fast corner the 1 nF loop at -8 mA shows an 18 MHz peak
+  above 0 dB (phase_margin_mid, pending).
+
+13 Supply rejection from VSS
+============================
+
+M2 refers to VSS while Cm1 holds OUT1 to OUT, so the rejection from VSS
+equals the loop gain at 1 kHz. Attempts:
+
+* Ahuja return of Cm1 (note 4): unstable;
+* input stage current doubled to 50 uA with Cm1 at 23 pF: 62.0 dB at
+  typical, but the idle 20 nF gain margin fell to 5 dB;
+* the same with Cm1 at 39 pF and the noise-gain network at 1.5 k and
+  140 pF (kept, as it also brings the noise under 11 uVrms at every
+  corner): 57.5 dB at typical and 56.0 dB at the slow corner.
+
+14 Gain margin at the slow corner with 20 nF and 25 mA
+======================================================
+
+After the retune of note 13, the 20 nF loop at +25 mA in the 0 dB range
+keeps 8.2 dB of gain margin at the slow corner, against 10 dB. The other
+35 cases keep 10.8 dB or more. The sweep of note 5 found no setting that
+holds both this margin and the idle 20 nF phase margin at the same loop
+gain in the audio band.
