@@ -1,4 +1,7 @@
 * JABOT adjustment factor A against DC output current
+* ============================================================================
+* afactor.sp     adjustment factor A at one output current
+* ============================================================================
 
 .include ../spice/jabot.spice
 

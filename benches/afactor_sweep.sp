@@ -1,4 +1,7 @@
 * JABOT adjustment factor A over a sweep of DC output current
+* ============================================================================
+* afactor_sweep.sp adjustment factor A over output current
+* ============================================================================
 
 .include ../spice/jabot.spice
 

@@ -1,4 +1,7 @@
 * JABOT quiescent supply current from a settled transient
+* ============================================================================
+* idle.sp        quiescent supply current
+* ============================================================================
 
 .include ../spice/jabot.spice
 

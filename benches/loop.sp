@@ -1,4 +1,7 @@
 * JABOT main loop gain by voltage injection between OUT and Rf
+* ============================================================================
+* loop.sp        main loop gain by voltage injection
+* ============================================================================
 
 .include ../spice/jabot.spice
 

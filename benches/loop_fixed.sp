@@ -1,4 +1,7 @@
 * JABOT main loop gain with A held at 1, for comparison
+* ============================================================================
+* loop_fixed.sp  main loop gain with A held at 1
+* ============================================================================
 
 .include ../spice/jabot.spice
 

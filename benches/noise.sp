@@ -1,4 +1,7 @@
 * JABOT output noise from 20 Hz to 20 kHz, 0 dB range
+* ============================================================================
+* noise.sp       output noise, 20 Hz to 20 kHz
+* ============================================================================
 
 .include ../spice/jabot.spice
 

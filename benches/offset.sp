@@ -1,4 +1,7 @@
 * JABOT output offset, +6 dB range, one mismatch sample a run
+* ============================================================================
+* offset.sp      output offset, one mismatch sample
+* ============================================================================
 
 .include ../spice/jabot.spice
 

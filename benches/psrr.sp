@@ -1,4 +1,7 @@
 * JABOT supply rejection from either rail, 0 dB range
+* ============================================================================
+* psrr.sp        supply rejection from either rail
+* ============================================================================
 
 .include ../spice/jabot.spice
 

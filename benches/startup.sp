@@ -1,4 +1,7 @@
 * JABOT start-up with both rails ramped from 0 V
+* ============================================================================
+* startup.sp     start-up with ramped rails
+* ============================================================================
 
 .include ../spice/jabot.spice
 

@@ -1,4 +1,7 @@
 * JABOT small step into 32 ohm and 20 nF
+* ============================================================================
+* step.sp        0.2 V step into 20 nF
+* ============================================================================
 
 .include ../spice/jabot.spice
 

@@ -1,4 +1,7 @@
 * JABOT 1 kHz distortion at 0.8 V peak into the receiver load
+* ============================================================================
+* thd.sp         1 kHz distortion at 0.8 V peak
+* ============================================================================
 
 .include ../spice/jabot.spice
 

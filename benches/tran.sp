@@ -1,4 +1,7 @@
 * JABOT 1 kHz full-scale transient into the receiver load
+* ============================================================================
+* tran.sp        1 kHz full-scale transient
+* ============================================================================
 
 .include ../spice/jabot.spice
 

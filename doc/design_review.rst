@@ -41,8 +41,8 @@ in signoff/pending.
      - high
      - Noise-gain shaping raises the audio-band loop gain; the class-AB
        loop keeps the idle device conducting.
-     - thd at every corner; the output stage's open-loop transfer bench
-       and the model's per-harmonic THD are pending
+     - thd at every corner; outstage_open_loop_thd (the output stage's
+       open-loop transfer); the model's per-harmonic THD is pending
    * - 4
      - Input offset sigma of 1.3 mV fails the 30-sample run one time in four.
      - medium

@@ -111,7 +111,9 @@ although a transient from zero settles in under a microsecond. Node
 guesses at the top-level nets, rshunt = 1e12 and itl1 = itl2 = 5000 in the
 simulator options make every locked row converge. Three runs of the
 stretch row adjustment_curve at the slow corner still fail to converge
-and are printed as not measured.
+and are printed as not measured, and two phase_margin runs at the slow
+corner (5 pF and 20 nF, 0 dB range, -25 mA) converge only through
+ngspice's transient fallback, which the sign-off run notes.
 
 12 Sensor loop relaxation near its threshold
 ============================================

@@ -308,3 +308,32 @@ def afactor(i_active, i_reference):
         raise ValueError("reference current is zero")
     ratio = np.abs(active) / np.abs(reference)
     return float(ratio) if ratio.ndim == 0 else ratio
+
+
+# Open-loop distortion from a DC transfer
+
+def transfer_thd_db(drive, out, peak, harmonics=20, points=4096):
+    """THD of `out` when `drive` is a sine around the drive level of out = 0
+    whose extremes reach out = +peak and out = -peak (a monotonic transfer)."""
+    drive = np.asarray(drive, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if drive.shape != out.shape or drive.size < 3:
+        raise ValueError("transfer needs matching drive and output arrays of 3 points or more")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(out))):
+        raise ValueError("transfer holds NaN or infinite values")
+    order = np.argsort(out)
+    out, drive = out[order], drive[order]
+    if np.any(np.diff(out) <= 0) or not (np.all(np.diff(drive) > 0) or np.all(np.diff(drive) < 0)):
+        raise ValueError("transfer is not monotonic")
+    if not (out[0] <= -peak and out[-1] >= peak):
+        raise ValueError(f"transfer does not reach +-{peak:g}")
+    centre = np.interp(0.0, out, drive)
+    swing = 0.5 * abs(np.interp(peak, out, drive) - np.interp(-peak, out, drive))
+    ascending = drive[-1] > drive[0]
+
+    cycles = 4
+    time = np.arange(cycles * points) / points * 1e-3
+    excitation = centre + swing * np.sin(2 * np.pi * 1e3 * time) * (1 if ascending else -1)
+    by_drive = np.argsort(drive)
+    response = np.interp(excitation, drive[by_drive], out[by_drive])
+    return thd_db(time, response, 1e3, harmonics=harmonics, cycles=cycles)

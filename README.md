@@ -57,10 +57,11 @@ The table below gives every row of the specification and the project's own rows,
 | adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | schematic | met |
 | adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.51 | tt | schematic | met |
 | offset_bias_state (own) | 0.03 V to 0.1 V | 0.061 V to 0.066 V | tt, 30 samples | schematic | met |
+| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -5.1 dB | fast | schematic | reported |
 | phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | -5.2 deg | slow, 20 nF, 0 dB, -25 mA | schematic | reported |
 | dynamic_range, psrr_20k (stretch) | | not built | | model | pending |
 
-The comparison run with A held at 1 loses its margin at the slow corner with 20 nF and -25 mA, where the driver with the sensor keeps 47.7 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure; `doc/failures.rst` records each design failure and each attempt.
+The output stage alone is strongly nonlinear (its gain rises about five times from idle to 25 mA), and the loop gain brings its -5 to -9 dB of open-loop distortion down to -76 dB or better. The comparison run with A held at 1 loses its margin at the slow corner with 20 nF and -25 mA, where the driver with the sensor keeps 47.7 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure; `doc/failures.rst` records each design failure and each attempt.
 
 The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`).
 
@@ -89,8 +90,8 @@ The project needs these tools on the machine: ngspice, xschem, the IHP SG13G2 ki
 |---|---|
 | `xschem/` | leaf cells: jabot_bias, jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback |
 | `spice/` | amplifier and top cell, instances only |
-| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, step, afactor, afactor_sweep) and their post scripts |
-| `jabot/` | measurement code: wrdata reader, THD, loop margins |
+| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, step, outstage, afactor, afactor_sweep) and their post scripts |
+| `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code and of rppd noise; `tests/cases/` holds their inputs |
 | `doc/` | design review table, design failures, plot scripts and figures |
