@@ -6,6 +6,7 @@
 .include ../spice/jabot.spice
 
 .param vin_peak = {0.8 * 1.02329 / (1 + gain)}
+.csparam ratio = {1 + gain}
 
 * supplies and GAIN pin
 vdd   vdd  0  {vdd}
@@ -30,8 +31,10 @@ save v(in) v(out)
 tran 0.5u 3m 1m
 meas tran vrms rms v(out) from=2m to=3m
 wrdata tran.dat v(in) v(out)
+meas tran vrms_in rms v(in) from=2m to=3m
 let pout_mw = vrms * vrms / 32 * 1000
-print pout_mw
+let gain_error_pct = abs(vrms / vrms_in / ratio - 1) * 100
+print pout_mw gain_error_pct
 .endc
 
 .end
