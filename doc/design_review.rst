@@ -53,22 +53,23 @@ in signoff/pending.
      - medium
      - The 0 dB switch equals the dummy and the +6 dB switch is half of it,
        built from equal 4 um fingers.
-     - function in both ranges at every corner; the gain-error row is
-       pending
+     - function and gain_error in both ranges at every corner
    * - 6
      - Rails 3.6 V apart exceed the 3.3 V sg13_hv rating at the fast corner.
      - medium
      - Level shifter with protection devices whose gates sit at AGND;
        output pair at L = 0.5 um.
-     - pending: device-voltage rows at the fast corner with an overloaded
-       input and during start-up
+     - device_vgs, device_vds, device_vgd at the fast corner from power-up
+       with an overloaded input; device_vds and device_vgd are pending
    * - 7
      - Phase margin and start-up runs missed their worst cases.
      - medium
-     - The loop bench forces the output current; the case with OUT at
-       iload x 32 ohm, the idle 20 nF mismatch run and the unequal rail
-       ramps are not built yet.
-     - phase_margin at +-25 mA; the other runs are pending
+     - The loop bench forces the output current; the idle 20 nF loop runs
+       over ten mismatch samples at the slow corner; start-up also runs
+       with the negative rail one ramp behind. The case with OUT at
+       iload x 32 ohm does not converge and is pending.
+     - phase_margin at +-25 mA, mismatch_loop, startup_skew,
+       startup_skew_quiet; loop_at_load_voltage is pending
    * - 8
      - The current sensor cannot take A from 1 at idle to 0.1 at 25 mA.
      - medium

@@ -151,3 +151,17 @@ keeps 8.2 dB of gain margin at the slow corner, against 10 dB. The other
 35 cases keep 10.8 dB or more. The sweep of note 5 found no setting that
 holds both this margin and the idle 20 nF phase margin at the same loop
 gain in the audio band.
+
+15 Device voltages at the fast corner
+====================================
+
+The device-voltage bench powers the driver up in 1 us at +-1.8 V and then
+overloads it with a 1 kHz input twice full scale. Its first run found
+3.6 V from gate to source on the start-up pull-up of jabot_bias (gates at
+VSS) and 3.58 V across the NMOS replica of jabot_sense. The pull-up gates
+now sit at AGND, and both sensor replicas and the mirror copy MM2 have
+cascodes whose gates sit at AGND. What remains above 3.3 V: 3.47 V from
+drain to source on the bias mirrors MB4 and MB5 during the rail ramp,
+3.42 V on the sensor threshold source MTH and 3.39 V on the output pair
+while the output clips, and 3.39 V from gate to drain on the off 0 dB
+switch, whose far end follows OUT. These stand in signoff/pending.

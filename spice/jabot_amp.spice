@@ -13,7 +13,7 @@ xstage2  OUT1 GP GN CASN VRES1 VBP VBN VCN VDD VSS    jabot_stage2
 xoutput  GP GN OUT VBP VBN VDD VSS                    jabot_output
 
 * dynamic transconductance control
-xsense   GP GN VRES1 VBP VBN VDD VSS                  jabot_sense
+xsense   GP GN VRES1 VBP VBN VDD VSS AGND             jabot_sense
 
 * compensation
 xcomp    OUT1 CASN OUT VSS                            jabot_comp

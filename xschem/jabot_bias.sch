@@ -73,61 +73,61 @@ T {copy of MB1 draws 4.6 uA through MB8} 1900 -628 0 0 0.2 0.2 {}
 T {Start-up circuit} 0 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MS1A l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -260 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 -260 0 0 {name=l36 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l37 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {ten 10u steps make L=100u, pull-up near 0.5 uA} 100 -268 0 0 0.2 0.2 {}
+T {ten 10u steps make L=100u; gates at AGND keep VGS at 1.8 V or less} 100 -268 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 0 {name=MS1B l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l39 sig_type=std_logic lab=SK1}
-C {devices/lab_pin.sym} -20 -140 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 -140 0 0 {name=l40 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l41 sig_type=std_logic lab=SK2}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l42 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 100 -148 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -20 0 0 {name=MS1C l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l43 sig_type=std_logic lab=SK2}
-C {devices/lab_pin.sym} -20 -20 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 -20 0 0 {name=l44 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l45 sig_type=std_logic lab=SK3}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l46 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 100 -28 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MS1D l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l47 sig_type=std_logic lab=SK3}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l48 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l49 sig_type=std_logic lab=SK4}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 100 92 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=MS1E l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l51 sig_type=std_logic lab=SK4}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l52 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l53 sig_type=std_logic lab=SK5}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l54 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 100 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -260 0 0 {name=MS1F l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -290 0 1 {name=l55 sig_type=std_logic lab=SK5}
-C {devices/lab_pin.sym} 580 -260 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 -260 0 0 {name=l56 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l57 sig_type=std_logic lab=SK6}
 C {devices/lab_pin.sym} 620 -260 0 1 {name=l58 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 700 -268 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -140 0 0 {name=MS1G l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l59 sig_type=std_logic lab=SK6}
-C {devices/lab_pin.sym} 580 -140 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 -140 0 0 {name=l60 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 -110 0 1 {name=l61 sig_type=std_logic lab=SK7}
 C {devices/lab_pin.sym} 620 -140 0 1 {name=l62 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 700 -148 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -20 0 0 {name=MS1H l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -50 0 1 {name=l63 sig_type=std_logic lab=SK7}
-C {devices/lab_pin.sym} 580 -20 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 -20 0 0 {name=l64 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 10 0 1 {name=l65 sig_type=std_logic lab=SK8}
 C {devices/lab_pin.sym} 620 -20 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 700 -28 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MS1I l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l67 sig_type=std_logic lab=SK8}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l68 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l69 sig_type=std_logic lab=SK9}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 700 92 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 220 0 0 {name=MS1J l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 190 0 1 {name=l71 sig_type=std_logic lab=SK9}
-C {devices/lab_pin.sym} 580 220 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 220 0 0 {name=l72 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l73 sig_type=std_logic lab=SX}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 700 212 0 0 0.2 0.2 {}

@@ -15,19 +15,32 @@ C {devices/ipin.sym} -640 -260 0 0 {name=p4 lab=VBP}
 C {devices/ipin.sym} -640 -220 0 0 {name=p5 lab=VBN}
 C {devices/iopin.sym} -640 -180 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -640 -140 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} -640 -100 0 0 {name=p8 lab=AGND}
 T {Output replicas} -60 -300 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MSP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 20 -150 3 0 {name=l3 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 20 -150 3 0 {name=l3 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {MSP  2/0.5: MOP over 1000} 120 -195 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -180 0 0 {name=MSN l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 -210 1 0 {name=l5 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 660 -210 1 0 {name=l5 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l6 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 660 -150 3 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 -180 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {MSN  0.8/0.5: MON over 1000} 760 -195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -180 0 0 {name=MCN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -210 1 0 {name=l94 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 1260 -180 0 0 {name=l95 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1300 -150 3 0 {name=l96 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1300 -180 0 1 {name=l97 sig_type=std_logic lab=VSS}
+T {MCN  2/0.5: cascode at AGND, keeps 3.6 V off MSN and MM2 at the fast corner} 1400 -195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -180 0 0 {name=MCP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -210 1 0 {name=l98 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 1900 -180 0 0 {name=l99 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1940 -150 3 0 {name=l100 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1940 -180 0 1 {name=l101 sig_type=std_logic lab=VDD}
+T {MCP  4/0.5: cascode at AGND, keeps 3.4 V off MSP from gate to drain} 2040 -195 0 0 0.25 0.25 {}
 T {Replica mirror} -60 -60 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MM1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 1 0 {name=l9 sig_type=std_logic lab=P1}
@@ -36,7 +49,7 @@ C {devices/lab_pin.sym} 20 90 3 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {MM1  4/1: diode for the PMOS replica} 120 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 60 0 0 {name=MM2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 30 1 0 {name=l13 sig_type=std_logic lab=VRES1}
+C {devices/lab_pin.sym} 660 30 1 0 {name=l13 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l14 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 660 90 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
