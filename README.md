@@ -40,20 +40,27 @@ The table below gives every row of the specification and the project's own rows,
 |---|---|---|---|---|---|
 | function_tt, load power | >= 10 mW | 10.37 mW | tt, both ranges | schematic | met |
 | function, load power | >= 10 mW | 10.36 mW | fast, 0 dB | schematic | met |
-| phase_margin, lowest over every 0 dB crossing | >= 45 deg | 47.7 deg | fast, 20 nF, +6 dB, idle | schematic | met |
+| phase_margin, lowest over every 0 dB crossing | >= 45 deg | 47.8 deg | fast, 20 nF, +6 dB, idle | schematic | met |
 | thd, 1 kHz, 0.8 V peak, 32 ohm and 1 nF | <= -66 dB | -75.7 dB | slow, 0 dB | schematic | met |
 | psrr_positive, 1 kHz | >= 60 dB | 99.3 dB | slow | schematic | met |
 | psrr_negative, 1 kHz | >= 60 dB | 56.0 dB | slow | schematic | missed, pending |
 | noise, 20 Hz to 20 kHz | <= 14 uVrms | 11.0 uVrms | fast | schematic (.noise) | met |
 | offset, +6 dB, 30 mismatch samples | <= 10 mV | 4.16 mV | tt | schematic | met |
-| quiescent_current | <= 450 uA | 310 uA | tt | schematic | met |
+| quiescent_current | <= 450 uA | 309 uA | tt | schematic | met |
 | model_thd | <= 3 dB | not built | | model | pending |
-| startup, reference within 10 % | <= 100 us | 0.73 us | slow, 1 us ramp | schematic | met |
-| gain_margin (own) | >= 10 dB | 8.2 dB | slow, 20 nF, 0 dB, +25 mA | schematic | missed, pending |
-| phase_margin_mid, 1 nF at +-2.5 and +-8 mA (own) | >= 45 deg | -44.5 deg | fast, 0 dB, -8 mA | schematic | missed, pending |
-| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 21.9 % | fast, +6 dB | schematic | met |
+| startup, reference within 10 % | <= 100 us | 1.58 us | slow, 1 us ramp | schematic | met |
+| gain_margin (own) | >= 10 dB | 7.9 dB | slow, 20 nF, 0 dB, +25 mA | schematic | missed, pending |
+| phase_margin_mid, 1 nF at +-2.5 and +-8 mA (own) | >= 45 deg | -43.4 deg | fast, 0 dB, -8 mA | schematic | missed, pending |
+| mismatch_loop, idle 20 nF, 10 samples (own) | >= 45 deg | 57.7 deg | slow, 0 dB | schematic | met |
+| gain_error (own) | <= 0.1 % | 0.0043 % | slow, +6 dB | schematic | met |
+| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 22.6 % | fast, +6 dB | schematic | met |
 | step_20n_ringing (own) | <= 2 mV | 0.002 mV | slow, +6 dB | schematic | met |
 | startup_quiet, output after power-up (own) | <= 1 mV | 3e-8 mV | tt | schematic | met |
+| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.58 us | slow, 1 us ramp | schematic | met |
+| startup_skew_quiet (own) | <= 1 mV | 3e-8 mV | slow | schematic | met |
+| device_vgs, power-up and overload (own) | <= 3.3 V | 3.01 V | fast | schematic | met |
+| device_vds, power-up and overload (own) | <= 3.3 V | 3.47 V | fast | schematic | missed, pending |
+| device_vgd, power-up and overload (own) | <= 3.3 V | 3.39 V | fast | schematic | missed, pending |
 | adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | schematic | met |
 | adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.51 | tt | schematic | met |
 | offset_bias_state (own) | 0.03 V to 0.1 V | 0.061 V to 0.066 V | tt, 30 samples | schematic | met |
@@ -61,7 +68,7 @@ The table below gives every row of the specification and the project's own rows,
 | phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | -5.2 deg | slow, 20 nF, 0 dB, -25 mA | schematic | reported |
 | dynamic_range, psrr_20k (stretch) | | not built | | model | pending |
 
-The output stage alone is strongly nonlinear (its gain rises about five times from idle to 25 mA), and the loop gain brings its -5 to -9 dB of open-loop distortion down to -76 dB or better. The comparison run with A held at 1 loses its margin at the slow corner with 20 nF and -25 mA, where the driver with the sensor keeps 47.7 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure; `doc/failures.rst` records each design failure and each attempt.
+The output stage alone is strongly nonlinear (its gain rises about five times from idle to 25 mA), and the loop gain brings its -5 to -9 dB of open-loop distortion down to -76 dB or better. The comparison run with A held at 1 loses its margin at the slow corner with 20 nF and -25 mA, where the driver with the sensor keeps 47.8 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure; `doc/failures.rst` records each design failure and each attempt.
 
 The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`).
 
@@ -90,8 +97,8 @@ The project needs these tools on the machine: ngspice, xschem, the IHP SG13G2 ki
 |---|---|
 | `xschem/` | leaf cells: jabot_bias, jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback |
 | `spice/` | amplifier and top cell, instances only |
-| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, step, outstage, afactor, afactor_sweep) and their post scripts |
-| `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer |
+| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, devvolt, outstage, afactor, afactor_sweep) and their post scripts |
+| `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer; `benches/devvolt.py` flattens the netlist for device voltages |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code and of rppd noise; `tests/cases/` holds their inputs |
 | `doc/` | design review table, design failures, plot scripts and figures |
