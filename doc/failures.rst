@@ -109,9 +109,10 @@ DC-blocking MOS capacitor hang on D. The start-up run now ends quiet
 At ss, 1.5 V and -20 C the operating point failed in several benches,
 although a transient from zero settles in under a microsecond. Node
 guesses at the top-level nets, rshunt = 1e12 and itl1 = itl2 = 5000 in the
-simulator options make every locked row converge. Three runs of the
-stretch row adjustment_curve at the slow corner still fail to converge
-and are printed as not measured, and two phase_margin runs at the slow
+simulator options make every locked row converge. The runs of the
+stretch row adjustment_curve at the slow corner with 25 mA are not
+trustworthy: one run stopped without an operating point, another printed
+A = 123, which no circuit state explains, and two phase_margin runs at the slow
 corner (5 pF and 20 nF, 0 dB range, -25 mA) converge only through
 ngspice's transient fallback, which the sign-off run notes.
 
