@@ -128,8 +128,7 @@ threshold and VRES1 swung between -0.35 V and 1.55 V at 3.1 MHz. Attempts:
   1 nF loop at 2.5 mA lost its margin;
 * 2 pF from M21's gate to D: the idle 20 nF loop lost its margin;
 * 2 pF from VRES1 to VDD (kept): no limit cycle in the step or start-up
-  runs, but at the fast corner the 1 nF loop at -8 mA shows an 18 MHz peak
-  above 0 dB (phase_margin_mid, pending).
+  runs.
 
 13 Supply rejection from VSS
 ============================
@@ -166,3 +165,20 @@ drain to source on the bias mirrors MB4 and MB5 during the rail ramp,
 3.42 V on the sensor threshold source MTH and 3.39 V on the output pair
 while the output clips, and 3.39 V from gate to drain on the off 0 dB
 switch, whose far end follows OUT. These stand in signoff/pending.
+
+16 Local Miller loop peak at the fast corner
+===========================================
+
+At ff, 1.8 V and 85 C with 1 nF and -8 mA in the 0 dB range, the loop gain
+shows a peak above 0 dB near 14 MHz and phase_margin_mid reads -43.4
+degrees. Holding the shunt MOS resistor off gives the same figure, so the
+sensor is not the cause; the peak belongs to the local loop through Cm1
+and its nulling resistor. Attempts:
+
+* Rz from 9 k to 5 k: 50 degrees at this point, but the idle margins fall
+  to 38 to 40 degrees at every corner and a peak appears at typical;
+* Rz at 6.5 k: 44 degrees at typical, below the phase_margin row;
+* the sensor filter at 1 pF or 8 pF, M21 at 2/2, a wider floating class-AB
+  pair: -28 to -46 degrees.
+
+Rz stays at 9 k, and the row stands in signoff/pending.
