@@ -5,14 +5,7 @@
 
 .include ../spice/jabot.spice
 
-* amplifier with A held at 1: no sensor, shunt MOS resistor off
-.subckt jabot_amp_fixed INM INP OUT AGND VDD VSS
-xbias    VDD VSS AGND VBP VBN VCP VCN                 jabot_bias
-xinput   INM INP OUT1 VBP VCP VCN VDD VSS             jabot_input
-xstage2  OUT1 GP GN CASN VDD VBP VBN VCN VDD VSS      jabot_stage2
-xoutput  GP GN OUT VBP VBN VDD VSS                    jabot_output
-xcomp    OUT1 CASN OUT VSS                            jabot_comp
-.ends jabot_amp_fixed
+.include amp_fixed.spice
 
 * supplies, 0 dB range
 vdd   vdd  0  {vdd}

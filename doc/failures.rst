@@ -108,8 +108,9 @@ DC-blocking MOS capacitor hang on D. The start-up run now ends quiet
 
 At ss, 1.5 V and -20 C the operating point failed in several benches,
 although a transient from zero settles in under a microsecond. Node
-guesses at the top-level nets, rshunt = 1e12 and itl1 = itl2 = 5000 in the
-simulator options make every locked row converge. The runs of the
+guesses at the top-level nets, and rshunt = 1e12, pivtol = 1e-10,
+pivrel = 0.1 and itl1 = itl2 = 5000 in the simulator options make every
+locked row converge. The runs of the
 stretch row adjustment_curve at the slow corner with 25 mA are not
 trustworthy: one run stopped without an operating point, another printed
 A = 123, which no circuit state explains, and two phase_margin runs at the slow

@@ -68,7 +68,7 @@ The table below gives every row of the specification and the project's own rows,
 | phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | -5.2 deg | slow, 20 nF, 0 dB, -25 mA | schematic | reported |
 | dynamic_range, psrr_20k (stretch) | | not built | | model | pending |
 
-The output stage alone is strongly nonlinear (its gain rises about five times from idle to 25 mA), and the loop gain brings its -5 to -9 dB of open-loop distortion down to -76 dB or better. The comparison run with A held at 1 loses its margin at the slow corner with 20 nF and -25 mA, where the driver with the sensor keeps 47.8 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure; `doc/failures.rst` records each design failure and each attempt.
+The output stage alone is strongly nonlinear (its gain rises about five times from idle to 25 mA), and the loop gain brings its -5 to -9 dB of open-loop distortion down to -76 dB or better. The comparison run with A held at 1 loses its margin with 20 nF and -25 mA at every corner (17.3 degrees at typical, -5.2 at slow, 0.2 at fast), where the driver with the sensor keeps 47.8 degrees or more: in this design the dynamic transconductance compensation is what holds the 20 nF loop at full sink current. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure; `doc/failures.rst` records each design failure and each attempt.
 
 The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`).
 
