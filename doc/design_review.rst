@@ -75,7 +75,8 @@ in signoff/pending.
      - medium
      - The sensor subtracts a 10 uA threshold current, larger than the idle
        replica current, so the shunt MOS resistor stays off at idle; A is
-       1.00 at idle and 0.51 at 25 mA at typical.
+       1.00 at idle and 0.51 at 25 mA at typical. Held at 1, the 20 nF
+       loop at -25 mA loses its margin at every corner.
      - adjustment_idle, adjustment_full, adjustment_curve,
        phase_margin_mid, phase_margin_fixed_a
    * - 9
