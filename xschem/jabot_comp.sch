@@ -17,7 +17,7 @@ C {sg13g2_pr/cap_cmim.sym} 20 -180 0 0 {name=CM1 model=cap_cmim w=72e-6 l=72e-6 
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l1 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l2 sig_type=std_logic lab=OUT}
 T {CM1  113x113: 19.2 pF, gm1/Cm1 1.5 MHz} 200 -195 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 660 -180 0 0 {name=RZ w=1e-6 l=28.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 -180 0 0 {name=RZ w=1e-6 l=34.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 660 -210 0 0 {name=l3 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 660 -150 0 0 {name=l4 sig_type=std_logic lab=OUT1}
 T {RZ  1/18.96: 4.94 kOhm nulling} 840 -195 0 0 0.25 0.25 {}
