@@ -73,11 +73,11 @@ T {Noise gain network} 0 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=1e-6 l=5.50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l33 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l34 sig_type=std_logic lab=RCC}
-T {3 kOhm lifts the 0 dB noise gain to 8.7} 160 -408 0 0 0.2 0.2 {}
+T {1.5 kOhm lifts the 0 dB noise gain to 15} 160 -408 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CC model=cap_cmim w=72e-6 l=72e-6 m=18 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l35 sig_type=std_logic lab=RCC}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l36 sig_type=std_logic lab=AGND}
-T {70 pF puts the Rc zero at 0.76 MHz, nine plates under the MIM area limit} 760 -408 0 0 0.2 0.2 {}
+T {140 pF puts the Rc zero at 0.76 MHz, eighteen plates under the MIM area limit} 760 -408 0 0 0.2 0.2 {}
 T {GAIN level shifter} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=LI1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l37 sig_type=std_logic lab=VDD}

@@ -22,14 +22,14 @@ C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -150 3 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {MT  50/4: five bias units, 23 uA tail} 120 -195 0 0 0.25 0.25 {}
+T {MT  100/4: ten bias units, 46 uA tail} 120 -195 0 0 0.25 0.25 {}
 T {Input pair} -60 -60 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MI1 l=1.2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 1 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} 20 90 3 0 {name=l7 sig_type=std_logic lab=CASD}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-T {MI1  120/1.2: gm/ID 15.6 at 11.5 uA, 144 um2 for offset} 120 45 0 0 0.25 0.25 {}
+T {MI1  240/1.2: gm/ID 15.6 at 22.9 uA, 288 um2 for offset} 120 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 60 0 0 {name=MI2 l=1.2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 30 1 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l10 sig_type=std_logic lab=INP}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 270 1 0 {name=l13 sig_type=std_logic lab=CASD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 330 3 0 {name=l15 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {MC1  20/1: VDSAT 0.19 V, pair VSD held at 0.4 V} 120 285 0 0 0.25 0.25 {}
+T {MC1  40/1: scaled with the pair current, holds the pair VSD} 120 285 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MC2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 270 1 0 {name=l17 sig_type=std_logic lab=CASP}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l18 sig_type=std_logic lab=VCP}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 20 510 1 0 {name=l21 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -20 540 0 0 {name=l22 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 570 3 0 {name=l23 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 20 540 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {MN3  10/2: VDSAT 0.21 V, mirror VDS 0.25 V} 120 525 0 0 0.25 0.25 {}
+T {MN3  20/2: scaled with the pair current, holds the mirror VDS} 120 525 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 540 0 0 {name=MN4 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 510 1 0 {name=l25 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 620 540 0 0 {name=l26 sig_type=std_logic lab=VCN}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 20 750 1 0 {name=l29 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l30 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 20 810 3 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {MN1  40/4: 160 um2 for match, VDSAT 0.18 V} 120 765 0 0 0.25 0.25 {}
+T {MN1  80/4: 320 um2 for match} 120 765 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 780 0 0 {name=MN2 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 750 1 0 {name=l33 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l34 sig_type=std_logic lab=D1}

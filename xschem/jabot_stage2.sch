@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 20 -150 3 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {M2  16/2: weak inversion, 4.5 uA into the mirror} 120 -195 0 0 0.25 0.25 {}
+T {M2  16/2: weak inversion, 4.4 uA into the mirror} 120 -195 0 0 0.25 0.25 {}
 T {Signal steering} -60 -60 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 60 0 0 {name=M21 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 30 1 0 {name=l17 sig_type=std_logic lab=Y}
