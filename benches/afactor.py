@@ -3,7 +3,6 @@
 # afactor.py  Attenuation factor over load current
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jabot.measure import read_wrdata  # noqa: E402
+from jabot.post import run, run_folder  # noqa: E402
 
 DATA_FILE      = "afactor.dat"
 FULL_LOAD_A    = 25e-3
@@ -42,7 +42,7 @@ def monotonic(iload, factor):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR") or ".") / DATA_FILE
+    path = run_folder() / DATA_FILE
     iload, vectors = read_wrdata(path)
     if len(vectors) != 1:
         raise ValueError(f"{path}: expected two columns (iload, A), found {2 * len(vectors)}")
@@ -54,7 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"afactor: {error}")
+    run("afactor", main)

@@ -12,7 +12,7 @@ vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
 vgain gain_pin 0 0
 
-* driver under test and its reference, output devices carrying iload
+* driver under test and its reference; positive iload is pushed into OUT and sunk
 vsrc       src  0  dc 0 ac 1
 iload      0 out dc 0
 iload_ref  0 out_ref dc 0

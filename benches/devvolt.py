@@ -3,12 +3,15 @@
 # devvolt.py  Largest voltages across the sg13_hv devices
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jabot.post import run, run_folder  # noqa: E402
 
 DATA_FILE = "devvolt.dat"
 DECK_FILE = "run.sp"
@@ -108,7 +111,7 @@ def worst(found, table):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder = run_folder()
     subcircuits, top = parse(logical_lines(folder / DECK_FILE))
     found = devices(subcircuits, top)
     if not found:
@@ -121,7 +124,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, OSError) as error:
-        sys.exit(f"devvolt: {error}")
+    run("devvolt", main)

@@ -3,19 +3,19 @@
 # loop.py  Stability margins from the loop-gain testbench
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jabot.measure import loop_margins, read_wrdata  # noqa: E402
+from jabot.post import run, run_folder  # noqa: E402
 
 DATA_FILE = "loop.dat"
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR") or ".") / DATA_FILE
+    path = run_folder() / DATA_FILE
     freq, vectors = read_wrdata(path, complex_values=True)
     if len(vectors) != 1:
         raise ValueError(f"{path}: expected one complex vector T, found {len(vectors)}")
@@ -32,7 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"loop: {error}")
+    run("loop", main)

@@ -19,7 +19,7 @@ xamp       sum 0 out 0 vdd vss               jabot_amp
 xfeedback  in sum fbk gain_pin vdd vss 0     jabot_feedback
 vinj       fbk out dc 0 ac 1
 
-* receiver, with the output devices carrying iload
+* receiver; positive iload is pushed into OUT, so the NMOS output device sinks it
 rload out 0 32
 cl    out 0 {cload}
 iload 0 out dc {iload}

@@ -3,7 +3,6 @@
 # outstage.py  Open-loop distortion of the output stage
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,13 +11,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jabot.measure import read_wrdata, transfer_thd_db  # noqa: E402
+from jabot.post import print_distortion, run, run_folder  # noqa: E402
 
 DATA_FILES = ("outstage_up.dat", "outstage_down.dat")
 PEAK_V     = 0.8
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder = run_folder()
     drive, out = [], []
     for name in DATA_FILES:
         _, vectors = read_wrdata(folder / name)
@@ -31,12 +31,8 @@ def main():
     keep = np.concatenate(([True], np.diff(np.sort(out)) > 0))
     order = np.argsort(out)
     result = transfer_thd_db(drive[order][keep], out[order][keep], PEAK_V)
-    print(f"thd_db = {result.db:.4f}")
-    print(f"fundamental_v = {result.fundamental_v:.6g}")
+    print_distortion(result)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"outstage: {error}")
+    run("outstage", main)

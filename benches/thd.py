@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jabot.measure import read_wrdata, thd_db  # noqa: E402
+from jabot.post import print_distortion, run, run_folder  # noqa: E402
 
 DATA_FILE  = "thd.dat"
 DEFAULT_F0 = 1e3
@@ -30,17 +31,13 @@ def fundamental_frequency():
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR") or ".") / DATA_FILE
+    path = run_folder() / DATA_FILE
     time, vectors = read_wrdata(path)
     if len(vectors) != 1:
         raise ValueError(f"{path}: expected one vector (time, v(out)), found {len(vectors)}")
     result = thd_db(time, vectors[0], fundamental_frequency())
-    print(f"thd_db = {result.db:.4f}")
-    print(f"fundamental_v = {result.fundamental_v:.6g}")
+    print_distortion(result)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"thd: {error}")
+    run("thd", main)

@@ -34,7 +34,7 @@ The top cell has the following ports.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the schematic netlists with estimated wire loads. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. All figures come from the run `signoff run signoff/jabot.toml` that `make check` starts (its values are in `build/signoff/jabot/spec/values.csv`); no figure comes from an extracted layout or from the model yet.
+The table below gives every row of the specification and the project's own rows, from the schematic netlists with estimated wire loads. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is pushed into OUT by the bench, so the NMOS output device sinks it; a negative one is sourced by the PMOS. All figures come from the run `signoff run signoff/jabot.toml` that `make check` starts (its values are in `build/signoff/jabot/spec/values.csv`); no figure comes from an extracted layout or from the model yet.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
