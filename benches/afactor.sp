@@ -1,4 +1,4 @@
-* JABOT adjustment factor A against DC output current
+* JABOT adjustment factor A with the output current held by a DC input
 * ============================================================================
 * afactor.sp     adjustment factor A at one output current
 * ============================================================================
@@ -7,15 +7,17 @@
 
 .include amp_fixed.spice
 
+* OUT settles at -iload x 32 ohm, so a positive iload is sunk by the NMOS
+.param vin_hold = {iload * 32}
+.csparam target = {-iload * 32}
+
 * supplies, 0 dB range
 vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
 vgain gain_pin 0 0
 
-* driver under test and its reference; positive iload is pushed into OUT and sunk
-vsrc       src  0  dc 0 ac 1
-iload      0 out dc {iload}
-iload_ref  0 out_ref dc {iload}
+* driver under test and its reference with A held at 1, from one source
+vsrc       src  0  dc {vin_hold} ac 1
 rsrc       src  in 100
 xamp       sum 0 out 0 vdd vss                 jabot_amp
 xfeedback  in sum out gain_pin vdd vss 0       jabot_feedback
@@ -28,11 +30,15 @@ xfeedback_ref  in_ref sum_ref out_ref gain_pin vdd vss 0  jabot_feedback
 rload_ref      out_ref 0 32
 cload_ref      out_ref 0 1n
 
-* starting guess: the operating point at ss and -20 C does not converge without it
-.nodeset v(in)=0 v(sum)=0 v(out)=0 v(in_ref)=0 v(sum_ref)=0 v(out_ref)=0
-
 .control
-save v(xamp.xstage2.d) v(xamp.out1) v(xamp_ref.xstage2.d) v(xamp_ref.out1)
+save v(out) v(out_ref) v(xamp.xstage2.d) v(xamp.out1) v(xamp_ref.xstage2.d) v(xamp_ref.out1)
+op
+let hold_error_mv = max(abs(v(out) - target), abs(v(out_ref) - target)) * 1000
+print hold_error_mv
+if hold_error_mv > 50
+  echo "afactor: OUT is off its target of $&target V; the operating point is wrong"
+  quit 1
+end
 ac lin 1 1meg 1meg
 let active = abs(v(xamp.xstage2.d) / v(xamp.out1))
 let fixed = abs(v(xamp_ref.xstage2.d) / v(xamp_ref.out1))

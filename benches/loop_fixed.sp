@@ -12,24 +12,31 @@ vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
 vgain gain_pin 0 {gain * vdd}
 
-* input at AGND through 100 ohm
-rsrc  in 0 100
+* input held so that OUT sits at -iload x 32 ohm; a positive iload is sunk
+* by the NMOS output device
+.param vin_hold = {iload * 32 / (1 + gain)}
+.csparam target = {-iload * 32}
+vsrc  src  0  {vin_hold}
+rsrc  src  in 100
 
 * amplifier and feedback network, opened at OUT
 xamp       sum 0 out 0 vdd vss               jabot_amp_fixed
 xfeedback  in sum fbk gain_pin vdd vss 0     jabot_feedback
 vinj       fbk out dc 0 ac 1
 
-* receiver; positive iload is pushed into OUT, so the NMOS output device sinks it
+* receiver
 rload out 0 32
 cl    out 0 {cload}
-iload 0 out dc {iload}
-
-* starting guess: the operating point at ss and -20 C does not converge without it
-.nodeset v(in)=0 v(sum)=0 v(out)=0 v(fbk)=0
 
 .control
 save v(out) v(fbk)
+op
+let hold_error_mv = abs(v(out) - target) * 1000
+print hold_error_mv
+if hold_error_mv > 50
+  echo "loop: OUT is off its target of $&target V; the operating point is wrong"
+  quit 1
+end
 ac dec 40 10 100meg
 let t = -v(out) / v(fbk)
 wrdata loop.dat t

@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 620 -210 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l46 sig_type=std_logic lab=GAIN}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l47 sig_type=std_logic lab=LA}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {2u matches LI1, ample for the weak latch} 700 -188 0 0 0.2 0.2 {}
+T {2u matches LI1, outpulls the sink} 700 -188 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -40 0 0 {name=LQ1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l49 sig_type=std_logic lab=LA}
 C {devices/lab_pin.sym} 580 -40 0 0 {name=l50 sig_type=std_logic lab=AGND}
@@ -108,19 +108,19 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=l53 sig_type=std_logic lab=LE}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l54 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l55 sig_type=std_logic lab=LC}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {12u outpulls LN near threshold when cold} 700 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=LN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12u keeps LC high near threshold when cold} 700 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=LN1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l57 sig_type=std_logic lab=LC}
-C {devices/lab_pin.sym} 580 240 0 0 {name=l58 sig_type=std_logic lab=LD}
+C {devices/lab_pin.sym} 580 240 0 0 {name=l58 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {0.5u/2u weak latch, overturned at ss -40 C} 700 232 0 0 0.2 0.2 {}
+T {0.3u/20u sink of 1 to 3 uA, not a latch, so the DC state is unique} 700 232 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=LP2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -210 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 -180 0 0 {name=l62 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l63 sig_type=std_logic lab=LB}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {2u matches LI1, ample for the weak latch} 1300 -188 0 0 0.2 0.2 {}
+T {2u matches LI1, outpulls the sink} 1300 -188 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -40 0 0 {name=LQ2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l65 sig_type=std_logic lab=LB}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=l66 sig_type=std_logic lab=AGND}
@@ -132,13 +132,13 @@ C {devices/lab_pin.sym} 1220 70 0 1 {name=l69 sig_type=std_logic lab=LF}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l70 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l71 sig_type=std_logic lab=LD}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {12u outpulls LN near threshold when cold} 1300 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=LN2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12u keeps LD high near threshold when cold} 1300 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=LN2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 210 0 1 {name=l73 sig_type=std_logic lab=LD}
-C {devices/lab_pin.sym} 1180 240 0 0 {name=l74 sig_type=std_logic lab=LC}
+C {devices/lab_pin.sym} 1180 240 0 0 {name=l74 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 240 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {0.5u/2u weak latch, overturned at ss -40 C} 1300 232 0 0 0.2 0.2 {}
+T {0.3u/20u sink of 1 to 3 uA, not a latch, so the DC state is unique} 1300 232 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=A1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -210 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 -180 0 0 {name=l78 sig_type=std_logic lab=GB}

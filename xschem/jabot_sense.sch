@@ -55,12 +55,12 @@ C {devices/lab_pin.sym} 660 90 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {MM2  4/1: unity copy of MM1} 760 45 0 0 0.25 0.25 {}
 T {Threshold and diodes} -60 180 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTH l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTH l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 1 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 330 3 0 {name=l19 sig_type=std_logic lab=VRES1}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {MTH  20/4: two bias units, 9 uA threshold above the 0.9 uA idle replica sum} 120 285 0 0 0.25 0.25 {}
+T {MTH  4/4: 1.8 uA threshold, twice the idle replica sum, so A falls from about 1 mA} 120 285 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MD1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 270 1 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l22 sig_type=std_logic lab=S2}
