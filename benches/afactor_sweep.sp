@@ -1,4 +1,4 @@
-* JABOT adjustment factor A over a sweep of DC output current
+* JABOT adjustment factor A over a sweep of held output current
 * ============================================================================
 * afactor_sweep.sp adjustment factor A over output current
 * ============================================================================
@@ -12,10 +12,9 @@ vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
 vgain gain_pin 0 0
 
-* driver under test and its reference; positive iload is pushed into OUT and sunk
+* driver under test and its reference with A held at 1, from one source;
+* OUT settles at -iload x 32 ohm, so a positive iload is sunk by the NMOS
 vsrc       src  0  dc 0 ac 1
-iload      0 out dc 0
-iload_ref  0 out_ref dc 0
 rsrc       src  in 100
 xamp       sum 0 out 0 vdd vss                 jabot_amp
 xfeedback  in sum out gain_pin vdd vss 0       jabot_feedback
@@ -28,21 +27,24 @@ xfeedback_ref  in_ref sum_ref out_ref gain_pin vdd vss 0  jabot_feedback
 rload_ref      out_ref 0 32
 cload_ref      out_ref 0 1n
 
-* starting guess: the operating point at ss and -20 C does not converge without it
-.nodeset v(in)=0 v(sum)=0 v(out)=0 v(in_ref)=0 v(sum_ref)=0 v(out_ref)=0
-
 .control
-save v(xamp.xstage2.d) v(xamp.out1) v(xamp_ref.xstage2.d) v(xamp_ref.out1)
-let currents = vector(13)
-let factors = vector(13)
+save v(out) v(out_ref) v(xamp.xstage2.d) v(xamp.out1) v(xamp_ref.xstage2.d) v(xamp_ref.out1)
+let currents = vector(17)
+let factors = vector(17)
 let point = 0
-foreach iload -25m -20m -15m -10m -5m -2.5m 0 2.5m 5m 10m 15m 20m 25m
-  alter iload dc = $iload
-  alter iload_ref dc = $iload
+foreach current -25m -18m -12m -8m -5m -2.5m -1m -0.5m 0 0.5m 1m 2.5m 5m 8m 12m 18m 25m
+  let vin = $current * 32
+  alter vsrc dc = $&vin
+  op
+  let hold_error = max(abs(v(out) + vin), abs(v(out_ref) + vin))
+  if hold_error > 0.05
+    echo "afactor_sweep: OUT is off its target at $current A; the operating point is wrong"
+    quit 1
+  end
   ac lin 1 1meg 1meg
   let active = abs(v(xamp.xstage2.d) / v(xamp.out1))
   let fixed = abs(v(xamp_ref.xstage2.d) / v(xamp_ref.out1))
-  let const.currents[point] = $iload
+  let const.currents[point] = $current
   let const.factors[point] = active / fixed
   let point = point + 1
 end

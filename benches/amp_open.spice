@@ -1,14 +1,14 @@
 * ============================================================================
-* amp_open.spice   amplifier with both Miller branches brought out
+* amp_open.spice   amplifier with the Miller branches brought out
 * ============================================================================
 
-* The Miller branches of jabot_comp return to OUT1 and CASN through the
+* The three branches of jabot_comp return to OUT1, CASP and CASN through the
 * zero-volt sources of a local-loop bench, which breaks them there.
-.subckt jabot_amp_open INM INP OUT AGND VDD VSS OUT1 OUT1_RET CASN CASN_RET
+.subckt jabot_amp_open INM INP OUT AGND VDD VSS OUT1 OUT1_RET CASP CASP_RET CASN CASN_RET
 xbias    VDD VSS AGND VBP VBN VCP VCN                 jabot_bias
-xinput   INM INP OUT1 VBP VCP VCN VDD VSS             jabot_input
+xinput   INM INP OUT1 CASP VBP VCP VCN VDD VSS        jabot_input
 xstage2  OUT1 GP GN CASN VRES1 VBP VBN VCN VDD VSS    jabot_stage2
 xoutput  GP GN OUT VBP VBN VDD VSS                    jabot_output
 xsense   GP GN VRES1 VBP VBN VDD VSS AGND             jabot_sense
-xcomp    OUT1_RET CASN_RET OUT VSS                    jabot_comp
+xcomp    OUT1_RET CASP_RET CASN_RET OUT VSS           jabot_comp
 .ends jabot_amp_open

@@ -18,9 +18,6 @@ xdut  in out gain_pin 0 vdd vss jabot
 * receiver
 rload out 0 32
 
-* starting guess: the operating point at ss and -20 C does not converge without it
-.nodeset v(in)=0 v(out)=0 v(xdut.sum)=0
-
 .control
 op
 let output_mv = abs(v(out)) * 1000

@@ -22,9 +22,6 @@ xdut  in out gain_pin 0 vdd vss jabot
 rload out 0 32
 cload out 0 20n
 
-* starting guess: the operating point at ss and -20 C does not converge without it
-.nodeset v(in)=0 v(out)=0 v(xdut.sum)=0
-
 .control
 save v(out)
 tran 10n 40u

@@ -11,6 +11,7 @@ T {Ports} -700 -460 0 0 0.40 0.40 {}
 C {devices/ipin.sym} -640 -380 0 0 {name=p1 lab=INM}
 C {devices/ipin.sym} -640 -340 0 0 {name=p2 lab=INP}
 C {devices/opin.sym} -640 -300 0 0 {name=p3 lab=OUT1}
+C {devices/iopin.sym} -640 -60 0 0 {name=p9 lab=CASP}
 C {devices/ipin.sym} -640 -260 0 0 {name=p4 lab=VBP}
 C {devices/ipin.sym} -640 -220 0 0 {name=p5 lab=VCP}
 C {devices/ipin.sym} -640 -180 0 0 {name=p6 lab=VCN}
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 660 30 1 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 660 90 3 0 {name=l11 sig_type=std_logic lab=CASP}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l12 sig_type=std_logic lab=TAIL}
-T {MI2  120/1.2: matches MI1} 760 45 0 0 0.25 0.25 {}
+T {MI2  240/1.2: matches MI1} 760 45 0 0 0.25 0.25 {}
 T {PMOS cascodes} -60 180 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MC1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 1 0 {name=l13 sig_type=std_logic lab=CASD}
@@ -48,7 +49,7 @@ C {devices/lab_pin.sym} 660 270 1 0 {name=l17 sig_type=std_logic lab=CASP}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l18 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 660 330 3 0 {name=l19 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {MC2  20/1: matches MC1} 760 285 0 0 0.25 0.25 {}
+T {MC2  40/1: matches MC1} 760 285 0 0 0.25 0.25 {}
 T {NMOS cascodes} -60 420 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MN3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 1 0 {name=l21 sig_type=std_logic lab=D1}
@@ -61,7 +62,7 @@ C {devices/lab_pin.sym} 660 510 1 0 {name=l25 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 620 540 0 0 {name=l26 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 660 570 3 0 {name=l27 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 660 540 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {MN4  10/2: matches MN3} 760 525 0 0 0.25 0.25 {}
+T {MN4  20/2: matches MN3} 760 525 0 0 0.25 0.25 {}
 T {Mirror load} -60 660 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN1 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 1 0 {name=l29 sig_type=std_logic lab=N1}
@@ -74,7 +75,16 @@ C {devices/lab_pin.sym} 660 750 1 0 {name=l33 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 660 810 3 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 780 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {MN2  40/4: matches MN1} 760 765 0 0 0.25 0.25 {}
+T {MN2  80/4: matches MN1} 760 765 0 0 0.25 0.25 {}
+T {Output damping} 1200 -60 0 0 0.40 0.40 {}
+C {sg13g2_pr/rppd.sym} 1280 60 0 0 {name=RD w=1e-6 l=61.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1280 30 0 0 {name=l63 sig_type=std_logic lab=OUT1}
+C {devices/lab_pin.sym} 1280 90 0 0 {name=l64 sig_type=std_logic lab=DMP}
+T {RD  1/61.6: 16 kOhm, OUT1 resistive above 320 kHz, damps the Miller loops} 1460 45 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 300 0 0 {name=CD model=cap_cmim w=72e-6 l=72e-6 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 270 0 0 {name=l65 sig_type=std_logic lab=DMP}
+C {devices/lab_pin.sym} 1280 330 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {CD  72x72, four plates: 31 pF, corner 320 kHz with RD} 1460 285 0 0 0.25 0.25 {}
 T {Wire loads} -60 900 0 0 0.40 0.40 {}
 C {sg13g2_pr/cap_cpara.sym} 20 1020 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l37 sig_type=std_logic lab=TAIL}
@@ -128,3 +138,7 @@ C {sg13g2_pr/cap_cpara.sym} 860 1300 0 0 {name=Cw13 model=cparasitic C=20f spice
 C {devices/lab_pin.sym} 860 1270 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 1330 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {Cw13  20f: port wiring} 1040 1285 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1300 0 0 {name=Cw14 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1270 0 0 {name=l67 sig_type=std_logic lab=DMP}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {Cw14  5f: local wiring} 1460 1285 0 0 0.25 0.25 {}

@@ -55,24 +55,24 @@ C {devices/lab_pin.sym} 660 90 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {MM2  4/1: unity copy of MM1} 760 45 0 0 0.25 0.25 {}
 T {Threshold and diodes} -60 180 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTH l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTH l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 1 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 330 3 0 {name=l19 sig_type=std_logic lab=VRES1}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {MTH  4/4: 1.8 uA threshold, twice the idle replica sum, so A falls from about 1 mA} 120 285 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MD1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MTH  3/4: 1.4 uA threshold, three times the idle replica sum, so A falls from 1 to 2.5 mA} 120 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MD1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 270 1 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l22 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 660 330 3 0 {name=l23 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {MD1  2/1: VRES1 at -1.5 V for 25 mA} 760 285 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 300 0 0 {name=MD2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MD1  1/1: narrow, so VRES1 falls steeply past the threshold} 760 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 300 0 0 {name=MD2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 1 0 {name=l25 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l26 sig_type=std_logic lab=VRES1}
 C {devices/lab_pin.sym} 1300 330 3 0 {name=l27 sig_type=std_logic lab=VRES1}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {MD2  2/1: matches MD1} 1400 285 0 0 0.25 0.25 {}
+T {MD2  1/1: matches MD1} 1400 285 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 300 0 0 {name=CF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 270 0 0 {name=l90 sig_type=std_logic lab=VRES1}
 C {devices/lab_pin.sym} 1920 330 0 0 {name=l91 sig_type=std_logic lab=VDD}
