@@ -13,7 +13,7 @@ RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist demo check test signoff plots afactor clean
+.PHONY: all setup netlist demo check test signoff plots afactor local stability crossings clean
 
 all: netlist
 
@@ -54,8 +54,22 @@ plots: netlist
 	$(PYTHON) doc/plot_loop.py build/signoff/jabot.sim.loop/spec/loop doc/figures/loop.png
 
 afactor: netlist
-	signoff sim signoff/jabot.toml afactor_sweep --corner tt
-	cat build/signoff/jabot.sim.afactor_sweep/spec/afactor_sweep/tt/afactor.dat
+	signoff sim signoff/jabot.toml afactor_sweep --corner tt,slow,fast
+	cat build/signoff/jabot.sim.afactor_sweep/spec/afactor_sweep/*/afactor.dat
+
+# ----------------------------------------------------------------------------
+# sweeps outside CI: local loops, held-current steps, crossings of the ranges
+# ----------------------------------------------------------------------------
+
+local: netlist
+	signoff sim signoff/jabot.toml local --corner tt,slow,fast --at gain=0 \
+	    --at cload=1n --at iload=0,2.5m,8m,-2.5m,-8m
+
+stability: netlist
+	$(PYTHON) doc/stability.py
+
+crossings: netlist
+	$(PYTHON) doc/crossings.py
 
 # ----------------------------------------------------------------------------
 # checks: tests, sign-off of every configuration, open items

@@ -19,7 +19,7 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  pwl(0 {vin_hold} 10u {vin_hold} 10.02u {vin_step})
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss jabot
+xdut  in out gain_pin 0 vdd vss 0 jabot
 
 * receiver
 rload out 0 32

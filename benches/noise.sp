@@ -14,7 +14,7 @@ vgain gain_pin 0 0
 vsrc  src  0  dc 0 ac 1
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss jabot
+xdut  in out gain_pin 0 vdd vss 0 jabot
 
 * receiver
 rload out 0 32

@@ -13,7 +13,7 @@ vgain gain_pin 0 {vdd}
 * input at AGND through 100 ohm
 rsrc  in 0 100
 
-xdut  in out gain_pin 0 vdd vss jabot
+xdut  in out gain_pin 0 vdd vss 0 jabot
 
 * receiver
 rload out 0 32

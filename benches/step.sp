@@ -16,7 +16,7 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  pulse(0 {vin_step} 5u 50n 50n 40u 80u)
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss jabot
+xdut  in out gain_pin 0 vdd vss 0 jabot
 
 * receiver
 rload out 0 32

@@ -17,7 +17,7 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  sin(0 {vin_peak} 1k)
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss jabot
+xdut  in out gain_pin 0 vdd vss 0 jabot
 
 * receiver
 rload out 0 32

@@ -4,9 +4,15 @@
 
 .include jabot_amp.spice
 
-.subckt jabot IN OUT GAIN AGND VDD VSS
+* isolated p-well of the switches and level shifter
+.subckt jabot_feedback_well VDD VSS SUB
+xwell  VSS VDD SUB  isolbox  l=24u w=24u
+.ends jabot_feedback_well
 
-xamp       SUM AGND OUT AGND VDD VSS              jabot_amp
-xfeedback  IN SUM OUT GAIN VDD VSS AGND           jabot_feedback
+.subckt jabot IN OUT GAIN AGND VDD VSS SUB
+
+xamp            SUM AGND OUT AGND VDD VSS SUB         jabot_amp
+xfeedback       IN SUM OUT GAIN VDD VSS AGND SUB      jabot_feedback
+xfeedback_well  VDD VSS SUB                           jabot_feedback_well
 
 .ends jabot

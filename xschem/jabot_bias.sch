@@ -16,6 +16,7 @@ C {devices/opin.sym} -360 -720 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} -360 -680 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -360 -640 0 0 {name=p6 lab=VCP}
 C {devices/opin.sym} -360 -600 0 0 {name=p7 lab=VCN}
+C {devices/iopin.sym} -360 -560 0 0 {name=p8 lab=SUB}
 T {Beta multiplier core} 0 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -780 0 0 {name=MB3 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -810 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -41,7 +42,7 @@ C {devices/lab_pin.sym} 580 -620 0 0 {name=l14 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -620 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {unit diode, 2u length for matching} 700 -628 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -480 0 0 {name=RB w=1e-6 l=53.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -480 0 0 {name=RB w=1e-6 l=53.6e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 -510 0 0 {name=l17 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {53.6u of rppd is 14 kOhm} 180 -488 0 0 0.2 0.2 {}

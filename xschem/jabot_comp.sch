@@ -13,12 +13,13 @@ C {devices/iopin.sym} -640 -340 0 0 {name=p5 lab=CASP}
 C {devices/iopin.sym} -640 -300 0 0 {name=p2 lab=CASN}
 C {devices/iopin.sym} -640 -260 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -640 -220 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -640 -180 0 0 {name=p6 lab=SUB}
 T {Miller branch to OUT1} -60 -300 0 0 0.40 0.40 {}
 C {sg13g2_pr/cap_cmim.sym} 20 -180 0 0 {name=CM1 model=cap_cmim w=72e-6 l=72e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l1 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l2 sig_type=std_logic lab=OUT}
 T {CM1  72x72, two plates: 15.6 pF, the share that OUT1 sees directly} 200 -195 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 660 -180 0 0 {name=RZ w=1e-6 l=92e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 -180 0 0 {name=RZ w=1e-6 l=92e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 660 -210 0 0 {name=l3 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 660 -150 0 0 {name=l4 sig_type=std_logic lab=OUT1}
 T {RZ  1/92: 24 kOhm, zero near 420 kHz for phase at crossover} 840 -195 0 0 0.25 0.25 {}
@@ -27,7 +28,7 @@ C {sg13g2_pr/cap_cmim.sym} 20 60 0 0 {name=CM1A model=cap_cmim w=72e-6 l=72e-6 m
 C {devices/lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=CZA}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l16 sig_type=std_logic lab=OUT}
 T {CM1A  72x72, three plates: 23.4 pF, carries no VSS ripple into OUT1} 200 45 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=RZA w=1e-6 l=61.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=RZA w=1e-6 l=61.6e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l17 sig_type=std_logic lab=CZA}
 C {devices/lab_pin.sym} 660 90 0 0 {name=l18 sig_type=std_logic lab=CASP}
 T {RZA  1/61.6: 16 kOhm, with 1/gm of MC2 the same time constant as RZ} 840 45 0 0 0.25 0.25 {}

@@ -16,8 +16,9 @@ C {devices/ipin.sym} -360 -720 0 0 {name=p4 lab=GAIN}
 C {devices/iopin.sym} -360 -680 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -360 -640 0 0 {name=p6 lab=VSS}
 C {devices/iopin.sym} -360 -600 0 0 {name=p7 lab=AGND}
+C {devices/iopin.sym} -360 -560 0 0 {name=p8 lab=SUB}
 T {Gain network} 0 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -720 0 0 {name=RIN w=1e-6 l=76.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -720 0 0 {name=RIN w=1e-6 l=76.65e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -750 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 0 -690 0 0 {name=l2 sig_type=std_logic lab=RIND}
 T {one 20 kOhm unit, common to both gains} 160 -728 0 0 0.2 0.2 {}
@@ -33,7 +34,7 @@ C {devices/lab_pin.sym} 580 -640 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -610 0 1 {name=l9 sig_type=std_logic lab=RIND}
 C {devices/lab_pin.sym} 620 -640 0 1 {name=l10 sig_type=std_logic lab=VDD}
 T {two 8u fingers, twin of S0P, double S6P} 700 -648 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -720 0 0 {name=RF0 w=1e-6 l=76.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -720 0 0 {name=RF0 w=1e-6 l=76.65e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -750 0 0 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1200 -690 0 0 {name=l12 sig_type=std_logic lab=RF0}
 T {one unit sets 0 dB} 1360 -728 0 0 0.2 0.2 {}
@@ -49,11 +50,11 @@ C {devices/lab_pin.sym} 1780 -640 0 0 {name=l18 sig_type=std_logic lab=SEL6}
 C {devices/lab_pin.sym} 1820 -610 0 1 {name=l19 sig_type=std_logic lab=RF0}
 C {devices/lab_pin.sym} 1820 -640 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {equals SDP so 0 dB is an exact ratio} 1900 -648 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 -800 0 0 {name=RF6A w=1e-6 l=76.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -800 0 0 {name=RF6A w=1e-6 l=76.65e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 -830 0 0 {name=l21 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2400 -770 0 0 {name=l22 sig_type=std_logic lab=RF6M}
 T {first of two series units for +6 dB} 2560 -808 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 -640 0 0 {name=RF6B w=1e-6 l=76.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -640 0 0 {name=RF6B w=1e-6 l=76.65e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 -670 0 0 {name=l23 sig_type=std_logic lab=RF6M}
 C {devices/lab_pin.sym} 2400 -610 0 0 {name=l24 sig_type=std_logic lab=RF6}
 T {second series unit for +6 dB} 2560 -648 0 0 0.2 0.2 {}
@@ -70,7 +71,7 @@ C {devices/lab_pin.sym} 3020 -610 0 1 {name=l31 sig_type=std_logic lab=RF6}
 C {devices/lab_pin.sym} 3020 -640 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {one 8u finger doubles the SDP resistance} 3100 -648 0 0 0.2 0.2 {}
 T {Noise gain network} 0 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=1e-6 l=5.50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=1e-6 l=5.50e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l33 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l34 sig_type=std_logic lab=RCC}
 T {1.5 kOhm lifts the 0 dB noise gain to 15} 160 -408 0 0 0.2 0.2 {}

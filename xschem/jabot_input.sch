@@ -17,6 +17,7 @@ C {devices/ipin.sym} -640 -220 0 0 {name=p5 lab=VCP}
 C {devices/ipin.sym} -640 -180 0 0 {name=p6 lab=VCN}
 C {devices/iopin.sym} -640 -140 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -640 -100 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -640 -20 0 0 {name=p10 lab=SUB}
 T {Tail source} -60 -300 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MT l=4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -77,7 +78,7 @@ C {devices/lab_pin.sym} 660 810 3 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 780 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {MN2  80/4: matches MN1} 760 765 0 0 0.25 0.25 {}
 T {Output damping} 1200 -60 0 0 0.40 0.40 {}
-C {sg13g2_pr/rppd.sym} 1280 60 0 0 {name=RD w=1e-6 l=61.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 60 0 0 {name=RD w=1e-6 l=61.6e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l63 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 1280 90 0 0 {name=l64 sig_type=std_logic lab=DMP}
 T {RD  1/61.6: 16 kOhm, OUT1 resistive above 320 kHz, damps the Miller loops} 1460 45 0 0 0.25 0.25 {}

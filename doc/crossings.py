@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# crossings.py   shortest benches at the crossings of the ranges
+# ---------------------------------------------------------------------------
+"""Runs idle, psrr and loop at the crossings of the specification's ranges,
+and writes doc/crossings.rst (make crossings)."""
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jabot.sim import (FALLBACK, ROOT, describe_corner, exit_fault, heading,  # noqa: E402
+                       load_config, origin, paragraph, parse_output, run_log_holds,
+                       same_conditions, simple_table, simulate)
+
+CONFIG  = "crossings/jabot_crossings.toml"
+BENCHES = ("idle", "psrr", "loop")
+
+
+class Crossing(NamedTuple):
+    name: str
+    corner: str
+    conditions: dict
+
+
+class Group(NamedTuple):
+    name: str
+    benches: tuple
+    conditions: dict
+
+
+CROSSINGS = (
+    Crossing("ss_cold_1v8", "slow",   {"vdd": "1.8", "vneg": "-1.8"}),
+    Crossing("ff_hot_1v5",  "fast",   {"vdd": "1.5", "vneg": "-1.5"}),
+    Crossing("ss_hot_1v5",  "slow",   {"temp": "85"}),
+    Crossing("ff_wcs",      "ff_wcs", {}),
+    Crossing("ss_bcs",      "ss_bcs", {}),
+)
+
+# signoff refuses a condition that a deck does not use, so loop runs alone
+GROUPS = (
+    Group("supply", ("idle", "psrr"), {}),
+    Group("loop",   ("loop",),        {"cload": "20n", "iload": "0", "gain": "0"}),
+)
+
+ROWS = ("quiescent_current", "psrr_positive", "psrr_negative", "phase_margin", "gain_margin")
+
+
+class Outcome(NamedTuple):
+    figures: dict
+    failure: str
+    fallback: str
+
+
+# ===========================================================================
+# Runs
+# ===========================================================================
+
+def sim_command(crossing, group, out):
+    command = ["signoff", "sim", CONFIG, *group.benches,
+               "--schematic", "--samples", "0", "--corner", crossing.corner]
+    for name, value in {**crossing.conditions, **group.conditions}.items():
+        command += ["--at", f"{name}={value}"]
+    return command + ["--out", str(out)]
+
+
+def fallback_state(out, bench):
+    logs = sorted((ROOT / out / "spec" / bench).glob("*/run.log"))
+    if len(logs) != 1:
+        return "no log"
+    return "yes" if run_log_holds(logs[0], FALLBACK) else "no"
+
+
+def run_group(crossing, group, out_root, problems):
+    """Run one group of benches at one crossing; one outcome per bench."""
+    out = Path(out_root) / f"{crossing.name}_{group.name}"
+    command = sim_command(crossing, group, out)
+    code, printed = simulate(command, ROOT / f"{out}.log")
+    output = parse_output(printed, set(group.benches))
+    wanted = {**crossing.conditions, **group.conditions}
+
+    # one printed run for each bench
+    outcomes = {}
+    for bench in group.benches:
+        runs = [run for run in output.runs
+                if run.bench == bench and run.corner == crossing.corner
+                and same_conditions(run.conditions, wanted)]
+        fallback = fallback_state(out, bench)
+        if len(runs) == 1:
+            outcomes[bench] = Outcome(runs[0].figures, runs[0].message, fallback)
+        else:
+            failure = "run printed twice" if runs else "no line printed for this run"
+            outcomes[bench] = Outcome({}, failure, fallback)
+
+    # faults of the whole command
+    where = f"{crossing.name}, {' and '.join(group.benches)}"
+    problems += [f"{where}: line not understood: {line}" for line in output.unparsed]
+    asked = [run for run in output.runs
+             if run.corner == crossing.corner and same_conditions(run.conditions, wanted)]
+    problems += [f"{where}: run not asked for: {run.bench} {run.corner} {run.conditions}"
+                 for run in output.runs if run not in asked]
+    complete = not any(outcome.failure for outcome in outcomes.values())
+    if fault := exit_fault(code, output, complete):
+        problems.append(f"{where}: {fault}")
+    if not output.closing:
+        problems.append(f"{where}: signoff sim printed no closing line")
+    return shlex.join(command), outcomes
+
+
+# ===========================================================================
+# Judgement
+# ===========================================================================
+
+class Verdict(NamedTuple):
+    crossing: str
+    row: str
+    figure: str
+    limit: str
+    value: str
+    source: str
+    status: str
+
+
+def judge(crossing, row, outcomes):
+    bench, figure = row["figure"].split(".")
+    outcome = outcomes[bench]
+    unit = row.get("unit", "")
+    bounds = []
+    if "min" in row:
+        bounds.append(f">= {row['min']:g} {unit}".strip())
+    if "max" in row:
+        bounds.append(f"<= {row['max']:g} {unit}".strip())
+    source = "specification" if row["file"].endswith(".limits.toml") else "project"
+    if outcome.failure or figure not in outcome.figures:
+        reason = outcome.failure or f"no {figure}"
+        return Verdict(crossing.name, row["name"], row["figure"], " and ".join(bounds),
+                       "failed", source, "failed, " + reason)
+    value = outcome.figures[figure]
+    met = row.get("min", value) <= value <= row.get("max", value)
+    text = f"{value:.4g} {unit}".strip()
+    return Verdict(crossing.name, row["name"], row["figure"], " and ".join(bounds),
+                   text, source, "met" if met else "missed")
+
+
+# ===========================================================================
+# Document
+# ===========================================================================
+
+def in_words(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def document(corners, verdicts, fallbacks, no_phase_crossing, commands, problems, record):
+    # title and design
+    lines = [".. Generated by doc/crossings.py (make crossings). Do not edit by hand.", ""]
+    lines += heading("JABOT at the crossings of its ranges", "=", over=True)
+    lines += [""] + paragraph(
+        "JABOT's sign-off corners pair slow transistors with the low rails, the cold end "
+        "and slow passives, and fast transistors with the high rails, the hot end and fast "
+        "passives. The specification's ranges also allow the crossings between them, "
+        "where a bias current, a pole or a resistor ratio can move the other way. This "
+        "document holds the shortest benches at five such crossings, outside the "
+        "sign-off run.") + [""]
+
+    # crossings
+    lines += heading("Crossings", "=")
+    lines += [""] + paragraph(
+        "The table below gives each crossing and the corner it starts from. The "
+        "corners ff_wcs and ss_bcs are defined in crossings/jabot_crossings.toml, and "
+        "the others come from the specification with other rails or another "
+        "temperature.") + [""]
+    rows = []
+    for crossing in CROSSINGS:
+        words = (describe_corner(corners[crossing.corner], crossing.conditions)
+                 if crossing.corner in corners else "unknown corner")
+        changes = " ".join(f"{name}={value}" for name, value in crossing.conditions.items())
+        rows.append([crossing.name, words, f"{crossing.corner} {changes}".strip()])
+    header = ["Crossing", "Transistors, rails, temperature, passives", "Set as"]
+    lines += simple_table(header, rows)
+    lines.append("")
+
+    # benches
+    lines += heading("Benches", "=")
+    lines += [""] + paragraph(
+        "The idle bench gives the supply current from a settled transient, and psrr "
+        "gives the rejection of each rail at 1 kHz in the 0 dB range. The loop bench "
+        "gives the main loop's phase and gain margins in the 0 dB range with 32 ohm "
+        "and 20 nF at idle.") + [""]
+
+    # run
+    lines += heading("Run", "=")
+    lines += [""] + paragraph(
+        "The figures come from the schematic netlists with estimated wire loads. This "
+        "document is generated by doc/crossings.py, which ran the simulations below.")
+    lines += ["", "::", ""] + ["    " + command for command in commands] + [""]
+    lines += paragraph(
+        f"The tree was at commit {record.commit} and "
+        + ("clean" if record.clean else "held uncommitted changes")
+        + f", and the run started on {record.date}.") + [""]
+
+    # figures against limits
+    lines += heading("Results", "=")
+    lines += [""] + paragraph(
+        "The table below gives each figure at each crossing beside the limit of its "
+        "row in signoff/jabot.toml or the specification it includes. The "
+        "specification binds quiescent_current at the typical corner only, and the "
+        "crossings hold it to the same limit for information.") + [""]
+    lines += simple_table(["Crossing", "Row", "Figure", "Limit", "Value", "Source", "Status"],
+                          [list(verdict) for verdict in verdicts], right=[4])
+    lines.append("")
+    missed = []
+    for row in ROWS:
+        places = [verdict.crossing for verdict in verdicts
+                  if verdict.row == row and verdict.status == "missed"]
+        if places:
+            where = "every crossing" if len(places) == len(CROSSINGS) else in_words(places)
+            missed.append(f"{row} at {where}")
+    lines += paragraph(f"The limit is missed by {in_words(missed)}." if missed
+                       else "Every figure that was printed meets its limit.") + [""]
+    if no_phase_crossing:
+        lines += paragraph(
+            "The loop phase reaches no odd multiple of 180 deg above the crossover at "
+            + in_words(no_phase_crossing)
+            + ", so gain_margin there is the loop gain at the end of the sweep.") + [""]
+
+    # transient fallback
+    lines += heading("Operating points", "=")
+    lines += [""] + paragraph(
+        "ngspice falls back to a transient when its operating point fails, and the "
+        f"run's log then holds '{FALLBACK}'. The table below says for each bench at "
+        "each crossing whether that happened.") + [""]
+    rows = [[crossing.name] + [fallbacks[crossing.name][bench] for bench in BENCHES]
+            for crossing in CROSSINGS]
+    lines += simple_table(["Crossing", *BENCHES], rows)
+    lines.append("")
+    used = [f"{name} {bench}" for name, states in fallbacks.items()
+            for bench, state in states.items() if state == "yes"]
+    unread = [f"{name} {bench}" for name, states in fallbacks.items()
+              for bench, state in states.items() if state == "no log"]
+    if used:
+        lines += paragraph(f"The fallback was needed by {in_words(used)}. Such a state may "
+                           "not be the driver's true operating point.")
+    elif not unread:
+        lines += paragraph("Every operating point converged without the fallback.")
+    if unread:
+        lines += paragraph(f"No log was left by {in_words(unread)}, so the fallback is not "
+                           "known there.")
+    lines.append("")
+
+    # failed runs and faults
+    failed = [verdict for verdict in verdicts if verdict.status.startswith("failed")]
+    lines += heading("Failed runs", "=")
+    lines.append("")
+    if failed:
+        lines += paragraph(f"{len(failed)} of {len(verdicts)} figures are missing, and the "
+                           "Results table gives the reason for each.")
+    else:
+        lines += paragraph(f"Each of the {len(verdicts)} figures was printed.")
+    lines.append("")
+    if problems:
+        lines += paragraph("The runs as a whole met the faults below.") + [""]
+        lines += simple_table(["Fault of the runs"], [[problem] for problem in problems])
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ===========================================================================
+# Main
+# ===========================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    arguments = parser.parse_args()
+
+    corners, config_rows = load_config(CONFIG)
+    # runs and verdicts
+    record = origin()
+    problems, commands, verdicts, fallbacks, no_phase_crossing = [], [], [], {}, []
+    for crossing in CROSSINGS:
+        outcomes = {}
+        for group in GROUPS:
+            # a fault in one group still leaves a document with the others
+            try:
+                command, group_outcomes = run_group(crossing, group, arguments.out, problems)
+            except Exception as error:
+                problems.append(f"{crossing.name}, {group.name}: {type(error).__name__}: {error}")
+                command = f"{crossing.name} {group.name}: not run"
+                group_outcomes = {bench: Outcome({}, "script fault", "no log")
+                                  for bench in group.benches}
+            commands.append(command)
+            outcomes.update(group_outcomes)
+        fallbacks[crossing.name] = {bench: outcomes[bench].fallback for bench in BENCHES}
+        if outcomes["loop"].figures.get("gm_in_range") == 0:
+            no_phase_crossing.append(crossing.name)
+        for name in ROWS:
+            verdicts.append(judge(crossing, config_rows[name], outcomes))
+
+    # document
+    target = ROOT / arguments.doc
+    target.write_text(document(corners, verdicts, fallbacks, no_phase_crossing, commands,
+                               problems, record))
+    failed = [verdict for verdict in verdicts if verdict.status.startswith("failed")]
+    missed = [verdict for verdict in verdicts if verdict.status == "missed"]
+    print(f"wrote {arguments.doc}: {len(verdicts)} figures, {len(missed)} missed, "
+          f"{len(failed)} failed, {len(problems)} other problems")
+    return 1 if failed or problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
