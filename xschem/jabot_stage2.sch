@@ -40,10 +40,10 @@ C {devices/lab_pin.sym} 1300 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {MCAP  40/40: 7.0 pF DC block} 1400 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 60 0 0 {name=MBL l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 30 1 0 {name=l65 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 1900 60 0 0 {name=l66 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1900 60 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 90 3 0 {name=l67 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1940 60 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {MBL  0.3/40: 3 to 8 MOhm from VCN, holds Y at the DC level of D while M21 is off} 2040 45 0 0 0.25 0.25 {}
+T {MBL  0.3/40: 1 to 1.5 MOhm, gate at VSS for a firm DC level on Y while M21 is off} 2040 45 0 0 0.25 0.25 {}
 T {Current mirror} -60 180 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 1 0 {name=l25 sig_type=std_logic lab=VDD}
