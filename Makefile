@@ -13,7 +13,7 @@ RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist demo check test signoff plots afactor local stability crossings clean
+.PHONY: all setup netlist demo check test signoff plots afactor local stability crossings heldstep-plot clean
 
 all: netlist
 
@@ -50,8 +50,11 @@ demo: netlist
 	$(PYTHON) doc/plot_tran.py build/signoff/jabot.sim.tran/spec/tran doc/figures/tran.png
 
 plots: netlist
-	signoff sim signoff/jabot.toml loop --corner tt
+	signoff sim signoff/jabot.toml loop --corner tt --samples 0
 	$(PYTHON) doc/plot_loop.py build/signoff/jabot.sim.loop/spec/loop doc/figures/loop.png
+
+heldstep-plot: netlist
+	$(PYTHON) doc/plot_heldstep.py
 
 afactor: netlist
 	signoff sim signoff/jabot.toml afactor_sweep --corner tt,slow,fast

@@ -35,6 +35,7 @@ let before_mv = before * 1000
 let after_mv = after * 1000
 let hold_error_mv = abs(held - target) * 1000
 print before_mv after_mv hold_error_mv
+wrdata heldstep.dat v(out)
 .endc
 
 .end

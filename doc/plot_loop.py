@@ -19,6 +19,7 @@ from jabot.measure import read_wrdata  # noqa: E402
 CASES = (
     ("tt_cload_5p_gain_0_iload_0",    "5 pF, idle"),
     ("tt_cload_5p_gain_0_iload_25m",  "5 pF, 25 mA"),
+    ("tt_cload_1n_gain_0_iload_8m",   "1 nF, 8 mA"),
     ("tt_cload_20n_gain_0_iload_0",   "20 nF, idle"),
     ("tt_cload_20n_gain_0_iload_25m", "20 nF, 25 mA"),
 )
