@@ -24,17 +24,19 @@ in signoff/pending.
        hides it.
      - high
      - Cm2 returns through the second stage's cascode node (Ahuja), and a
-       3 k rppd and 70 pF cmim network from SUM to AGND raises the noise
-       gain above a few hundred kHz. Cm1 could not be returned through a
-       cascode node (doc/failures.rst, note 4).
+       1.4 k rppd and 140 pF cmim network from SUM to AGND raises the noise
+       gain above a few hundred kHz. Cm1 is split between OUT1 and the
+       input stage's cascode node, and OUT1 carries a damping RC
+       (doc/failures.rst, note 20).
      - phase_margin (lowest over every 0 dB crossing), gain_margin,
        step_20n and step_20n_ringing
    * - 2
      - PSRR of 54 dB with Cm1 in plain Miller, 0 dB range, 1 kHz, slow
        corner.
      - high
-     - Not fixed: Cm1 is plain Miller (doc/failures.rst, notes 4 and 13),
-       and psrr_negative reads 56.0 dB at the slow corner.
+     - 23.4 pF of the 39 pF Cm1 returns through CASP, so OUT1 follows VSS
+       for that share; 63.96 dB at the slow corner (doc/failures.rst,
+       note 20).
      - psrr_positive, psrr_negative; the model's psrr_20k is pending
    * - 3
      - THD budget used the wrong loop gain and only the third harmonic.
@@ -64,31 +66,104 @@ in signoff/pending.
    * - 7
      - Phase margin and start-up runs missed their worst cases.
      - medium
-     - The loop bench forces the output current; the idle 20 nF loop runs
-       over ten mismatch samples at the slow corner; start-up also runs
-       with the negative rail one ramp behind. The case with OUT at
-       iload x 32 ohm does not converge and is pending.
+     - The loop bench holds OUT at iload x 32 ohm by a DC input and fails
+       a run more than 50 mV off; the idle 20 nF loop runs over ten
+       mismatch samples at the slow corner; start-up also runs with the
+       negative rail one ramp behind; the crossings run takes ss at 85 C
+       and the passives against the transistors.
      - phase_margin at +-25 mA, mismatch_loop, startup_skew,
-       startup_skew_quiet; loop_at_load_voltage is pending
+       startup_skew_quiet, make crossings (doc/crossings.rst)
    * - 8
      - The current sensor cannot take A from 1 at idle to 0.1 at 25 mA.
      - medium
-     - The sensor subtracts a 10 uA threshold current, larger than the idle
-       replica current, so the shunt MOS resistor stays off at idle; A is
-       1.00 at idle and 0.51 at 25 mA at typical. Held at 1, the 20 nF
+     - The sensor subtracts a 1.4 uA threshold, three times the idle
+       replica current at every corner, so the shunt MOS resistor stays
+       off at idle and A falls from 1 mA on; A is 1.00 at idle, 0.52 to
+       0.74 at 2.5 mA and 0.52 at 25 mA at typical. Held at 1, the 20 nF
        loop at -25 mA loses its margin at every corner.
-     - adjustment_idle, adjustment_full, adjustment_curve,
-       phase_margin_mid, phase_margin_fixed_a
+     - adjustment_idle, adjustment_full, phase_margin_mid,
+       phase_margin_fixed_a, the planted fault sensor_replica_wide;
+       make afactor for the curve
    * - 9
      - The CPU estimate was about half the real count.
      - medium
-     - The offset comes from an operating point per sample.
+     - The offset comes from an operating point per sample, and no
+       operating point needs the transient fallback (doc/failures.rst,
+       note 19), so the whole sign-off run takes about 95 s on 8 cores.
      - .ci/run prints the wall time of each sign-off run
    * - 10
      - The substrate is at VSS while the DSP beside JABOT ties it to AGND,
        so the two sets of taps short AGND to VSS on the chip.
      - high
-     - Not built yet: NMOS devices are to sit in isolated p-wells tied to
-       VSS, with a separate substrate port at the DSP's ground and the well
-       junctions in schematic, layout and extraction.
-     - pending
+     - Every NMOS sits in an isolated p-well at VSS; the top cell has a
+       SUB port; the wells' isolbox junctions sit in the levels above the
+       leaves, sized from each leaf's NMOS area until it is drawn; every
+       rppd body is on SUB.
+     - substrate_current (30 nA after the rail ramp at the fast corner)
+
+A review of the landed driver ran held-current steps, read the netlists and
+timed a fresh-clone CI run. Its findings, the mends and the covering rows are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 11
+     - 1 nF with 2.5 to 8 mA held at OUT oscillates at 13 to 15 MHz at every
+       corner, while the main-loop bench reads 48 to 63 degrees.
+     - high
+     - Sensor threshold lowered to 1.4 uA with narrow diodes, so A falls
+       from 1 mA on; Cm1 split and OUT1 damped; the MOS capacitor node
+       bled to D (doc/failures.rst, notes 17, 18 and 20). Local return
+       ratios are recorded by make local.
+     - held_step_1n_before, held_step_1n_after, held_step_20n_before,
+       held_step_20n_after at every corner; make stability
+       (doc/stability.rst)
+   * - 12
+     - psrr_negative 56.0 dB at the slow corner.
+     - high
+     - Ahuja share of Cm1 through CASP: 63.96 dB at slow.
+     - psrr_negative
+   * - 13
+     - Gain margin 7.9 dB at slow, 20 nF, 25 mA sunk.
+     - medium
+     - Damping RC at OUT1 and the new Cm1 branches: 10.3 dB.
+     - gain_margin
+   * - 14
+     - The 25 mA loop ran with OUT near AGND, not at the receiver's 0.8 V.
+     - medium
+     - Loop, adjustment-factor, held-step and local-loop benches hold OUT
+       at iload x 32 ohm by a DC input; a state more than 50 mV off stops
+       the run. No bench forces the current any more.
+     - phase_margin at +-25 mA, gain_margin, adjustment_full
+   * - 15
+     - Slow-corner operating points end in the transient fallback; CI
+       near 30 minutes.
+     - medium
+     - Latch-free level shifter and bleed at the MOS capacitor node; the
+       extra simulator options and node guesses removed; the
+       adjustment-factor curve moved to make afactor.
+     - .ci/run prints the wall time; signoff notes any fallback
+   * - 16
+     - NMOS taps tie the DSP's AGND substrate to VSS.
+     - high
+     - As row 10.
+     - substrate_current
+   * - 17
+     - device_vds 3.47 V and device_vgd 3.39 V at the fast corner.
+     - medium
+     - Not mended this round (doc/failures.rst, note 21); the rows stay
+       pending against 3.3 V.
+     - device_vds, device_vgd (pending)
+   * - 18
+     - Size comments of MI2, MC2, MN2 and MN4 gave half the widths.
+     - low
+     - Corrected.
+     - reading the schematic
+

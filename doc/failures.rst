@@ -72,9 +72,13 @@ at 25 mA.
 With OUT held at +0.8 V by a DC input, ngspice's operating point failed every
 stepping method and returned a state with OUT at 1.02 V, while a DC sweep
 from 0 V tracks the correct state. The loop and adjustment-factor benches
-therefore force the output current with a DC current source at OUT, so OUT
-stays near AGND and the output devices see about 1.65 V across them instead
-of 0.85 V. The case with OUT at iload x 32 ohm is pending.
+therefore forced the output current with a DC current source at OUT, so OUT
+stayed near AGND and the output devices saw about 1.65 V across them instead
+of 0.85 V. The cause was the level shifter of note 19. Since that mend the
+loop, adjustment-factor and held-step benches hold OUT at iload x 32 ohm by a
+DC input, and a run whose OUT lies more than 50 mV from its target stops
+with an error. The largest hold error in the sign-off run is 4.4 mV, the
+drop across the 100 ohm source.
 
 8 Level shifter over-voltage and stall at the slow corner
 =========================================================
@@ -108,14 +112,12 @@ DC-blocking MOS capacitor hang on D. The start-up run now ends quiet
 
 At ss, 1.5 V and -20 C the operating point failed in several benches,
 although a transient from zero settles in under a microsecond. Node
-guesses at the top-level nets, and rshunt = 1e12, pivtol = 1e-10,
-pivrel = 0.1 and itl1 = itl2 = 5000 in the simulator options make every
-locked row converge. The runs of the
-stretch row adjustment_curve at the slow corner with 25 mA are not
-trustworthy: one run stopped without an operating point, another printed
-A = 123, which no circuit state explains, and two phase_margin runs at the slow
-corner (5 pF and 20 nF, 0 dB range, -25 mA) converge only through
-ngspice's transient fallback, which the sign-off run notes.
+guesses at the top-level nets and rshunt, pivtol, pivrel and itl settings
+in the simulator options made most rows converge, but many slow-corner runs
+still ended in ngspice's transient fallback, which left some states wrong
+(A = 123 at 25 mA) and made the sign-off run slow. Notes 18 and 19 give the
+two causes and their mends. The node guesses and the extra options are gone,
+and no run of the sign-off needs the fallback.
 
 12 Sensor loop relaxation near its threshold
 ============================================
@@ -154,7 +156,7 @@ holds both this margin and the idle 20 nF phase margin at the same loop
 gain in the audio band.
 
 15 Device voltages at the fast corner
-====================================
+=====================================
 
 The device-voltage bench powers the driver up in 1 us at +-1.8 V and then
 overloads it with a 1 kHz input twice full scale. Its first run found
@@ -168,7 +170,7 @@ while the output clips, and 3.39 V from gate to drain on the off 0 dB
 switch, whose far end follows OUT. These stand in signoff/pending.
 
 16 Local Miller loop peak at the fast corner
-===========================================
+============================================
 
 At ff, 1.8 V and 85 C with 1 nF and -8 mA in the 0 dB range, the loop gain
 shows a peak above 0 dB near 14 MHz and phase_margin_mid reads -43.4
@@ -182,4 +184,103 @@ and its nulling resistor. Attempts:
 * the sensor filter at 1 pF or 8 pF, M21 at 2/2, a wider floating class-AB
   pair: -28 to -46 degrees.
 
-Rz stays at 9 k, and the row stands in signoff/pending.
+Rz stayed at 9 k. The peak was the local loop of note 17, and after the
+mends of notes 17 and 20 phase_margin_mid reads 49.6 degrees or more at
+every corner.
+
+17 Oscillation with a held output current
+=========================================
+
+With 1 nF and a steady output current held by a DC input, the driver
+oscillated at 13 to 15 MHz: 294 mV peak to peak at typical with 8 mA sunk,
+240 mV with 8 mA sourced and 77 mV with 2.5 mA sunk, from the operating point
+on (heldstep bench, 5 ns steps). The main-loop bench read 59 degrees there,
+because an unstable local loop gives the opened main loop right-half-plane
+poles. The return ratio of the Miller branch Cm1 with 9 k in series (local
+bench) peaked at +5.7 dB near 15 MHz and crossed 0 dB with its phase past
+-180 degrees. The sensor's 9 uA threshold held A at 1 up to about 10 mA while
+gm3 had long risen, so the inner Cm2 loop turned OUT1 to OUT into a clean
+integrator and the Cm1 branch closed a second one through the small OUT1
+capacitance. Attempts, each read on the Cm1 return ratio at typical:
+
+* Rz doubled to 18 k: +8.8 dB at 8 mA, worse;
+* 0.5 pF more at OUT1: +4.1 dB, little change;
+* 1 pF across Rz: the main-loop gain margin at fast, 1 nF and 2.5 mA went
+  from 1.6 dB to 4.8 dB, not enough;
+* threshold 1.8 uA (MTH 4/4): -4.1 dB at 8 mA and every held step quiet at
+  three corners, with A at idle still 1.00, but only 1.6 dB of gain margin at
+  fast, 1 nF and 2.5 mA, where A was still 0.99.
+
+Kept: the threshold at 1.4 uA (MTH 3/4, three times the idle replica sum at
+every corner) and sensor diodes of 1/1, so that A falls to 0.52 to 0.74 at
+2.5 mA at every corner and the technique acts over the whole range where gm3
+rises, together with the split Cm1 and the OUT1 damping of note 20. The
+held-step rows run this case at every corner.
+
+18 MOS capacitor node without a DC level
+========================================
+
+Node Y between the shunt MOS resistor M21 and the DC-blocking MOS capacitor
+had no DC path while M21 was off, so the operating point put it where rshunt
+left it (0.85 mV against 0.75 V on D). When M21 first turned on it drew the
+capacitor's 5 pC from the mirror diode, and a run that ramped the input to
+8 mA saw OUT swing by 0.5 V for 8 us. A 0.3/40 PMOS from D to Y with its gate
+at VSS (1 to 1.5 MOhm) now holds Y at the DC level of D. Its shunt on D is
+under 1 % at any frequency. With the gate at VCN instead, to keep VGS below
+3 V, the bleed reached several MOhm at ss and -20 C, every slow-corner
+operating point went back to the transient fallback and A at idle read 0.50,
+so the gate stays at VSS (3.0 V from gate to source at the fast corner).
+
+19 Level-shifter latch and the slow corner's operating point
+============================================================
+
+With the output current held by a DC input, every operating point at ss,
+1.5 V and -20 C failed gmin and source stepping and ended in the transient
+fallback, whose end state missed the target by up to 74 mV. Removing the
+GAIN level shifter (ideal select levels) or either half of it made the
+operating point converge, 1 GOhm on its stack nodes did not, and stronger
+cross-coupled devices converged to a wrong state (OUT at 0.68 V for 0.25 V).
+The cross-coupled pair is a loop with two states whose input drive is weak
+when cold. It is now two 0.3/20 sinks with their gates at AGND, so the
+shifter is static (1 to 3 uA in its on branch) and has one DC state. Every
+operating point now converges by gmin stepping at every corner with only
+num_threads, gear and reltol set, and the whole sign-off run fell from about
+700 s to about 95 s on eight cores.
+
+20 Supply rejection from VSS, second round
+==========================================
+
+With Cm1 in plain Miller the rejection from VSS is the loop gain at 1 kHz
+(note 13). Attempts, each with the mends of notes 17 to 19:
+
+* Cm1 as two plates of plain Miller and three Ahuja plates straight into
+  CASP: 65.4 dB at typical and 64.0 dB at slow, but 40 degrees of phase
+  margin at every load and a 0.3 to 0.5 V oscillation in every held-current
+  case above idle, because the Ahuja branch's local loop, through 1/gm of MC2
+  into the 0.2 pF of OUT1, is a double integrator crossing above 30 MHz;
+* all of Cm1 Ahuja through 9 k: 111 dB and 78 degrees on the main-loop bench,
+  yet every held case oscillated at 0.5 V, and with 8 k and 8 pF from OUT1 to
+  VSS the 1 nF cases settled while the idle 20 nF case oscillated at 1.74 MHz;
+* the split with 8 k and 16 pF from OUT1 to VSS: every case quiet at
+  typical, phase margin 36 to 40 degrees;
+* both branches given a time constant near 0.35 us (24 k and 16 k in
+  series) with 8 k and 16 pF at OUT1: 58 to 62 degrees, but 3.9 dB of gain
+  margin with 20 nF at idle; 16 k and 32 pF at OUT1 raised it to 13.6 dB.
+
+Kept: Cm1 as 15.6 pF through 24 k to OUT1 and 23.4 pF through 16 k to the
+input stage's cascode node CASP, and a series 16 k and 31 pF from OUT1 to VSS
+that makes OUT1 resistive above 320 kHz and damps both Miller loops. The
+rejection from VSS is 63.96 dB at slow and 65.4 dB at typical, the rejection
+from VDD 72.6 dB at slow, the worst phase margin 47.7 degrees (fast, 20 nF,
++6 dB range, idle) and the worst gain margin 10.3 dB (slow, 20 nF, 25 mA
+sunk), against 7.9 dB before.
+
+21 Device voltages not revisited
+================================
+
+The device-voltage rows of note 15 were not worked on again. The same bench
+now reads 3.53 V from drain to source on the sensor threshold source MTH,
+3.39 V from gate to drain on the off 0 dB switch and 3.01 V from gate to
+source on the bleed MBL of note 18, which meets its row. Both missed rows stay in signoff/pending against the
+3.3 V rating; the kit's model cards carry 3.0 V.
+

@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 from jabot.measure import read_wrdata  # noqa: E402
 
 BEFORE  = "9bdc8f7"
-FOLDER  = "tt_cload_1n_gain_0_iload_8m"
+FOLDER  = "tt_cload_1n_gain_0.0_iload_8m"
 AT      = ["--corner", "tt", "--at", "gain=0", "--at", "cload=1n", "--at", "iload=8m"]
 TARGET  = ROOT / "doc" / "figures" / "heldstep.png"
 
@@ -56,10 +56,12 @@ def earlier_tree():
 
 
 def main():
+    tree = earlier_tree()
     runs = {
-        f"before the mend (commit {BEFORE})": simulate(earlier_tree(), ROOT / "build" / "heldstep_before"),
+        f"before the mend (commit {BEFORE})": simulate(tree, ROOT / "build" / "heldstep_before"),
         "after the mend": simulate(ROOT, ROOT / "build" / "heldstep_after"),
     }
+    subprocess.run(["git", "worktree", "remove", "--force", str(tree)], cwd=ROOT, check=True)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
     for axis, (label, (time, (vout,))) in zip(axes, runs.items()):
         axis.plot(time * 1e6, vout * 1e3, linewidth=0.6)
