@@ -284,3 +284,21 @@ now reads 3.53 V from drain to source on the sensor threshold source MTH,
 source on the bleed MBL of note 18, which meets its row. Both missed rows stay in signoff/pending against the
 3.3 V rating; the kit's model cards carry 3.0 V.
 
+22 Gain margin at ss transistors with bcs passives
+==================================================
+
+The crossings run (doc/crossings.rst) reads 9.80 dB of gain margin for the
+idle 20 nF loop in the 0 dB range with ss transistors and bcs rppd and cmim
+at 27 C and +-1.65 V, against the project's own 10 dB. Attempts:
+
+* RD raised from 16 k to 20 k: 10.19 dB at this crossing and 48.3 degrees
+  at fast, 20 nF, +6 dB, but the gain margin at slow, 20 nF and 25 mA sunk
+  fell from 10.26 dB to 8.35 dB;
+* CD raised from four to five plates: 10.8 dB at this crossing and 10.35 dB
+  at slow with 25 mA sunk, but the binding phase margin at fast, 20 nF,
+  +6 dB fell from 47.7 to 46.4 degrees.
+
+RD stays at 16 k and CD at four plates, which keep the binding phase margin
+2.7 degrees clear at every corner, and the crossing stands in
+signoff/pending.
+

@@ -78,14 +78,14 @@ C {devices/lab_pin.sym} 660 810 3 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 780 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {MN2  80/4: matches MN1} 760 765 0 0 0.25 0.25 {}
 T {Output damping} 1200 -60 0 0 0.40 0.40 {}
-C {sg13g2_pr/rppd.sym} 1280 60 0 0 {name=RD w=1e-6 l=77e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 60 0 0 {name=RD w=1e-6 l=61.6e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l63 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 1280 90 0 0 {name=l64 sig_type=std_logic lab=DMP}
-T {RD  1/77: 20 kOhm, OUT1 resistive above 255 kHz, damps the Miller loops} 1460 45 0 0 0.25 0.25 {}
+T {RD  1/61.6: 16 kOhm, OUT1 resistive above 320 kHz, damps the Miller loops} 1460 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 300 0 0 {name=CD model=cap_cmim w=72e-6 l=72e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 270 0 0 {name=l65 sig_type=std_logic lab=DMP}
 C {devices/lab_pin.sym} 1280 330 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {CD  72x72, four plates: 31 pF, corner 255 kHz with RD} 1460 285 0 0 0.25 0.25 {}
+T {CD  72x72, four plates: 31 pF, corner 320 kHz with RD} 1460 285 0 0 0.25 0.25 {}
 T {Wire loads} -60 900 0 0 0.40 0.40 {}
 C {sg13g2_pr/cap_cpara.sym} 20 1020 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l37 sig_type=std_logic lab=TAIL}
