@@ -74,19 +74,19 @@ The table below gives every row of the specification and the project's own rows,
 
 The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (2.35 uA peak at the fast corner, printed by the bench as sub_ramp_ua) and no conduction path is judged by that. The planted fault `sensor_replica_wide` (an NMOS sensor replica drawn ten times too wide) is caught by adjustment_idle, which reads 0.76 at the fast corner with it. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA (10.4 degrees at slow with the current sourced), where the driver with the sensor keeps 47.7 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
-STABILITY_SUMMARY
+`make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the three corners, 204 cases on commit 59052f4 (doc/stability.rst). No case shows more than 1 mV peak to peak before or after the step (the largest is 4.7e-5 mV), and no operating point needed ngspice's transient fallback. `make local` records the return ratios of the three Miller branches at 1 nF (doc/local_loops.rst).
 
-CROSSINGS_SUMMARY
+`make crossings` ran idle, psrr and the idle 20 nF loop once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) on commit 94bcaa8 (doc/crossings.rst). Every figure meets its limit except the gain margin with ss transistors and bcs passives, 9.80 dB against the project's 10 dB, which stands in `signoff/pending`. The lowest figures there are 63.1 dB of rejection from VSS (ss at 85 C), 51.5 degrees of phase margin (ff at 85 C and +-1.5 V) and 381 uA of supply current (ff at 85 C).
 
-The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`).
+The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 59052f4).
 
 ![1 kHz transient](doc/figures/tran.png)
 
-The loop gain and phase of the 0 dB range at typical with 5 pF, 1 nF and 20 nF, idle, at 8 mA and at 25 mA, are shown below (`make plots`).
+The loop gain and phase of the 0 dB range at typical with 5 pF, 1 nF and 20 nF, idle, at 8 mA and at 25 mA, are shown below (`make plots`, run on commit 59052f4).
 
 ![Loop gain](doc/figures/loop.png)
 
-The held-current step with 1 nF and 8 mA sunk at typical is shown below before the mend (the landed commit 9bdc8f7) and after it (`make heldstep-plot`). Before, the driver oscillates at about 14 MHz from its operating point on.
+The held-current step with 1 nF and 8 mA sunk at typical is shown below before the mend (the landed commit 9bdc8f7) and after it (`make heldstep-plot`). Before, the driver leaves its operating point about 3 us into the run and oscillates at 14.8 MHz with 280 mV peak to peak; after, it settles.
 
 ![Held-current step](doc/figures/heldstep.png)
 
@@ -107,7 +107,7 @@ make check    # netlists, pytest, signoff run on every configuration in signoff/
 | `make heldstep-plot` | held-current step on commit 9bdc8f7 and on this tree | doc/figures/heldstep.png |
 | `make stability` | held-current step at 17 currents, 4 loads and 3 corners | doc/stability.rst |
 | `make crossings` | idle, psrr and the idle 20 nF loop at five crossings of the ranges | doc/crossings.rst |
-| `make local` | return ratios of the three Miller branches at 1 nF | the run folders under build/ |
+| `make local` | return ratios of the three Miller branches at 1 nF | the run folders under build/, summarised in doc/local_loops.rst |
 | `make afactor` | A against held output current at three corners | the run folders under build/ |
 
 The project needs these tools on the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 (with the packages in `requirements.txt`) and `signoff`, the sign-off command. `signoff run` simulates every bench of `signoff/jabot.toml` at every corner, holds each figure to the locked limits in `signoff/jabot.limits.toml` and plants each [[fault]] in a copy of the project. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. The locked limits of the drawn cells, `signoff/jabot_stage2.limits.toml` and `signoff/jabot_sense.limits.toml`, are copied unchanged; their configurations come with the drawn core.
@@ -123,4 +123,4 @@ The project needs these tools on the machine: ngspice, xschem, the IHP SG13G2 ki
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `crossings/` | configuration with the mixed corners of the crossings run, kept out of CI |
 | `tests/` | pytest tests of the measurement code, the sweep runner and rppd noise; `tests/cases/` holds their inputs, `tests/faults/` the planted fault |
-| `doc/` | design review table, design failures, stability and crossings tables, plot scripts and figures |
+| `doc/` | design review table, design failures, stability, local-loop and crossings tables, plot scripts and figures |
