@@ -35,7 +35,7 @@ The top cell has the following ports.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the schematic netlists with estimated wire loads. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml`, started by `make check` on commit 6e0181d (its values are in `build/signoff/jabot/spec/values.csv`); no figure comes from an extracted layout or from the model yet.
+The table below gives every row of the specification and the project's own rows, from the schematic netlists with estimated wire loads. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml`, started by `make check` on commit 6e0181d and reproduced unchanged by `.ci/run` on a fresh clone of commit 5c44f33 with an empty HOME, 98 s in all on 8 cores (its values are in `build/signoff/jabot/spec/values.csv`); no figure comes from an extracted layout or from the model yet.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The table below gives every row of the specification and the project's own rows,
 | phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | 10.4 deg | slow, 20 nF, 0 dB, 25 mA sourced | schematic | reported |
 | dynamic_range, psrr_20k (stretch) | | not built | | model | pending |
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (2.35 uA peak at the fast corner, printed by the bench as sub_ramp_ua) and no conduction path is judged by that. The planted fault `sensor_replica_wide` (an NMOS sensor replica drawn ten times too wide) is caught by adjustment_idle, which reads 0.76 at the fast corner with it. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA (10.4 degrees at slow with the current sourced), where the driver with the sensor keeps 47.7 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (2.35 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The planted fault `sensor_replica_wide` (an NMOS sensor replica drawn ten times too wide) is caught by adjustment_idle, which reads 0.76 at the fast corner with it. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA (10.4 degrees at slow with the current sourced), where the driver with the sensor keeps 47.7 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the three corners, 204 cases on commit 59052f4 (doc/stability.rst). No case shows more than 1 mV peak to peak before or after the step (the largest is 4.7e-5 mV), and no operating point needed ngspice's transient fallback. `make local` records the return ratios of the three Miller branches at 1 nF (doc/local_loops.rst).
 
