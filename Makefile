@@ -9,13 +9,17 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN    := jabot_stage2 jabot_sense
+LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist demo check test signoff plots afactor local stability crossings heldstep-plot clean
+.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings heldstep-plot clean
 
-all: netlist
+all: netlist layout
 
 # ----------------------------------------------------------------------------
 # set-up
@@ -39,6 +43,24 @@ build/xschem/%.spice: xschem/%.sch | build/.setup
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	    -o build/xschem -N $*.spice $<
 	test -s $@
+
+# ----------------------------------------------------------------------------
+# layout of the drawn core
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/jabot_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/jabot_core.tcl . < /dev/null > magic.log 2>&1
+	@for cell in $(DRAWN); do \
+	    test -s build/layout/$$cell.gds || { tail -20 build/layout/magic.log; exit 1; }; \
+	done
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout doc/figures/layout.png
 
 # ----------------------------------------------------------------------------
 # demo: 1 kHz transient at typical in both ranges
@@ -82,10 +104,10 @@ check: test signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(RUNS); do \
 	    start=$$(date +%s); \
 	    signoff run $$config || exit 1; \

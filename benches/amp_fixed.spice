@@ -6,7 +6,7 @@
 .subckt jabot_amp_fixed INM INP OUT AGND VDD VSS SUB
 xbias    VDD VSS AGND VBP VBN VCP VCN SUB                  jabot_bias
 xinput   INM INP OUT1 CASP VBP VCP VCN VDD VSS SUB         jabot_input
-xstage2  OUT1 GP GN CASN VDD VBP VBN VCN VDD VSS           jabot_stage2
+xstage2  OUT1 GP GN CASN VDD VBN VCN VDD VSS SUB           jabot_stage2
 xoutput  GP GN OUT VBP VBN VDD VSS                         jabot_output
 xcomp    OUT1 CASP CASN OUT VSS SUB                        jabot_comp
 xwells   VDD VSS SUB                                       jabot_amp_wells

@@ -7,9 +7,9 @@
 .subckt jabot_amp_open INM INP OUT AGND VDD VSS SUB OUT1 OUT1_RET CASP CASP_RET CASN CASN_RET
 xbias    VDD VSS AGND VBP VBN VCP VCN SUB                  jabot_bias
 xinput   INM INP OUT1 CASP VBP VCP VCN VDD VSS SUB         jabot_input
-xstage2  OUT1 GP GN CASN VRES1 VBP VBN VCN VDD VSS         jabot_stage2
+xstage2  OUT1 GP GN CASN VRES1 VBN VCN VDD VSS SUB         jabot_stage2
 xoutput  GP GN OUT VBP VBN VDD VSS                         jabot_output
-xsense   GP GN VRES1 VBP VBN VDD VSS AGND                  jabot_sense
+xsense   GP GN VRES1 VBP VDD VSS AGND SUB                  jabot_sense
 xcomp    OUT1_RET CASP_RET CASN_RET OUT VSS SUB            jabot_comp
 xwells   VDD VSS SUB                                       jabot_amp_wells
 .ends jabot_amp_open

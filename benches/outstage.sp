@@ -5,9 +5,9 @@
 
 * second stage, output stage, sensor and bias, driven at OUT1
 xbias    vdd vss 0 vbp vbn vcp vcn 0                jabot_bias
-xstage2  out1 gp gn casn vres1 vbp vbn vcn vdd vss  jabot_stage2
+xstage2  out1 gp gn casn vres1 vbn vcn vdd vss 0    jabot_stage2
 xoutput  gp gn out vbp vbn vdd vss                  jabot_output
-xsense   gp gn vres1 vbp vbn vdd vss 0              jabot_sense
+xsense   gp gn vres1 vbp vdd vss 0 0               jabot_sense
 
 * supplies
 vdd   vdd  0  {vdd}

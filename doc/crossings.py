@@ -62,7 +62,7 @@ class Outcome(NamedTuple):
 
 def sim_command(crossing, group, out):
     command = ["signoff", "sim", CONFIG, *group.benches,
-               "--schematic", "--samples", "0", "--corner", crossing.corner]
+               "--samples", "0", "--corner", crossing.corner]
     for name, value in {**crossing.conditions, **group.conditions}.items():
         command += ["--at", f"{name}={value}"]
     return command + ["--out", str(out)]

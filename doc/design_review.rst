@@ -4,10 +4,11 @@ JABOT design review table
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Nine faults were found and fixed in the plan. A
-second reading found one more case. The table below gives each failing case,
-its severity, the fix or the reason for none, and the run or test that covers
-it. "Pending" means the covering run does not exist yet, and the case stands
-in signoff/pending.
+second reading found one more case, later reviews added rows 11 to 18, and
+a reading of the layout plan rows 19 to 21. The
+table below gives each failing case, its severity, the fix or the reason for
+none, and the run or test that covers it. "Pending" means the covering run
+does not exist yet, and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -158,12 +159,35 @@ given in the table below.
    * - 17
      - device_vds 3.47 V and device_vgd 3.39 V at the fast corner.
      - medium
-     - Not mended this round (doc/failures.rst, note 21); the rows stay
-       pending against 3.3 V.
-     - device_vds, device_vgd (pending)
+     - Cascodes at AGND on MTH, MB4 and MB5, and shunts to AGND at the
+       unused feedback switch ends (doc/failures.rst, note 26):
+       device_vgd reads 3.15 V. The output pair stays at 3.39 V while the
+       output clips, and device_vds stays pending.
+     - device_vds (pending), device_vgd
    * - 18
      - Size comments of MI2, MC2, MN2 and MN4 gave half the widths.
      - low
      - Corrected.
      - reading the schematic
-
+   * - 19
+     - An isolbox in a drawn cell's schematic has no layout device, since
+       Magic extracts none, so LVS fails.
+     - medium
+     - The drawn cells hold only their wells and taps; the isolbox
+       junctions stay in spice/jabot_amp.spice, sized as the drawn buried
+       layers.
+     - lvs of both drawn cells, tests/test_wells.py
+   * - 20
+     - The sensor's own row, read with VRES1 where the diodes MD1 and MD2
+       take the whole current, reads near zero whatever the replicas do.
+     - medium
+     - The bench holds VRES1 at VDD, where the diodes and MTH conduct
+       nothing and the mirrors stay saturated.
+     - sums_both_devices
+   * - 21
+     - A drawn cell's bench that holds another project cell, which has no
+       layout, fails its row.
+     - medium
+     - Each bench holds its cell alone; biases, gate voltages and held
+       outputs come from kit devices and bench sources.
+     - dc_gain_unchanged, sums_both_devices

@@ -302,3 +302,105 @@ RD stays at 16 k and CD at four plates, which keep the binding phase margin
 2.7 degrees clear at every corner, and the crossing stands in
 signoff/pending.
 
+
+23 Sensor sum uneven at the slow corner
+=======================================
+
+The sensor's own bench (signoff/jabot_sense.toml) read the summed replica
+current with the gate voltages of 25 mA sourced and of 25 mA sunk: 24.2 uA
+and 28.7 uA at typical, 20.8 uA and 30.3 uA at slow (37.2 % apart against
+the 20 % of its row) and 25.9 uA and 27.1 uA at fast. There were two causes.
+
+* The kit's sg13_hv NMOS carries more current for its width in a 0.8 um
+  finger than in MON's 50 um fingers at the same gate voltage: 1.16 times at
+  typical, 1.33 times at slow and 1.06 times at fast near 25 mA. The PMOS
+  replica's excess is a steady 1.08 times at every corner.
+* The cascode MCP (4/0.5, gate at AGND) held SP at 1.22 V at slow, which left
+  MSP 0.28 V from source to drain against the 0.41 V it needs.
+
+Fix: MSN narrowed to 0.7 um, and MCP widened to 20 um in two fingers. The
+row then reads 2.7 % at typical, 9.5 % at slow and 11.5 % at fast on the
+schematic.
+
+24 Wiring coupling into OUT1 in the first stage-2 layout
+========================================================
+
+With the first drawn second stage in the driver, the gain margin at slow
+with 20 nF and 25 mA sunk fell from 10.25 dB (schematic) to 9.74 dB. The
+extraction showed 7.7 fF from CASN to OUT1 and 12.6 fF from OUT1 to VCN,
+because the metal4 spines of these nets ran side by side over the whole cell
+height at 0.7 um spacing. The same capacitors added to the schematic cost
+1.0 dB. 65 fF more on the mirror node D cost 0.17 dB only.
+
+Fix: each spine now runs only between the tracks of its net, the spine pitch
+is 1.5 um, OUT1 lies between the VSS and SUB spines, and the OUT1 gate track
+has VSS next to it. CASN to OUT1 then extracts below 0.1 fF and the gain
+margin reads 10.42 dB with the drawn core.
+
+25 First DRC run of the drawn core
+==================================
+
+The first layouts matched their schematics in LVS once the filter capacitor
+was drawn, and failed the kit's DRC on these rules, each mended in
+layout/jabot_core.tcl:
+
+* M2.d and M3.d: the Metal2 and Metal3 of the via stacks that tie the rings
+  to their spines were 0.3 um squares, under the 0.144 um2 area; they are
+  0.45 um now;
+* NW.f1: the VSS tie ring lay 0.5 um from the isolation ring's n-well, under
+  0.62 um; the isolation ring moved out by 0.5 um;
+* NW.b: the n-well over the PMOS rows left a 0.5 um notch to the isolation
+  ring; it now overlaps the ring;
+* M1.d: the 0.3 um wide bleed MBL has contacts whose Metal1 is under
+  0.09 um2; narrow devices get a Metal1 strap on each contact;
+* LU.b: the centre of a 20 um MOS-capacitor unit lay more than 20 um from a
+  p-well tie; every row now has a tie strip under it.
+
+The filter capacitor CF of the sensor could not be drawn as one 36 um MIM,
+because the kit's generator stops at 30 um; it is four 18 um units, 1.4 %
+more capacitance through their edges. The DC-blocking MOS capacitor MCAP
+became 80/20 in four 20 um units in place of 40/40, the same gate area in a
+square block, which also lowers its channel resistance.
+
+26 Device voltages revisited
+============================
+
+The device-voltage bench (fast corner, +-1.8 V, power-up in 1 us, then a
+1 kHz input twice full scale in the +6 dB range) read 3.54 V from drain to
+source on the threshold source MTH, 3.47 V and 3.44 V on the bias mirrors
+MB5 and MB4 at the end of the rail ramp, 3.39 V on the output pair while the
+output clips, and 3.39 V from gate to drain on the off 0 dB switch. Attempts:
+
+* a cascode MTC (3/1, gate at AGND) between MTH and VRES1, and cascodes MB4C
+  and MB5C (10/1, gates at AGND) between MB4 and MB5 and their diodes: MTH
+  and the bias mirrors stay below 3.3 V, and the largest drain-source
+  voltage falls to 3.39 V, on the output pair;
+* a shunt NMOS (2/0.45) from each feedback resistor's switch end to AGND,
+  on in the range that leaves that end unused: the off switch then sees
+  3.15 V from gate to drain, which meets device_vgd;
+* gate clamps of two diode-connected devices from VDD to GP and from GN to
+  VSS, which cap the output current near 50 mA and keep OUT 0.3 V inside
+  the rails: the output pair then reads 3.32 V, but with its gate clamped
+  the saturated loop drives OUT1 up to 0.5 V, M2 pulls the mirror node D to
+  VSS and the mirror MPD and MPM see 3.37 V from gate to source. The clamps
+  were removed.
+
+The first two are kept. The output pair stays at 3.39 V, because at 3.6 V
+between the rails the device that is off sees the rails less the on
+device's drop whenever the output clips. Keeping it below 3.3 V needs
+cascoded output devices, or a clipping control that holds both the output
+and the loop inside their ranges; device_vds stays in signoff/pending with
+3.39 V.
+
+27 Gain margin at ss transistors with bcs passives, third attempt
+=================================================================
+
+With the drawn core in the driver the crossing of note 22 read 9.57 dB. One
+loop run at that crossing for each of four values of the Ahuja branch's
+resistor RZA and of RZ gave: RZ 28 k, 9.32 dB; RZ 20 k, 9.78 dB; RZA 20 k,
+8.64 dB; RZA 12 k, 10.89 dB. RZA 12 k cost the binding phase margin at fast
+with 20 nF in the +6 dB range (44.7 degrees) and the gain margin at slow
+with 25 mA sunk (9.67 dB). RZA 14 k reads 10.17 dB at the crossing, 46.2
+degrees at fast with 20 nF in the +6 dB range and 10.12 dB at slow with
+25 mA sunk, so RZA is now 14 k. Both margins are thinner than before by
+1.5 degrees and 0.3 dB.

@@ -42,7 +42,7 @@ def main(runs, target):
     for axis in (magnitude, phase):
         axis.grid(True, which="both", alpha=0.3)
     magnitude.set_title("main loop, 0 dB range, tt")
-    figure.text(0.99, 0.01, "schematic, signoff sim loop --corner tt", ha="right", fontsize=7)
+    figure.text(0.99, 0.01, "extracted core, signoff sim loop --corner tt", ha="right", fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

@@ -29,7 +29,7 @@ def main(runs, target):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("voltage (V)")
     axes[0].legend(loc="lower left")
-    figure.text(0.99, 0.01, "schematic, signoff sim tran --corner tt", ha="right", fontsize=7)
+    figure.text(0.99, 0.01, "extracted core, signoff sim tran --corner tt", ha="right", fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

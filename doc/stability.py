@@ -56,7 +56,7 @@ def held_currents(magnitudes):
 
 
 def sim_command(corners, loads, currents, out):
-    return ["signoff", "sim", CONFIG, BENCH, "--schematic", "--samples", "0",
+    return ["signoff", "sim", CONFIG, BENCH, "--samples", "0",
             "--corner", ",".join(corners),
             "--at", f"gain={GAIN}",
             "--at", "cload=" + ",".join(loads),

@@ -27,7 +27,7 @@ T {4u length keeps the 1:1 PMOS mirror accurate} 100 -788 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -780 0 0 {name=MB4 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -810 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 -780 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 620 -750 0 1 {name=l7 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 620 -750 0 1 {name=l7 sig_type=std_logic lab=N4}
 C {devices/lab_pin.sym} 620 -780 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {matches MB3 so both branches carry 4.6 uA} 700 -788 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -620 0 0 {name=MB2 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -50,7 +50,7 @@ T {Cascode bias} 1200 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -780 0 0 {name=MB5 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -810 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 -780 0 0 {name=l20 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1220 -750 0 1 {name=l21 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1220 -750 0 1 {name=l21 sig_type=std_logic lab=N5}
 C {devices/lab_pin.sym} 1220 -780 0 1 {name=l22 sig_type=std_logic lab=VDD}
 T {copy of MB3 feeds the VCN diode} 1300 -788 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -620 0 0 {name=MB6 l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -177,3 +177,16 @@ C {sg13g2_pr/cap_cpara.sym} 1300 660 0 0 {name=Cw8 model=cparasitic C=5f spicepr
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l97 sig_type=std_logic lab=SX}
 C {devices/lab_pin.sym} 1300 690 0 0 {name=l98 sig_type=std_logic lab=VSS}
 T {internal node} 1390 652 0 0 0.2 0.2 {}
+T {Cascodes of the diode feeds} 0 840 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MB4C l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l201 sig_type=std_logic lab=N4}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l202 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l203 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {gate at AGND holds MB4 below 3 V while the rails ramp} 100 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 960 0 0 {name=MB5C l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l205 sig_type=std_logic lab=N5}
+C {devices/lab_pin.sym} 580 960 0 0 {name=l206 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 620 990 0 1 {name=l207 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 620 960 0 1 {name=l208 sig_type=std_logic lab=VDD}
+T {same for MB5} 700 952 0 0 0.2 0.2 {}

@@ -28,10 +28,10 @@ C {sg13g2_pr/cap_cmim.sym} 20 60 0 0 {name=CM1A model=cap_cmim w=72e-6 l=72e-6 m
 C {devices/lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=CZA}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l16 sig_type=std_logic lab=OUT}
 T {CM1A  72x72, three plates: 23.4 pF, carries no VSS ripple into OUT1} 200 45 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=RZA w=1e-6 l=61.6e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=RZA w=1e-6 l=53.9e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l17 sig_type=std_logic lab=CZA}
 C {devices/lab_pin.sym} 660 90 0 0 {name=l18 sig_type=std_logic lab=CASP}
-T {RZA  1/61.6: 16 kOhm, with 1/gm of MC2 the same time constant as RZ} 840 45 0 0 0.25 0.25 {}
+T {RZA  1/53.9: 14 kOhm, with 1/gm of MC2 a little under the RZ time constant, for gain margin with ss devices and bcs passives} 840 45 0 0 0.25 0.25 {}
 T {Ahuja branch to CASN} -60 180 0 0 0.40 0.40 {}
 C {sg13g2_pr/cap_cmim.sym} 20 300 0 0 {name=CM2 model=cap_cmim w=72e-6 l=72e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l5 sig_type=std_logic lab=CASN}

@@ -70,6 +70,18 @@ C {devices/lab_pin.sym} 2980 -640 0 0 {name=l30 sig_type=std_logic lab=SEL6B}
 C {devices/lab_pin.sym} 3020 -610 0 1 {name=l31 sig_type=std_logic lab=RF6}
 C {devices/lab_pin.sym} 3020 -640 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {one 8u finger doubles the SDP resistance} 3100 -648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -800 0 0 {name=H0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -830 0 1 {name=l301 sig_type=std_logic lab=RF0}
+C {devices/lab_pin.sym} 3580 -800 0 0 {name=l302 sig_type=std_logic lab=SEL6}
+C {devices/lab_pin.sym} 3620 -770 0 1 {name=l303 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3620 -800 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {holds the unused 0 dB end at AGND, so the off S0N and S0P never see the full swing} 3700 -808 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -640 0 0 {name=H6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -670 0 1 {name=l305 sig_type=std_logic lab=RF6}
+C {devices/lab_pin.sym} 3580 -640 0 0 {name=l306 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 3620 -610 0 1 {name=l307 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3620 -640 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {same for the unused +6 dB end} 3700 -648 0 0 0.2 0.2 {}
 T {Noise gain network} 0 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RC w=1e-6 l=5.50e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l33 sig_type=std_logic lab=SUM}

@@ -13,11 +13,11 @@ C {devices/opin.sym} -640 -340 0 0 {name=p2 lab=GP}
 C {devices/opin.sym} -640 -300 0 0 {name=p3 lab=GN}
 C {devices/iopin.sym} -640 -260 0 0 {name=p4 lab=CASN}
 C {devices/ipin.sym} -640 -220 0 0 {name=p5 lab=VRES1}
-C {devices/ipin.sym} -640 -180 0 0 {name=p6 lab=VBP}
-C {devices/ipin.sym} -640 -140 0 0 {name=p7 lab=VBN}
-C {devices/ipin.sym} -640 -100 0 0 {name=p8 lab=VCN}
-C {devices/iopin.sym} -640 -60 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -640 -20 0 0 {name=p10 lab=VSS}
+C {devices/ipin.sym} -640 -180 0 0 {name=p6 lab=VBN}
+C {devices/ipin.sym} -640 -140 0 0 {name=p7 lab=VCN}
+C {devices/iopin.sym} -640 -100 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -640 -60 0 0 {name=p9 lab=VSS}
+C {devices/iopin.sym} -640 -20 0 0 {name=p10 lab=SUB}
 T {Transconductor} -60 -300 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -180 0 0 {name=M2 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=D}
@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 620 60 0 0 {name=l18 sig_type=std_logic lab=VRES1}
 C {devices/lab_pin.sym} 660 90 3 0 {name=l19 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {M21  2/1: off at idle; on at 25 mA it brings A to about 0.5 at 1 MHz} 760 45 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 60 0 0 {name=MCAP l=40u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 60 0 0 {name=MCAP l=20u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 1 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 60 0 0 {name=l22 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1300 90 3 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {MCAP  40/40: 7.0 pF DC block} 1400 45 0 0 0.25 0.25 {}
+T {MCAP  80/20 in four 20/20 units: 7.0 pF DC block} 1400 45 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 60 0 0 {name=MBL l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 30 1 0 {name=l65 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1900 60 0 0 {name=l66 sig_type=std_logic lab=VSS}
@@ -70,48 +70,3 @@ C {devices/lab_pin.sym} 620 540 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 660 570 3 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 540 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {MSK  160/2: eight bias units, 35 uA sink} 760 525 0 0 0.25 0.25 {}
-T {Wire loads} -60 660 0 0 0.40 0.40 {}
-C {sg13g2_pr/cap_cpara.sym} 20 780 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l41 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 20 810 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {Cw1  5f: local wiring} 200 765 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 860 780 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 860 750 0 0 {name=l45 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 860 810 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {Cw3  5f: local wiring} 1040 765 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 780 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 750 0 0 {name=l47 sig_type=std_logic lab=OUT1}
-C {devices/lab_pin.sym} 1280 810 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {Cw4  20f: port wiring} 1460 765 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 780 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 750 0 0 {name=l49 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 1700 810 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {Cw5  20f: port wiring} 1880 765 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 20 920 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 20 890 0 0 {name=l51 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 20 950 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {Cw6  20f: port wiring} 200 905 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 440 920 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 440 890 0 0 {name=l53 sig_type=std_logic lab=CASN}
-C {devices/lab_pin.sym} 440 950 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {Cw7  20f: port wiring} 620 905 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 860 920 0 0 {name=Cw8 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 860 890 0 0 {name=l55 sig_type=std_logic lab=VRES1}
-C {devices/lab_pin.sym} 860 950 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {Cw8  20f: port wiring} 1040 905 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 920 0 0 {name=Cw9 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 890 0 0 {name=l57 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1280 950 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {Cw9  20f: port wiring} 1460 905 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 920 0 0 {name=Cw10 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 890 0 0 {name=l59 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1700 950 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {Cw10  20f: port wiring} 1880 905 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 20 1060 0 0 {name=Cw11 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l61 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 20 1090 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {Cw11  20f: port wiring} 200 1045 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 440 1060 0 0 {name=Cw12 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 440 1030 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 1090 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {Cw12  20f: port wiring} 620 1045 0 0 0.25 0.25 {}
