@@ -424,7 +424,9 @@ begin_cell jabot_sense
 set spines      {VSS SN P1 GN AGND SUB S2 SP GP VBP TH VRES1 VDD}
 
 # NMOS: replica mirror common-centroid (A B B A), then the replica and its
-# cascode; dummies at both ends of each row
+# cascode; dummies at both ends of each row. Every gate runs vertically, as
+# the fingers of the output devices will, so the replicas see the same
+# orientation.
 set y [draw_row 0 0 {
     {MMD1  nmos 2   1   1 VSS VSS VSS}
     {MM1A  nmos 2   1   1 P1  P1  VSS}

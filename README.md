@@ -2,7 +2,7 @@
 
 JABOT is a class-AB receiver driver IP for earbud and hearing-aid chips on IHP SG13G2, built from sg13_hv devices alone. It drives a 32 ohm receiver shunted by 5 pF to 20 nF with 10 mW at 1 kHz (0.8 V and 25 mA peak), from split rails of +-1.5 V to +-1.8 V over -20 C to 85 C. The amplifier is inverting, so its inputs stay at AGND, and the GAIN pin selects the 0 dB or +6 dB range by switching rppd feedback resistors.
 
-The core is a three-stage amplifier with nested Miller compensation and dynamic transconductance compensation. A current sensor mirrors both output devices at 1/1000, subtracts a threshold current of three times the idle replica current and turns the excess into the gate voltage of a MOS resistor in the second stage. Above the threshold this resistor and its DC-blocking MOS capacitor divert part of the second stage's signal current at high frequency, so gm2 falls from about 1 mA of output current on as gm3 rises, while the DC gain stays. The outer Miller capacitor is split between a branch into the second stage's input (OUT1) and an Ahuja branch into the input stage's cascode node, and a series RC from OUT1 to VSS damps both Miller loops. Every NMOS sits in an isolated p-well at VSS, so the chip's substrate stays at the DSP's ground.
+The core is a three-stage amplifier with nested Miller compensation and dynamic transconductance compensation. A current sensor mirrors both output devices at 1/1000, subtracts a threshold current of three times the idle replica current and turns the excess into the gate voltage of a MOS resistor in the second stage. Above the threshold this resistor and its DC-blocking MOS capacitor divert part of the second stage's signal current at high frequency, so gm2 falls from about 1 mA of output current on as gm3 rises, while the DC gain stays. The outer Miller capacitor is split between a branch into the second stage's input (OUT1) and an Ahuja branch into the input stage's cascode node, and a series RC from OUT1 to VSS damps both Miller loops. Every NMOS sits in an isolated p-well at VSS, so the chip's substrate stays at the DSP's ground. The second stage and the current sensor, where the technique lives, are drawn in Magic, and every simulation of the driver uses their extracted netlists.
 
 ## 1 Block diagram
 
@@ -19,7 +19,7 @@ The core is a three-stage amplifier with nested Miller compensation and dynamic 
   GAIN --> level shifter (jabot_feedback)            jabot_bias (beta multiplier, start-up) --> every stage
 ```
 
-The leaf cells are xschem schematics in `xschem/`; the amplifier (`spice/jabot_amp.spice`) and the top cell (`spice/jabot.spice`) are SPICE netlists that hold instances only.
+The leaf cells are xschem schematics in `xschem/`; the amplifier (`spice/jabot_amp.spice`) and the top cell (`spice/jabot.spice`) are SPICE netlists that hold instances only. The drawn cells jabot_stage2 and jabot_sense come from one Magic script, `layout/jabot_core.tcl`.
 
 The top cell has the following ports.
 
@@ -35,74 +35,91 @@ The top cell has the following ports.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows, from the schematic netlists with estimated wire loads. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml`, started by `make check` on commit 6e0181d and reproduced unchanged by `.ci/run` on a fresh clone of commit 5c44f33 with an empty HOME, 98 s in all on 8 cores (its values are in `build/signoff/jabot/spec/values.csv`); no figure comes from an extracted layout or from the model yet.
+The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other five cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` in `.ci/run` on a fresh clone of commit 202e909 with an empty HOME, 203 s in all on 8 cores (its values are in `build/signoff/jabot/spec/values.csv`); no figure comes from the model yet. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because five of the seven cells have no layout yet; its notes name those five, and the netlists in its run folders hold the extracted second stage and sensor.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, load power | >= 10 mW | 10.37 mW | tt, both ranges | schematic | met |
-| function, load power | >= 10 mW | 10.36 mW | fast, 0 dB | schematic | met |
-| phase_margin, lowest over every 0 dB crossing | >= 45 deg | 47.7 deg | fast, 20 nF, +6 dB, idle | schematic | met |
-| thd, 1 kHz, 0.8 V peak, 32 ohm and 1 nF | <= -66 dB | -75.7 dB | slow, 0 dB | schematic | met |
-| psrr_positive, 1 kHz | >= 60 dB | 72.6 dB | slow | schematic | met |
-| psrr_negative, 1 kHz | >= 60 dB | 63.96 dB | slow | schematic | met |
-| noise, 20 Hz to 20 kHz | <= 14 uVrms | 11.0 uVrms | fast | schematic (.noise) | met |
-| offset, +6 dB, 30 mismatch samples | <= 10 mV | 4.16 mV | tt | schematic | met |
-| quiescent_current | <= 450 uA | 310 uA | tt | schematic | met |
+| function_tt, load power | >= 10 mW | 10.37 mW | tt, both ranges | extracted core | met |
+| function, load power | >= 10 mW | 10.36 mW | fast, 0 dB | extracted core | met |
+| phase_margin, lowest over every 0 dB crossing | >= 45 deg | 46.2 deg | fast, 20 nF, +6 dB, idle | extracted core | met |
+| thd, 1 kHz, 0.8 V peak, 32 ohm and 1 nF | <= -66 dB | -75.7 dB | slow, 0 dB | extracted core | met |
+| psrr_positive, 1 kHz | >= 60 dB | 72.5 dB | slow | extracted core | met |
+| psrr_negative, 1 kHz | >= 60 dB | 63.9 dB | slow | extracted core | met |
+| noise, 20 Hz to 20 kHz | <= 14 uVrms | 11.0 uVrms | fast | extracted core (.noise) | met |
+| offset, +6 dB, 30 mismatch samples | <= 10 mV | 3.41 mV | tt | extracted core | met |
+| quiescent_current | <= 450 uA | 308 uA | tt | extracted core | met |
 | model_thd | <= 3 dB | not built | | model | pending |
-| startup, reference within 10 % | <= 100 us | 1.52 us | slow, 1 us ramp | schematic | met |
-| gain_margin (own) | >= 10 dB | 10.3 dB | slow, 20 nF, 0 dB, 25 mA sunk | schematic | met |
-| phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 49.6 deg | fast, +6 dB, idle | schematic | met |
-| held_step_1n_before / after, 10 mV step, 2.5 and 8 mA held both ways (own) | <= 1 mV | 1.4e-6 mV | slow | schematic | met |
-| held_step_20n_before / after, idle and 25 mA held both ways (own) | <= 1 mV | 2.3e-6 mV | fast | schematic | met |
-| mismatch_loop, idle 20 nF, 10 samples (own) | >= 45 deg | 58.7 deg | slow, 0 dB | schematic | met |
-| gain_error (own) | <= 0.1 % | 0.0043 % | slow, +6 dB | schematic | met |
-| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 21.5 % | fast, +6 dB | schematic | met |
-| step_20n_ringing (own) | <= 2 mV | 0.001 mV | slow, +6 dB | schematic | met |
-| startup_quiet, output after power-up (own) | <= 1 mV | 7e-7 mV | slow | schematic | met |
-| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.52 us | slow, 1 us ramp | schematic | met |
-| startup_skew_quiet (own) | <= 1 mV | 2e-7 mV | slow | schematic | met |
-| device_vgs, power-up and overload (own) | <= 3.3 V | 3.01 V | fast | schematic | met |
-| device_vds, power-up and overload (own) | <= 3.3 V | 3.53 V | fast | schematic | missed, pending |
-| device_vgd, power-up and overload (own) | <= 3.3 V | 3.39 V | fast | schematic | missed, pending |
-| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.031 uA | fast | schematic | met |
-| adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | schematic | met |
-| adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.52 | tt | schematic | met |
-| offset_bias_state (own) | 0.03 V to 0.1 V | 0.061 V to 0.066 V | tt, 30 samples | schematic | met |
-| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -5.1 dB | fast | schematic | reported |
-| phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | 10.4 deg | slow, 20 nF, 0 dB, 25 mA sourced | schematic | reported |
+| startup, reference within 10 % | <= 100 us | 1.52 us | slow, 1 us ramp | extracted core | met |
+| gain_margin (own) | >= 10 dB | 10.1 dB | slow, 20 nF, 0 dB, 25 mA sunk | extracted core | met |
+| phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 48.2 deg | fast, +6 dB, idle | extracted core | met |
+| held_step_1n_before / after, 10 mV step, 2.5 and 8 mA held both ways (own) | <= 1 mV | 2.5e-6 mV | slow | extracted core | met |
+| held_step_20n_before / after, idle and 25 mA held both ways (own) | <= 1 mV | 2.9e-6 mV | slow | extracted core | met |
+| mismatch_loop, idle 20 nF, 10 samples (own) | >= 45 deg | 55.9 deg | slow, 0 dB | extracted core | met |
+| gain_error (own) | <= 0.1 % | 0.0043 % | slow, +6 dB | extracted core | met |
+| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 22.7 % | fast, +6 dB | extracted core | met |
+| step_20n_ringing (own) | <= 2 mV | 0.0018 mV | slow, +6 dB | extracted core | met |
+| startup_quiet, output after power-up (own) | <= 1 mV | 9e-7 mV | slow | extracted core | met |
+| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.52 us | slow, 1 us ramp | extracted core | met |
+| startup_skew_quiet (own) | <= 1 mV | 3e-7 mV | slow | extracted core | met |
+| device_vgs, power-up and overload (own) | <= 3.3 V | 3.02 V | fast | extracted core | met |
+| device_vds, power-up and overload (own) | <= 3.3 V | 3.39 V | fast | extracted core | missed, pending |
+| device_vgd, power-up and overload (own) | <= 3.3 V | 3.15 V | fast | extracted core | met |
+| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.023 uA | fast | extracted core | met |
+| adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | extracted core | met |
+| adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.51 | tt | extracted core | met |
+| offset_bias_state (own) | 0.03 V to 0.1 V | 0.060 V to 0.066 V | tt, 30 samples | extracted core | met |
+| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -5.2 dB | fast | extracted core | reported |
+| phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | -5.0 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | reported |
 | dynamic_range, psrr_20k (stretch) | | not built | | model | pending |
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (2.35 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The planted fault `sensor_replica_wide` (an NMOS sensor replica drawn ten times too wide) is caught by adjustment_idle, which reads 0.76 at the fast corner with it. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA (10.4 degrees at slow with the current sourced), where the driver with the sensor keeps 47.7 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (3.5 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The only missed row, device_vds, is 3.39 V across the output pair while the output clips at the fast corner's 3.6 V between the rails (doc/failures.rst, notes 15 and 26). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is caught by adjustment_idle. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 46 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
-`make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the three corners, 204 cases on commit 59052f4 (doc/stability.rst). No case shows more than 1 mV peak to peak before or after the step (the largest is 4.7e-5 mV), and no operating point needed ngspice's transient fallback. `make local` records the return ratios of the three Miller branches at 1 nF (doc/local_loops.rst).
+`make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the three corners, 204 cases with the extracted core, on commit 9b0ed5a (doc/stability.rst; the tree held only the regenerated crossings document). No case shows more than 1 mV peak to peak before or after the step (the largest is 5.5e-6 mV), and no operating point needed ngspice's transient fallback. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
-`make crossings` ran idle, psrr and the idle 20 nF loop once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) on commit 94bcaa8 (doc/crossings.rst). Every figure meets its limit except the gain margin with ss transistors and bcs passives, 9.80 dB against the project's 10 dB, which stands in `signoff/pending`. The lowest figures there are 63.1 dB of rejection from VSS (ss at 85 C), 51.5 degrees of phase margin (ff at 85 C and +-1.5 V) and 381 uA of supply current (ff at 85 C).
+`make crossings` ran idle, psrr and the idle 20 nF loop once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) with the extracted core, on commit 9b0ed5a (doc/crossings.rst). Every figure meets its limit. The lowest are 63.05 dB of rejection from VSS (ss at 85 C), 50.2 degrees of phase margin (ff at 85 C and +-1.5 V) and 10.17 dB of gain margin (ss transistors with bcs passives), and the highest supply current is 379 uA (ff at 85 C).
 
-The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 59052f4).
+The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 0b8d154).
 
 ![1 kHz transient](doc/figures/tran.png)
 
-The loop gain and phase of the 0 dB range at typical with 5 pF, 1 nF and 20 nF, idle, at 8 mA and at 25 mA, are shown below (`make plots`, run on commit 59052f4).
+The loop gain and phase of the 0 dB range at typical with 5 pF, 1 nF and 20 nF, idle, at 8 mA and at 25 mA, are shown below (`make plots`, run on commit 0b8d154).
 
 ![Loop gain](doc/figures/loop.png)
 
-The held-current step with 1 nF and 8 mA sunk at typical is shown below before the mend (the landed commit 9bdc8f7) and after it (`make heldstep-plot`). Before, the driver leaves its operating point about 3 us into the run and oscillates at 14.8 MHz with 280 mV peak to peak; after, it settles.
+The held-current step with 1 nF and 8 mA sunk at typical is shown below before the mend (the landed commit 9bdc8f7) and after it, on schematic netlists (`make heldstep-plot`, run on commit 59052f4). Before, the driver leaves its operating point about 3 us into the run and oscillates at 14.8 MHz with 280 mV peak to peak; after, it settles.
 
 ![Held-current step](doc/figures/heldstep.png)
 
-## 3 Use
+## 3 Layout
+
+The second stage and the current sensor are drawn by `layout/jabot_core.tcl` from the kit's Magic device generators (`make layout`). Each cell is a stack of device rows: NMOS rows at the bottom in a p-well isolated by the buried n-layer and an n-well ring at VDD, and PMOS rows above in that n-well. The p-well has a VSS tie ring, every row has a tie strip under it, and a SUB tie ring surrounds the cell. Source and drain contacts run down on Metal2 to Metal3 tracks below their row, gates run up to tracks above it, and each net's tracks meet on its own vertical Metal4 spine at the right, where the ports are labelled. The second stage's 1:8 mirror is common-centroid with the diode in the middle, the shunt MOS resistor M21 is a matched pair, and the DC-blocking MOS capacitor is four 20/20 units next to it. The sensor's replica mirror is common-centroid (A B B A), its replicas have the output devices' orientation, and its 2 pF filter capacitor is four MIM units above the cell, away from the mirrors. Matched rows end in dummies.
+
+Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.toml` and `signoff/jabot_sense.toml`, with its locked row and a bench that holds that cell alone, fed by kit devices and bench sources. Both end in SIGNOFF PASS in `.ci/run` on commit 202e909: zero errors in the kit's KLayout DRC, an LVS match in Magic and netgen, and their rows met at every corner on the extracted cell. The table below gives their figures from that run.
+
+| Cell | Area | Wiring capacitance | Row | Limit | Worst, extracted |
+|---|---|---|---|---|---|
+| jabot_stage2 | 9098 um2 (77.9 um x 101.2 um buried layer) | 425 fF | dc_gain_unchanged | <= 0.1 dB | 1.5e-7 dB (slow) |
+| jabot_sense | 5374 um2 (45.5 um x 48.5 um buried layer, MIM above it) | 130 fF | sums_both_devices | <= 20 % | 11.5 % (fast) |
+
+The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 0b8d154).
+
+![Layout](doc/figures/layout.png)
+
+## 4 Use
 
 Two commands do all the set-up on a fresh machine and then the work:
 
 ```
 make demo     # netlists, then the 1 kHz transient at typical in both ranges: load power, THD, doc/figures/tran.png
-make check    # netlists, pytest, signoff run on every configuration in signoff/, then signoff/pending
+make check    # netlists, layout, pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
 `.ci/run` installs what CI needs and calls `make check`. The following targets run outside CI and record their results.
 
 | Target | Runs | Writes |
 |---|---|---|
+| `make layout` | layout/jabot_core.tcl in Magic | build/layout/jabot_stage2.gds and jabot_sense.gds |
+| `make layout-plot` | KLayout's Python module on the GDS | doc/figures/layout.png |
 | `make plots` | loop bench at typical | doc/figures/loop.png |
 | `make heldstep-plot` | held-current step on commit 9bdc8f7 and on this tree | doc/figures/heldstep.png |
 | `make stability` | held-current step at 17 currents, 4 loads and 3 corners | doc/stability.rst |
@@ -110,17 +127,18 @@ make check    # netlists, pytest, signoff run on every configuration in signoff/
 | `make local` | return ratios of the three Miller branches at 1 nF | the run folders under build/, summarised in doc/local_loops.rst |
 | `make afactor` | A against held output current at three corners | the run folders under build/ |
 
-The project needs these tools on the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 (with the packages in `requirements.txt`) and `signoff`, the sign-off command. `signoff run` simulates every bench of `signoff/jabot.toml` at every corner, holds each figure to the locked limits in `signoff/jabot.limits.toml` and plants each [[fault]] in a copy of the project. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. The locked limits of the drawn cells, `signoff/jabot_stage2.limits.toml` and `signoff/jabot_sense.limits.toml`, are copied unchanged; their configurations come with the drawn core.
+The project needs these tools on the machine: ngspice, xschem, Magic, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 (with the packages in `requirements.txt`), a Python with KLayout's module for `make layout-plot` (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`) and `signoff`, the sign-off command, which brings KLayout's DRC and netgen. `signoff run` simulates every bench of a configuration at every corner, holds each figure to the locked limits, checks DRC and LVS of the drawn cells and plants each [[fault]] in a copy of the project. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## 4 Files
+## 5 Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: jabot_bias, jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback |
 | `spice/` | amplifier with its well junctions, and top cell, instances only |
-| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, local, devvolt, outstage, afactor, afactor_sweep), their post scripts and the bench copies of the amplifier |
+| `layout/` | Magic script that draws jabot_stage2 and jabot_sense |
+| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, local, devvolt, outstage, afactor, afactor_sweep, stage2_gain, sense_sum), their post scripts and the bench copies of the amplifier |
 | `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer, and the runner of the sweeps outside CI; `benches/devvolt.py` flattens the netlist for device voltages |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the driver and the two drawn cells), the locked limits and the pending list |
 | `crossings/` | configuration with the mixed corners of the crossings run, kept out of CI |
-| `tests/` | pytest tests of the measurement code, the sweep runner and rppd noise; `tests/cases/` holds their inputs, `tests/faults/` the planted fault |
+| `tests/` | pytest tests of the measurement code, the sweep runner, rppd noise and the well boxes; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `doc/` | design review table, design failures, stability, local-loop and crossings tables, plot scripts and figures |
