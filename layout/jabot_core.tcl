@@ -72,6 +72,10 @@ proc place_device {name type w l nf x y} {
     set device($name) [list $type $w $l $nf [snap $x] [snap $y]]
 }
 
+# The offsets below are those of the kit's generator for sg13_hv devices
+# with the gate contacted on top only; a generator that draws otherwise shows
+# in DRC and LVS.
+
 # diffusion columns (source and drain metal2), index 0 to nf
 proc column_x {name k} {
     global device
