@@ -17,7 +17,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings heldstep-plot clean
+.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings sweeps heldstep-plot clean
 
 all: netlist layout
 
@@ -71,8 +71,9 @@ demo: netlist
 	signoff sim signoff/jabot.toml thd --corner tt
 	$(PYTHON) doc/plot_tran.py build/signoff/jabot.sim.tran/spec/tran doc/figures/tran.png
 
-plots: netlist
-	signoff sim signoff/jabot.toml loop --corner tt --samples 0
+plots: netlist layout
+	signoff sim signoff/jabot.toml loop --corner tt --samples 0 --at gain=1 \
+	    --at cload=5p,1n,20n --at iload=0,25m
 	$(PYTHON) doc/plot_loop.py build/signoff/jabot.sim.loop/spec/loop doc/figures/loop.png
 
 heldstep-plot: netlist
@@ -83,7 +84,7 @@ afactor: netlist
 	cat build/signoff/jabot.sim.afactor_sweep/spec/afactor_sweep/*/afactor.dat
 
 # ----------------------------------------------------------------------------
-# sweeps outside CI: local loops, held-current steps, crossings of the ranges
+# sweeps outside CI: local loops, held-current steps, crossings, model sweeps
 # ----------------------------------------------------------------------------
 
 local: netlist
@@ -95,6 +96,9 @@ stability: netlist
 
 crossings: netlist
 	$(PYTHON) doc/crossings.py
+
+sweeps: netlist layout
+	$(PYTHON) doc/model_sweeps.py
 
 # ----------------------------------------------------------------------------
 # checks: tests, sign-off of every configuration, open items

@@ -404,3 +404,42 @@ with 25 mA sunk (9.67 dB). RZA 14 k reads 10.17 dB at the crossing, 46.2
 degrees at fast with 20 nF in the +6 dB range and 10.12 dB at slow with
 25 mA sunk, so RZA is now 14 k. Both margins are thinner than before by
 1.5 degrees and 0.3 dB.
+
+28 The model's first THD missed the range switches
+==================================================
+
+The model's first harmonic balance held only the output stage's static
+transfer and gate charge, and gave -112.6 dB at typical in the +6 dB range
+against -87.0 dB on the transistors. Its odd harmonics matched the
+transistors' within 1 dB; its second harmonic was 40 dB low. One transistor
+run with the switches of jabot_feedback replaced by linear resistors read
+-112.1 dB, so the second harmonic comes from the CMOS switches in series
+with the feedback resistors. Each carries the full resistor current in
+triode at SUM, where the NMOS and PMOS second-order terms (K V^2 / 2 of
+opposite sign) cancel only when their K are equal; the PMOS at twice the
+NMOS width has about 0.7 of its K. The model bench now traces each feedback
+path's DC current with SUM at AGND, and the harmonic balance carries the
+paths' curvature: -86.99 dB against -87.02 dB at typical, and within
+0.04 dB at every corner.
+
+The driver's THD, -78.2 dB at slow in the +6 dB range and -75.7 dB in the
+0 dB range, is set by this term, not by the output stage, whose own
+distortion is near -112 dB. Switches with equal NMOS and PMOS K would remove
+most of it; the THD row has 9.7 dB of margin, so the switches stand.
+
+29 The model's first positive-rail rejection missed the Ahuja branch
+====================================================================
+
+The model's first PSRR from VDD at 1 kHz read 118 dB against 74.3 dB on the
+transistors (typical, 0 dB range). In the transistor run SUM carried
+1.0e-4 of the VDD ripple in quadrature, an input error, while the input
+stage's own short-circuit current into OUT1 was 150 times too small to give
+it. The cascode bias VCP follows VDD, and with it CASP, by 0.24 V a volt;
+in the driver CASP drives the 23 pF Ahuja branch to OUT, and the branch's
+current (35 nA a volt at 1 kHz) is taken from the cascode's current into
+OUT1. The block runs held CASP open and missed it. The input stage's and
+the second stage's runs now record the open voltage of CASP and CASN on
+each rail, and the model drives each cascode node from it through the node's
+impedance; the gates are held to their own rails in the rail runs, as the
+class-AB loop holds them. The model then reads 73.9 dB and 64.9 dB against
+74.3 dB and 65.4 dB, and within 0.5 dB at every corner.
