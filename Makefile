@@ -17,7 +17,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings sweeps heldstep-plot clean
+.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings sweeps datasheet heldstep-plot clean
 
 all: netlist layout
 
@@ -99,6 +99,12 @@ crossings: netlist
 
 sweeps: netlist layout
 	$(PYTHON) doc/model_sweeps.py
+
+# datasheet from a whole sign-off run (make check, or .ci/run in a clone)
+RUNS   ?= build/signoff
+COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUNS) $(COMMIT)
 
 # ----------------------------------------------------------------------------
 # checks: tests, sign-off of every configuration, open items

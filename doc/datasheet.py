@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# datasheet.py   JABOT datasheet from a sign-off run
+# ---------------------------------------------------------------------------
+"""Writes doc/datasheet.rst from the values of a whole sign-off run and the
+model sweeps' records (make datasheet RUNS=... COMMIT=...)."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jabot.sim import ROOT, heading, load_config, paragraph, simple_table  # noqa: E402
+
+CONFIGS = ("jabot", "jabot_stage2", "jabot_sense")
+PINS = (
+    ("IN", "input", "signal input, referred to AGND, driven through up to 100 ohm"),
+    ("OUT", "output", "receiver output"),
+    ("GAIN", "input", "range select referred to AGND: below 0.3 V 0 dB, above 1.0 V +6 dB"),
+    ("AGND", "supply", "analog ground, 0 V"),
+    ("VDD", "supply", "positive rail, 1.5 V to 1.8 V"),
+    ("VSS", "supply", "negative rail, -1.5 V to -1.8 V"),
+    ("SUB", "supply", "the chip's p-substrate, at the DSP's ground; junction leakage only"),
+)
+CONDITIONS = (
+    ("Rails", "+-1.5 V to +-1.8 V (VDD and VSS about AGND)"),
+    ("Temperature", "-20 C to 85 C"),
+    ("Load", "32 ohm receiver shunted by 5 pF to 20 nF (16 ohm in the sweeps)"),
+    ("Ranges", "0 dB (Rf = Rin = 20 kohm) and +6 dB (Rf = 40 kohm), inverting"),
+    ("Rated output", "0.8 V peak, 25 mA peak, 10 mW into 32 ohm at 1 kHz"),
+    ("Devices", "sg13_hv MOS, rppd resistors and cmim capacitors of IHP SG13G2"),
+)
+CORNERS = (
+    "tt is tt transistors, +-1.65 V, 27 C and typical passives; slow is ss, "
+    "+-1.5 V, -20 C, wcs rppd and cmim; fast is ff, +-1.8 V, 85 C, bcs rppd "
+    "and cmim.")
+FIGURES = (
+    ("tran", "1 kHz transient at 0.8 V peak into 32 ohm || 1 nF in both ranges, tt "
+             "(make demo)", "extracted core"),
+    ("loop", "main loop gain and phase in the +6 dB range at 5 pF, 1 nF and 20 nF, idle "
+             "and with 25 mA sunk, tt (make plots)", "extracted core"),
+    ("afactor", "adjustment factor A against output current, and p2 and GBW of the "
+                "technique's equations with gm2 scaled by A (make sweeps)", "model"),
+    ("thdn_level", "THD+N against output level at 32 ohm and 16 ohm with 1 nF, model, with "
+                   "the transistor driver's THD at five levels (make sweeps)",
+     "model and extracted core"),
+    ("thdn_load", "THD+N against output level for 16 ohm and 32 ohm with 5 pF, 1 nF and "
+                  "20 nF (make sweeps)", "model"),
+    ("psrr_noise", "supply rejection from either rail (model) and output noise density "
+                   "(.noise) against frequency (make sweeps)", "model and extracted core"),
+    ("layout", "the drawn second stage and current sensor (make layout-plot)",
+     "layout"),
+)
+
+
+def read_values(path):
+    with open(path) as stream:
+        return list(csv.DictReader(stream))
+
+
+def number(text):
+    value = float(text)
+    return f"{value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.3g}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return ", ".join(parts)
+
+
+def worst_of(row, entries):
+    """The entry that sits closest to failing the row."""
+    if "min" in row and "max" not in row:
+        return min(entries, key=lambda entry: float(entry["value"]))
+    if "max" in row and "min" not in row:
+        return max(entries, key=lambda entry: float(entry["value"]))
+    middle = (row["min"] + row["max"]) / 2
+    return max(entries, key=lambda entry: abs(float(entry["value"]) - middle))
+
+
+def meets(row, value):
+    return (("min" not in row or value >= row["min"])
+            and ("max" not in row or value <= row["max"]))
+
+
+def source_of(config, row):
+    if config != "jabot":
+        return "extracted layout"
+    if row["name"] == "model_thd":
+        return "model against extracted core"
+    if row["figure"].startswith("model."):
+        return "model"
+    return "extracted core"
+
+
+def figure_table(runs, commit):
+    lines = []
+    missing = []
+    for config in CONFIGS:
+        _, rows = load_config(f"signoff/{config}.toml")
+        values = read_values(Path(runs) / config / "spec/values.csv")
+        ordered = sorted(rows.values(), key=lambda row: not row["file"].endswith(".limits.toml"))
+        table = []
+        for row in ordered:
+            entries = [entry for entry in values if entry["row"] == row["name"]]
+            if not entries:
+                missing.append(f"{config}: {row['name']}")
+                table.append((row["name"], limit_text(row), "", "not measured", "",
+                              source_of(config, row), "missing"))
+                continue
+            typical = [entry for entry in entries if entry["where"].split()[0] == "tt"]
+            worst = worst_of(row, entries)
+            value = float(worst["value"])
+            status = "met" if meets(row, value) else "missed"
+            if row.get("stretch"):
+                status += ", stretch"
+            own = "" if row["file"].endswith(".limits.toml") else " (own)"
+            table.append((row["name"] + own, f"{limit_text(row)} {row.get('unit', '')}".strip(),
+                          number(worst_of(row, typical)["value"]) if typical else "",
+                          f"{number(worst['value'])} ({worst['where']})",
+                          source_of(config, row), status))
+        lines += heading(f"Configuration {config}", "-") + [""]
+        lines += simple_table(("Row", "Limit", "Typical", "Worst (where)", "Source", "Status"),
+                              table) + [""]
+    if missing:
+        raise SystemExit("datasheet: no value for " + ", ".join(missing))
+    return lines
+
+
+def model_table():
+    rows = []
+    with open(ROOT / "doc/sweeps/thd_transistor.csv") as stream:
+        records = [line for line in stream if not line.startswith("#")]
+    for record in csv.DictReader(records):
+        rows.append((record["range"], record["peak_v"], record["level_dbv"],
+                     record["thd_transistor_db"] or "failed", record["thd_model_db"] or "failed"))
+    return simple_table(("Range", "Peak (V)", "Level (dBV)", "Transistors (dB)", "Model (dB)"),
+                        rows, right=(1, 2, 3, 4))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", help="folder of the sign-off runs, such as build/signoff")
+    parser.add_argument("commit", help="the commit that the runs were made on")
+    parser.add_argument("--run-name", default=".ci/run on a fresh clone",
+                        help="how the runs were made")
+    options = parser.parse_args()
+    run = f"{options.run_name} of commit {options.commit}"
+
+    lines = [".. Generated by doc/datasheet.py (make datasheet). Do not edit by hand.", ""]
+    lines += heading("JABOT class-AB receiver driver", "=", over=True) + [""]
+    lines += paragraph(
+        "JABOT drives an earbud or hearing-aid receiver from an audio DAC on IHP SG13G2. "
+        "It is an inverting three-stage amplifier with nested Miller compensation and "
+        "dynamic transconductance compensation: a current sensor mirrors both output "
+        "devices and, as their current grows, turns on a MOS resistor that lowers the "
+        "second stage's transconductance at high frequency and leaves its DC gain. The "
+        "output stage is class AB with a floating translinear control; every device is "
+        "an sg13_hv device, and every NMOS sits in an isolated p-well at VSS.") + [""]
+
+    lines += heading("Pins", "=") + [""]
+    lines += simple_table(("Pin", "Direction", "Function"), PINS) + [""]
+    lines += heading("Operating conditions", "=") + [""]
+    lines += simple_table(("Condition", "Range"), CONDITIONS) + [""]
+
+    lines += heading("Figures", "=") + [""]
+    lines += paragraph(
+        f"Every figure below comes from {run}: `signoff run` on each configuration, "
+        "whose values the run keeps in build/signoff/NAME/spec/values.csv. Typical is "
+        "the worst value at the tt corner, and Worst the worst over the tt, slow and fast "
+        "corners and every condition of the row. " + CORNERS + " Source names the "
+        "netlist: extracted core is the whole transistor driver with the second stage "
+        "and the sensor extracted from their layout (devices and wiring capacitance) and "
+        "the other five cells as schematics with estimated wire loads; extracted layout "
+        "is a drawn cell alone; model is the Python model, built at each corner from "
+        "block runs of the same netlists. Stretch rows gate nothing.") + [""]
+    lines += figure_table(options.runs, options.commit)
+
+    lines += heading("Model against transistors", "=") + [""]
+    lines += paragraph(
+        "The model (model/jabot_model.py) solves the nodal equations of the three-stage "
+        "amplifier at each harmonic, with the output stage's static transfer, its gate "
+        "charge and the feedback switches' curvature, by harmonic balance. Its 1 kHz THD "
+        "at 0.8 V peak in the +6 dB range is within 0.05 dB of the transistors' at every "
+        "corner (model_thd above). The table below compares it over level at tt, from "
+        "the sweeps of doc/sweeps.rst. The THD at this level is set by the CMOS range "
+        "switches' second-order term; the amplifier's own distortion is near -112 dB "
+        "(doc/failures.rst, note 28).") + [""]
+    lines += model_table() + [""]
+
+    lines += heading("Curves", "=") + [""]
+    for name, caption, source in FIGURES:
+        lines += [f".. figure:: figures/{name}.png", ""]
+        lines += ["   " + line for line in paragraph(f"{caption}; {source}. Each plot names "
+                                                     "its commit at its foot.")] + [""]
+    (ROOT / "doc/datasheet.rst").write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
