@@ -103,8 +103,9 @@ sweeps: netlist layout
 # datasheet from a whole sign-off run (make check, or .ci/run in a clone)
 RUNS   ?= build/signoff
 COMMIT ?= $(shell git rev-parse --short HEAD)
+PLOTS  ?= $(COMMIT)
 datasheet:
-	$(PYTHON) doc/datasheet.py $(RUNS) $(COMMIT)
+	$(PYTHON) doc/datasheet.py $(RUNS) $(COMMIT) $(PLOTS)
 
 # ----------------------------------------------------------------------------
 # checks: tests, sign-off of every configuration, open items

@@ -133,6 +133,43 @@ def figure_table(runs, commit):
     return lines
 
 
+MODEL_FIGURES = (
+    ("thd_db", "1 kHz THD, model, +6 dB, 0.8 V peak (dB)"),
+    ("thd_transistor_db", "1 kHz THD, transistors, same run (dB)"),
+    ("thd_amplifier_db", "1 kHz THD, model with linear feedback network (dB)"),
+    ("noise_uv", "output noise 20 Hz to 20 kHz, 0 dB (uVrms)"),
+    ("noise_a_uv", "output noise A-weighted, 0 dB (uVrms)"),
+    ("dr_a_db", "A-weighted dynamic range at 0.8 V peak, 0 dB (dB)"),
+    ("psrr_positive_1k_db", "PSRR from VDD at 1 kHz, 0 dB (dB)"),
+    ("psrr_negative_1k_db", "PSRR from VSS at 1 kHz, 0 dB (dB)"),
+    ("psrr_20k_db", "worse rail's PSRR at 20 kHz, 0 dB (dB)"),
+    ("pm_idle_deg", "phase margin, +6 dB, 1 nF, idle (deg)"),
+    ("pm_25m_deg", "phase margin, +6 dB, 1 nF, 25 mA sourced (deg)"),
+    ("gbw_idle_hz", "GBW of equation 6 (Hz)"),
+    ("p2_idle_hz", "p2 at idle, equation 4 (Hz)"),
+    ("adjustment_25m", "A at 25 mA sourced, 1 MHz"),
+)
+
+
+def model_corners(runs):
+    """The model bench's printed figures at each corner of the run."""
+    figures = {}
+    for corner in ("tt", "slow", "fast"):
+        log = Path(runs) / "jabot/spec/model" / corner / "command.log"
+        printed = {}
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if value:
+                printed[name.strip()] = value.strip()
+        figures[corner] = printed
+    rows = []
+    for name, words in MODEL_FIGURES:
+        if any(name not in figures[corner] for corner in figures):
+            raise SystemExit(f"datasheet: the model bench printed no {name}")
+        rows.append((words, *(number(figures[corner][name]) for corner in figures)))
+    return simple_table(("Figure", "tt", "slow", "fast"), rows, right=(1, 2, 3))
+
+
 def model_table():
     rows = []
     with open(ROOT / "doc/sweeps/thd_transistor.csv") as stream:
@@ -148,6 +185,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="folder of the sign-off runs, such as build/signoff")
     parser.add_argument("commit", help="the commit that the runs were made on")
+    parser.add_argument("plots", help="the commit that the plots were made on")
     parser.add_argument("--run-name", default=".ci/run on a fresh clone",
                         help="how the runs were made")
     options = parser.parse_args()
@@ -193,12 +231,18 @@ def main():
         "switches' second-order term; the amplifier's own distortion is near -112 dB "
         "(doc/failures.rst, note 28).") + [""]
     lines += model_table() + [""]
+    lines += paragraph(
+        f"The model bench's own figures at each corner, from the same {run}, follow. "
+        "The transistor THD is the bench's own transient; the noise is its own .noise "
+        "run of the driver, which the model integrates flat and A-weighted.") + [""]
+    lines += model_corners(options.runs) + [""]
 
     lines += heading("Curves", "=") + [""]
+    lines += paragraph(f"The plots were made on commit {options.plots}, whose circuits "
+                       f"are those of commit {options.commit}.") + [""]
     for name, caption, source in FIGURES:
         lines += [f".. figure:: figures/{name}.png", ""]
-        lines += ["   " + line for line in paragraph(f"{caption}; {source}. Each plot names "
-                                                     "its commit at its foot.")] + [""]
+        lines += ["   " + line for line in paragraph(f"{caption}; {source}.")] + [""]
     (ROOT / "doc/datasheet.rst").write_text("\n".join(lines))
 
 

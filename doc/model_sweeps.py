@@ -22,7 +22,7 @@ from jabot.sim import (ROOT, heading, origin, paragraph, run_section,  # noqa: E
 
 OUT     = "build/sweeps"
 RUN     = ROOT / OUT / "spec/sweeps/tt"
-RECORDS = ("thdn_level", "thd_transistor", "poles", "loop", "psrr", "noise")
+RECORDS = ("thdn_level", "thd_transistor", "static", "poles", "loop", "psrr", "noise")
 FIGURES = ROOT / "doc/figures"
 CAPS    = {"5e-12": "5 pF", "1e-09": "1 nF", "2e-08": "20 nF"}
 
@@ -162,8 +162,15 @@ def document(record, command, failures):
         "resistive load, and sweeps it. The transistor driver's THD at five output "
         "levels comes from transient runs in the same bench. THD+N adds the output "
         "noise from .noise, integrated flat from 20 Hz to 20 kHz in each range, to the "
-        "harmonics 2 to 20. A sweep stops at the first level the model cannot reach; "
-        "that level's reason is kept below, and is where the output clips.") + [""]
+        "harmonics 2 to 20. A sweep stops at the first level whose output current "
+        "leaves the static transfer of stages 2 and 3, and that level's reason is kept "
+        "below. The static transfer is traced by a DC servo as near the rails as it "
+        "converges; where OUT stopped following its target before the sweep's span, "
+        "the end is the output stage's own limit, and the level is where it clips.") + [""]
+    rows = [(f"{float(r['load_ohm']):g} ohm", r["span_v"], r["out_low_v"], r["out_high_v"],
+             r["ended_by"]) for r in read("static")]
+    lines += simple_table(("Load", "Sweep span (V)", "OUT lowest (V)", "OUT highest (V)",
+                           "Ended by"), rows, right=(1, 2, 3)) + [""]
 
     lines += heading("Model against transistors", "=") + [""]
     rows = [(r["range"], r["peak_v"], r["level_dbv"], r["thd_transistor_db"] or "failed",
@@ -177,7 +184,8 @@ def document(record, command, failures):
 
     lines += heading("Highest level", "=") + [""]
     lines += paragraph("The highest output level of each sweep at which the model "
-                       "held the output (2 dB steps), and the reason at the next step.") + [""]
+                       "held the output (0.5 dB steps above -10 dBV), and the reason at "
+                       "the next step.") + [""]
     rows = []
     levels = read("thdn_level")
     for name in ("0 dB", "+6 dB"):

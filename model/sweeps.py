@@ -21,7 +21,7 @@ from jabot.measure import loop_margins  # noqa: E402
 RESISTIVE   = (16.0, 32.0)
 CAPACITIVE  = (5e-12, 1e-9, 20e-9)
 RANGES      = (0, 1)
-LEVELS_DBV  = np.arange(-60.0, 12.0, 2.0)
+LEVELS_DBV  = np.concatenate([np.arange(-60.0, -10.0, 2.0), np.arange(-10.0, 6.01, 0.5)])
 TRANSISTOR_PEAKS_V = (0.1, 0.2, 0.4, 0.8, 1.0)
 LOOP_LOADS  = (5e-12, 1e-9, 20e-9)
 LOOP_CURRENTS = (0.0, 25e-3)
@@ -76,8 +76,24 @@ def main():
         folder.mkdir(exist_ok=True)
         return dataclasses.replace(corner, folder=folder)
 
-    # block runs: two resistive loads, two ranges, noise in each range
-    measured = {load: blocks.measure(at(f"load_{load:g}"), load) for load in RESISTIVE}
+    # block runs: two resistive loads, two ranges, noise in each range; the
+    # static transfer runs as near the rails as its DC sweep converges
+    measured, spans = {}, []
+    for load in RESISTIVE:
+        for margin in (0.01, 0.1, 0.2):
+            span = min(corner.vdd, -corner.vneg) - margin
+            try:
+                measured[load] = blocks.measure(at(f"load_{load:g}_{margin:g}"), load, span)
+                break
+            except ValueError as error:
+                spans.append((load, f"{span:.2f}", "", "", f"failed: {error}"))
+        else:
+            raise ValueError(f"no static transfer into {load:g} ohm converged")
+        out = measured[load].transfer.out
+        ended = "OUT stopped following" if min(-out[0], out[-1]) < span - 0.05 else "sweep span"
+        spans.append((load, f"{span:.2f}", f"{out[0]:.3f}", f"{out[-1]:.3f}", ended))
+    write_csv(records / "static.csv", ("load_ohm", "span_v", "out_low_v", "out_high_v",
+                                       "ended_by"), spans)
     networks = {gain: blocks.feedback(at(f"range_{gain}"), gain) for gain in RANGES}
     noise = {gain: blocks.output_noise(at(f"noise_{gain}"), gain) for gain in RANGES}
     model = {(load, gain): blocks.model_blocks(measured[load], networks[gain])

@@ -2,7 +2,7 @@
 
 JABOT is a class-AB receiver driver IP for earbud and hearing-aid chips on IHP SG13G2, built from sg13_hv devices alone. It drives a 32 ohm receiver shunted by 5 pF to 20 nF with 10 mW at 1 kHz (0.8 V and 25 mA peak), from split rails of +-1.5 V to +-1.8 V over -20 C to 85 C. The amplifier is inverting, so its inputs stay at AGND, and the GAIN pin selects the 0 dB or +6 dB range by switching rppd feedback resistors.
 
-The core is a three-stage amplifier with nested Miller compensation and dynamic transconductance compensation. A current sensor mirrors both output devices at 1/1000, subtracts a threshold current of three times the idle replica current and turns the excess into the gate voltage of a MOS resistor in the second stage. Above the threshold this resistor and its DC-blocking MOS capacitor divert part of the second stage's signal current at high frequency, so gm2 falls from about 1 mA of output current on as gm3 rises, while the DC gain stays. The outer Miller capacitor is split between a branch into the second stage's input (OUT1) and an Ahuja branch into the input stage's cascode node, and a series RC from OUT1 to VSS damps both Miller loops. Every NMOS sits in an isolated p-well at VSS, so the chip's substrate stays at the DSP's ground. The second stage and the current sensor, where the technique lives, are drawn in Magic, and every simulation of the driver uses their extracted netlists.
+The core is a three-stage amplifier with nested Miller compensation and dynamic transconductance compensation. A current sensor mirrors both output devices at 1/1000, subtracts a threshold current of three times the idle replica current and turns the excess into the gate voltage of a MOS resistor in the second stage. Above the threshold this resistor and its DC-blocking MOS capacitor divert part of the second stage's signal current at high frequency, so gm2 falls from about 1 mA of output current on as gm3 rises, while the DC gain stays. The outer Miller capacitor is split between a branch into the second stage's input (OUT1) and an Ahuja branch into the input stage's cascode node, and a series RC from OUT1 to VSS damps both Miller loops. Every NMOS sits in an isolated p-well at VSS, so the chip's substrate stays at the DSP's ground. The second stage and the current sensor, where the technique lives, are drawn in Magic, and every simulation of the driver uses their extracted netlists. A Python model of the driver, built at each corner from block runs of the same netlists, gives its loop and poles against output current, its distortion, noise and supply rejection, and agrees with the transistors' 1 kHz THD within 0.05 dB. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -35,7 +35,7 @@ The top cell has the following ports.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other five cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` in `.ci/run` on a fresh clone of commit 202e909 with an empty HOME, 203 s in all on 8 cores (its values are in `build/signoff/jabot/spec/values.csv`); no figure comes from the model yet. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because five of the seven cells have no layout yet; its notes name those five, and the netlists in its run folders hold the extracted second stage and sensor.
+The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other five cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` in `.ci/run` on a fresh clone of commit e3905c6 with an empty HOME (its values are in `build/signoff/jabot/spec/values.csv`); the rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because five of the seven cells have no layout yet; its notes name those five, and the netlists in its run folders hold the extracted second stage and sensor.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The table below gives every row of the specification and the project's own rows.
 | noise, 20 Hz to 20 kHz | <= 14 uVrms | 11.0 uVrms | fast | extracted core (.noise) | met |
 | offset, +6 dB, 30 mismatch samples | <= 10 mV | 3.41 mV | tt | extracted core | met |
 | quiescent_current | <= 450 uA | 308 uA | tt | extracted core | met |
-| model_thd | <= 3 dB | not built | | model | pending |
+| model_thd, model THD less transistor THD, +6 dB, 0.8 V peak | <= 3 dB | 0.046 dB (model -86.99 dB, transistors -87.03 dB) | tt | model against extracted core | met |
 | startup, reference within 10 % | <= 100 us | 1.52 us | slow, 1 us ramp | extracted core | met |
 | gain_margin (own) | >= 10 dB | 10.1 dB | slow, 20 nF, 0 dB, 25 mA sunk | extracted core | met |
 | phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 48.2 deg | fast, +6 dB, idle | extracted core | met |
@@ -70,19 +70,20 @@ The table below gives every row of the specification and the project's own rows.
 | offset_bias_state (own) | 0.03 V to 0.1 V | 0.060 V to 0.066 V | tt, 30 samples | extracted core | met |
 | outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -5.2 dB | fast | extracted core | reported |
 | phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | -5.0 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | reported |
-| dynamic_range, psrr_20k (stretch) | | not built | | model | pending |
+| dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | reported, listed in signoff/pending |
+| psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | reported, listed in signoff/pending |
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (3.5 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The only missed row, device_vds, is 3.39 V across the output pair while the output clips at the fast corner's 3.6 V between the rails (doc/failures.rst, notes 15 and 26). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is caught by adjustment_idle. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 46 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (3.5 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The only missed row, device_vds, is 3.39 V across the output pair while the output clips at the fast corner's 3.6 V between the rails (doc/failures.rst, notes 15 and 26). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is caught by adjustment_idle, and `floating_pair_wide` (the floating class-AB PMOS MFP drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 46 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the three corners, 204 cases with the extracted core, on commit 9b0ed5a (doc/stability.rst; the tree held only the regenerated crossings document). No case shows more than 1 mV peak to peak before or after the step (the largest is 5.5e-6 mV), and no operating point needed ngspice's transient fallback. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
 `make crossings` ran idle, psrr and the idle 20 nF loop once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) with the extracted core, on commit 9b0ed5a (doc/crossings.rst). Every figure meets its limit. The lowest are 63.05 dB of rejection from VSS (ss at 85 C), 50.2 degrees of phase margin (ff at 85 C and +-1.5 V) and 10.17 dB of gain margin (ss transistors with bcs passives), and the highest supply current is 379 uA (ff at 85 C).
 
-The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 0b8d154).
+The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 2fec50e with the extracted core).
 
 ![1 kHz transient](doc/figures/tran.png)
 
-The loop gain and phase of the 0 dB range at typical with 5 pF, 1 nF and 20 nF, idle, at 8 mA and at 25 mA, are shown below (`make plots`, run on commit 0b8d154).
+The loop gain and phase of the +6 dB range at typical with 5 pF, 1 nF and 20 nF, idle and with 25 mA sunk, are shown below (`make plots`, run on commit 2fec50e with the extracted core).
 
 ![Loop gain](doc/figures/loop.png)
 
@@ -94,18 +95,26 @@ The held-current step with 1 nF and 8 mA sunk at typical is shown below before t
 
 The second stage and the current sensor are drawn by `layout/jabot_core.tcl` from the kit's Magic device generators (`make layout`). Each cell is a stack of device rows: NMOS rows at the bottom in a p-well isolated by the buried n-layer and an n-well ring at VDD, and PMOS rows above in that n-well. The p-well has a VSS tie ring, every row has a tie strip under it, and a SUB tie ring surrounds the cell. Source and drain contacts run down on Metal2 to Metal3 tracks below their row, gates run up to tracks above it, and each net's tracks meet on its own vertical Metal4 spine at the right, where the ports are labelled. The second stage's 1:8 mirror is common-centroid with the diode in the middle, the shunt MOS resistor M21 is a matched pair, and the DC-blocking MOS capacitor is four 20/20 units next to it. The sensor's replica mirror is common-centroid (A B B A), its replicas have the output devices' orientation, and its 2 pF filter capacitor is four MIM units above the cell, away from the mirrors. Matched rows end in dummies.
 
-Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.toml` and `signoff/jabot_sense.toml`, with its locked row and a bench that holds that cell alone, fed by kit devices and bench sources. Both end in SIGNOFF PASS in `.ci/run` on commit 202e909: zero errors in the kit's KLayout DRC, an LVS match in Magic and netgen, and their rows met at every corner on the extracted cell. The table below gives their figures from that run.
+Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.toml` and `signoff/jabot_sense.toml`, with its locked row and a bench that holds that cell alone, fed by kit devices and bench sources. Both end in SIGNOFF PASS in `.ci/run` on commit e3905c6: zero errors in the kit's KLayout DRC, an LVS match in Magic and netgen, and their rows met at every corner on the extracted cell. The table below gives their figures from that run.
 
 | Cell | Area | Wiring capacitance | Row | Limit | Worst, extracted |
 |---|---|---|---|---|---|
 | jabot_stage2 | 9098 um2 (77.9 um x 101.2 um buried layer) | 425 fF | dc_gain_unchanged | <= 0.1 dB | 1.5e-7 dB (slow) |
 | jabot_sense | 5374 um2 (45.5 um x 48.5 um buried layer, MIM above it) | 130 fF | sums_both_devices | <= 20 % | 11.5 % (fast) |
 
-The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 0b8d154).
+The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 2fec50e).
 
 ![Layout](doc/figures/layout.png)
 
-## 4 Use
+## 4 Model
+
+`model/jabot_model.py` is the driver's model, on numpy and scipy. It holds the technique paper's three-stage equations (Tang et al., "A Low Power Class-AB Audio Power Amplifier With Dynamic Transconductance Compensation in 55 nm CMOS Process", Section III-A, equations 1 to 7) and the adjustment factor of Section III-B, and a nodal model of the driver: SUM, OUT1, the two cascode nodes of the Ahuja branches, OUT, and the gate node of the output stage, whose state is the output-stage current. `model/blocks.py` makes its parameters at each corner from block runs through the sign-off netlists: the static transfer of stages 2 and 3 with the class-AB loop into the load, the input stage's short-circuit figures at OUT1 and CASP, the second and output stages at 17 held output currents (gm2 over frequency with the sensor acting, gate capacitances, CASN, rail currents), the compensation and feedback networks (with the feedback paths' DC curvature), and .noise of the whole driver. Nothing is typed in from an earlier run.
+
+From these the model gives the loop gain and the poles against output current, with A from the sensor; THD by harmonic balance of the nodal equations with the output stage's static transfer and gate charge and the feedback switches' curvature; output noise integrated flat and A-weighted; and PSRR from either rail against frequency. The command bench `model` (`model/bench.py`) runs all of it and the transistors' own 1 kHz THD at each corner. At 0.8 V peak into 32 ohm || 1 nF in the +6 dB range the two agree within 0.05 dB at every corner, and within 0.07 dB over five levels at typical in both ranges; the model's PSRR at 1 kHz is within 0.5 dB of the psrr bench's. The model's phase margin is 2 to 3 degrees above the loop bench's at 1 nF. The THD is set by the CMOS range switches' second-order term; the amplifier's own distortion is near -112 dB at typical (doc/failures.rst, note 28).
+
+`make sweeps` runs the bench `sweeps` at typical: THD+N against level from -60 dBV to clipping for 16 and 32 ohm with 5 pF, 1 nF and 20 nF in both ranges, the transistors' THD at five levels, A and the poles against output current, the loop at each load, PSRR and noise density against frequency. It writes `doc/sweeps.rst`, the records in `doc/sweeps/` and the plots in `doc/figures/`; the sweep that it records ran on commit 2fec50e. `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run.
+
+## 5 Use
 
 Two commands do all the set-up on a fresh machine and then the work:
 
@@ -120,7 +129,9 @@ make check    # netlists, layout, pytest, signoff run on every configuration in 
 |---|---|---|
 | `make layout` | layout/jabot_core.tcl in Magic | build/layout/jabot_stage2.gds and jabot_sense.gds |
 | `make layout-plot` | KLayout's Python module on the GDS | doc/figures/layout.png |
-| `make plots` | loop bench at typical | doc/figures/loop.png |
+| `make plots` | loop bench at typical, +6 dB, three loads, idle and 25 mA | doc/figures/loop.png |
+| `make sweeps` | the sweeps bench at typical (model and transistor THD) | doc/sweeps.rst, doc/sweeps/, doc/figures/thdn_level.png, thdn_load.png, afactor.png, psrr_noise.png |
+| `make datasheet` | doc/datasheet.py on a sign-off run (RUNS, COMMIT, PLOTS) | doc/datasheet.rst |
 | `make heldstep-plot` | held-current step on commit 9bdc8f7 and on this tree | doc/figures/heldstep.png |
 | `make stability` | held-current step at 17 currents, 4 loads and 3 corners | doc/stability.rst |
 | `make crossings` | idle, psrr and the idle 20 nF loop at five crossings of the ranges | doc/crossings.rst |
@@ -129,7 +140,7 @@ make check    # netlists, layout, pytest, signoff run on every configuration in 
 
 The project needs these tools on the machine: ngspice, xschem, Magic, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 (with the packages in `requirements.txt`), a Python with KLayout's module for `make layout-plot` (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`) and `signoff`, the sign-off command, which brings KLayout's DRC and netgen. `signoff run` simulates every bench of a configuration at every corner, holds each figure to the locked limits, checks DRC and LVS of the drawn cells and plants each [[fault]] in a copy of the project. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-## 5 Files
+## 6 Files
 
 | Path | Contents |
 |---|---|
@@ -137,8 +148,9 @@ The project needs these tools on the machine: ngspice, xschem, Magic, the IHP SG
 | `spice/` | amplifier with its well junctions, and top cell, instances only |
 | `layout/` | Magic script that draws jabot_stage2 and jabot_sense |
 | `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, local, devvolt, outstage, afactor, afactor_sweep, stage2_gain, sense_sum), their post scripts and the bench copies of the amplifier |
+| `model/` | the driver's model (`jabot_model.py`), its block runs (`blocks.py`), the model bench (`bench.py`) and the sweeps bench (`sweeps.py`) |
 | `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer, and the runner of the sweeps outside CI; `benches/devvolt.py` flattens the netlist for device voltages |
 | `signoff/` | sign-off configurations (the driver and the two drawn cells), the locked limits and the pending list |
 | `crossings/` | configuration with the mixed corners of the crossings run, kept out of CI |
-| `tests/` | pytest tests of the measurement code, the sweep runner, rppd noise and the well boxes; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `doc/` | design review table, design failures, stability, local-loop and crossings tables, plot scripts and figures |
+| `tests/` | pytest tests of the measurement code, the model, the sweep runner, rppd noise and the well boxes; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `doc/` | datasheet and its generator, design review table, design failures, stability, local-loop, crossings and model-sweep records, plot scripts and figures |
