@@ -38,21 +38,32 @@ CORNERS = (
     "and cmim.")
 FIGURES = (
     ("tran", "1 kHz transient at 0.8 V peak into 32 ohm || 1 nF in both ranges, tt "
-             "(make demo)", "extracted core"),
+             "(make demo)", "extracted core", "plots"),
     ("loop", "main loop gain and phase in the +6 dB range at 5 pF, 1 nF and 20 nF, idle "
-             "and with 25 mA sunk, tt (make plots)", "extracted core"),
+             "and with 25 mA sunk, tt (make plots)", "extracted core", "plots"),
     ("afactor", "adjustment factor A against output current, and p2 and GBW of the "
-                "technique's equations with gm2 scaled by A (make sweeps)", "model"),
+                "technique's equations with gm2 scaled by A (make sweeps)", "model",
+     "sweeps"),
     ("thdn_level", "THD+N against output level at 32 ohm and 16 ohm with 1 nF, model, with "
                    "the transistor driver's THD at five levels (make sweeps)",
-     "model and extracted core"),
+     "model and extracted core", "sweeps"),
     ("thdn_load", "THD+N against output level for 16 ohm and 32 ohm with 5 pF, 1 nF and "
-                  "20 nF (make sweeps)", "model"),
+                  "20 nF (make sweeps)", "model", "sweeps"),
     ("psrr_noise", "supply rejection from either rail (model) and output noise density "
-                   "(.noise) against frequency (make sweeps)", "model and extracted core"),
+                   "(.noise) against frequency (make sweeps)", "model and extracted core",
+     "sweeps"),
     ("layout", "the drawn second stage and current sensor (make layout-plot)",
-     "layout"),
+     "layout", "plots"),
 )
+
+
+def sweeps_commit():
+    """The commit that the model sweeps' records name in their first lines."""
+    head = (ROOT / "doc/sweeps/thd_transistor.csv").read_text().splitlines()[:2]
+    for line in head:
+        if line.startswith("# commit "):
+            return line.split()[2].rstrip(",")
+    raise SystemExit("datasheet: doc/sweeps/thd_transistor.csv names no commit")
 
 
 def read_values(path):
@@ -238,11 +249,11 @@ def main():
     lines += model_corners(options.runs) + [""]
 
     lines += heading("Curves", "=") + [""]
-    lines += paragraph(f"The plots were made on commit {options.plots}, whose circuits "
-                       f"are those of commit {options.commit}.") + [""]
-    for name, caption, source in FIGURES:
+    made = {"plots": options.plots, "sweeps": sweeps_commit()}
+    for name, caption, source, run_by in FIGURES:
         lines += [f".. figure:: figures/{name}.png", ""]
-        lines += ["   " + line for line in paragraph(f"{caption}; {source}.")] + [""]
+        lines += ["   " + line for line in paragraph(
+            f"{caption}; {source}; made on commit {made[run_by]}.")] + [""]
     (ROOT / "doc/datasheet.rst").write_text("\n".join(lines))
 
 

@@ -38,14 +38,16 @@ does not exist yet, and the case stands in signoff/pending.
      - 23.4 pF of the 39 pF Cm1 returns through CASP, so OUT1 follows VSS
        for that share; 63.96 dB at the slow corner (doc/failures.rst,
        note 20).
-     - psrr_positive, psrr_negative; the model's psrr_20k is pending
+     - psrr_positive, psrr_negative; the model's psrr_20k stretch row
+       (37.0 dB at slow, printed unmet)
    * - 3
      - THD budget used the wrong loop gain and only the third harmonic.
      - high
      - Noise-gain shaping raises the audio-band loop gain; the class-AB
        loop keeps the idle device conducting.
      - thd at every corner; outstage_open_loop_thd (the output stage's
-       open-loop transfer); the model's per-harmonic THD is pending
+       open-loop transfer); the model's per-harmonic THD and model_thd
+       (the range switches set the THD, doc/failures.rst, note 28)
    * - 4
      - Input offset sigma of 1.3 mV fails the 30-sample run one time in four.
      - medium

@@ -410,7 +410,8 @@ degrees at fast with 20 nF in the +6 dB range and 10.12 dB at slow with
 
 The model's first harmonic balance held only the output stage's static
 transfer and gate charge, and gave -112.6 dB at typical in the +6 dB range
-against -87.0 dB on the transistors. Its odd harmonics matched the
+against -87.0 dB on the transistors (runs by hand at typical on the tree
+that became commit e3905c6). Its odd harmonics matched the
 transistors' within 1 dB; its second harmonic was 40 dB low. One transistor
 run with the switches of jabot_feedback replaced by linear resistors read
 -112.1 dB, so the second harmonic comes from the CMOS switches in series
@@ -419,8 +420,8 @@ triode at SUM, where the NMOS and PMOS second-order terms (K V^2 / 2 of
 opposite sign) cancel only when their K are equal; the PMOS at twice the
 NMOS width has about 0.7 of its K. The model bench now traces each feedback
 path's DC current with SUM at AGND, and the harmonic balance carries the
-paths' curvature: -86.99 dB against -87.02 dB at typical, and within
-0.04 dB at every corner.
+paths' curvature. In .ci/run on commit e3905c6 it reads -86.99 dB against
+-87.03 dB at typical, and is within 0.05 dB at every corner.
 
 The driver's THD, -78.2 dB at slow in the +6 dB range and -75.7 dB in the
 0 dB range, is set by this term, not by the output stage, whose own
@@ -441,5 +442,6 @@ OUT1. The block runs held CASP open and missed it. The input stage's and
 the second stage's runs now record the open voltage of CASP and CASN on
 each rail, and the model drives each cascode node from it through the node's
 impedance; the gates are held to their own rails in the rail runs, as the
-class-AB loop holds them. The model then reads 73.9 dB and 64.9 dB against
-74.3 dB and 65.4 dB, and within 0.5 dB at every corner.
+class-AB loop holds them. In .ci/run on commit e3905c6 the model reads 73.9 dB and 64.9 dB
+against the psrr bench's 74.3 dB and 65.4 dB, and is within 0.5 dB at every
+corner.

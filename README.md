@@ -112,7 +112,7 @@ The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror ou
 
 From these the model gives the loop gain and the poles against output current, with A from the sensor; THD by harmonic balance of the nodal equations with the output stage's static transfer and gate charge and the feedback switches' curvature; output noise integrated flat and A-weighted; and PSRR from either rail against frequency. The command bench `model` (`model/bench.py`) runs all of it and the transistors' own 1 kHz THD at each corner. At 0.8 V peak into 32 ohm || 1 nF in the +6 dB range the two agree within 0.05 dB at every corner, and within 0.07 dB over five levels at typical in both ranges; the model's PSRR at 1 kHz is within 0.5 dB of the psrr bench's. The model's phase margin is 2 to 3 degrees above the loop bench's at 1 nF. The THD is set by the CMOS range switches' second-order term; the amplifier's own distortion is near -112 dB at typical (doc/failures.rst, note 28).
 
-`make sweeps` runs the bench `sweeps` at typical: THD+N against level from -60 dBV to clipping for 16 and 32 ohm with 5 pF, 1 nF and 20 nF in both ranges, the transistors' THD at five levels, A and the poles against output current, the loop at each load, PSRR and noise density against frequency. It writes `doc/sweeps.rst`, the records in `doc/sweeps/` and the plots in `doc/figures/`; the sweep that it records ran on commit 2fec50e. `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run.
+`make sweeps` runs the bench `sweeps` at typical: THD+N against level from -60 dBV to clipping for 16 and 32 ohm with 5 pF, 1 nF and 20 nF in both ranges, the transistors' THD at five levels, A and the poles against output current, the loop at each load, PSRR and noise density against frequency. It writes `doc/sweeps.rst`, the records in `doc/sweeps/` and the plots in `doc/figures/`; the sweep that it records ran on commit 89831bd. THD+N at -4 dBV (0.89 V peak) and 1 kHz into 32 ohm || 1 nF is -85.1 dB in the +6 dB range and -83.3 dB in the 0 dB range, and the output clips between +0.5 and +1 dBV into 32 ohm and between -0.5 and 0 dBV into 16 ohm (doc/sweeps.rst). `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run.
 
 ## 5 Use
 
