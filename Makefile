@@ -66,7 +66,7 @@ layout-plot: layout
 # demo: 1 kHz transient at typical in both ranges
 # ----------------------------------------------------------------------------
 
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/jabot.toml tran --corner tt
 	signoff sim signoff/jabot.toml thd --corner tt
 	$(PYTHON) doc/plot_tran.py build/signoff/jabot.sim.tran/spec/tran doc/figures/tran.png
@@ -76,10 +76,10 @@ plots: netlist layout
 	    --at cload=5p,1n,20n --at iload=0,25m
 	$(PYTHON) doc/plot_loop.py build/signoff/jabot.sim.loop/spec/loop doc/figures/loop.png
 
-heldstep-plot: netlist
+heldstep-plot: netlist layout
 	$(PYTHON) doc/plot_heldstep.py
 
-afactor: netlist
+afactor: netlist layout
 	signoff sim signoff/jabot.toml afactor_sweep --corner tt,slow,fast
 	cat build/signoff/jabot.sim.afactor_sweep/spec/afactor_sweep/*/afactor.dat
 
@@ -87,14 +87,14 @@ afactor: netlist
 # sweeps outside CI: local loops, held-current steps, crossings, model sweeps
 # ----------------------------------------------------------------------------
 
-local: netlist
+local: netlist layout
 	signoff sim signoff/jabot.toml local --corner tt,slow,fast --at gain=0 \
 	    --at cload=1n --at iload=0,2.5m,8m,-2.5m,-8m
 
-stability: netlist
+stability: netlist layout
 	$(PYTHON) doc/stability.py
 
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) doc/crossings.py
 
 sweeps: netlist layout
