@@ -3,6 +3,7 @@
 # devvolt.py  Largest voltages across the sg13_hv devices
 # ---------------------------------------------------------------------------
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -13,31 +14,61 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jabot.post import run, run_folder  # noqa: E402
 
-DATA_FILE = "devvolt.dat"
-DECK_FILE = "run.sp"
-DEVICES   = ("sg13_hv_nmos", "sg13_hv_pmos")
+RUNS        = {"up": "devvolt_up.dat", "clip": "devvolt_clip.dat"}
+RUN_NAMES   = {"up": "power-up", "clip": "overload"}
+DECK_FILE   = "run.sp"
+LOG_FILE    = "run.log"
+REPORT_FILE = "devvolt_report.txt"
+SUB_CURRENT = "vsub#branch"
+RAMP_END_S  = 5e-6
+KEYS        = ("vgs", "vds", "vgd")
+DEVICES     = ("sg13_hv_nmos", "sg13_hv_pmos")
 
+# kit cells without a gate, judged by no row here
+PASSIVES = ("rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "cparasitic", "rparasitic",
+            "isolbox", "ntap1", "ptap1", "dantenna", "dpantenna")
+
+# element letters and dot commands that hold no sg13_hv device
+ELEMENTS = set("rclkvifghbde")
+COMMANDS = {".param", ".params", ".option", ".options", ".temp", ".lib", ".model", ".global",
+            ".save", ".ic", ".nodeset", ".meas", ".measure", ".tran", ".op", ".ac", ".dc",
+            ".noise", ".print", ".plot", ".func", ".csparam", ".title"}
+
+
+# ===========================================================================
+# Netlist
+# ===========================================================================
 
 def logical_lines(path, seen=None):
-    """Netlist lines with continuations joined; .include files beside the deck are read in."""
+    """Netlist lines with continuations joined, .include files read in, control blocks left out."""
     seen = set() if seen is None else seen
+    path = Path(path)
     if path in seen:
         return []
     seen.add(path)
-    text = path.read_text()
-    joined = re.sub(r"\n\+", " ", text)
-    lines = []
+    if not path.is_file():
+        raise ValueError(f"netlist {path} is missing")
+    joined = re.sub(r"\n\s*\+", " ", path.read_text())
+    lines, control = [], False
     for line in joined.split("\n"):
         line = line.split(";")[0].strip()
         if not line or line.startswith("*"):
             continue
-        include = re.match(r"\.include\s+(\S+)", line, re.I)
-        if include:
-            other = path.parent / include.group(1).strip("'\"")
-            if other.exists():
-                lines += logical_lines(other, seen)
+        head = line.split()[0].lower()
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif control:
             continue
-        lines.append(line)
+        elif head == ".end":
+            break
+        elif head == ".include":
+            lines += logical_lines(path.parent / line.split(None, 1)[1].strip().strip("'\""), seen)
+        else:
+            lines.append(line)
+    if control:
+        raise ValueError(f"{path}: .control without .endc")
     return lines
 
 
@@ -48,12 +79,23 @@ def parse(lines):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
+            if inside:
+                raise ValueError(f"nested .subckt: {line}")
             inside = words[1].lower()
-            subcircuits[inside] = ([w.lower() for w in words[2:] if "=" not in w], [])
+            ports = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            subcircuits[inside] = (ports, [])
         elif head == ".ends":
+            if not inside:
+                raise ValueError(f".ends outside a subcircuit: {line}")
             inside = None
         elif head.startswith("x"):
             (subcircuits[inside][1] if inside else top).append(line)
+        elif head in COMMANDS or head[0] in ELEMENTS:
+            continue
+        else:
+            raise ValueError(f"netlist line not understood: {line}")
+    if inside:
+        raise ValueError(f"subcircuit {inside} has no .ends")
     return subcircuits, top
 
 
@@ -72,42 +114,122 @@ def devices(subcircuits, lines, prefix="", nets=None):
 
         path = f"{prefix}.{name}" if prefix else name
         if model in DEVICES:
+            if len(nodes) != 4:
+                raise ValueError(f"{path}: {len(nodes)} nodes on an {model}, not 4")
             found.append((path, net(nodes[0]), net(nodes[1]), net(nodes[2])))
         elif model in subcircuits:
             ports, body = subcircuits[model]
             if len(ports) != len(nodes):
                 raise ValueError(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
             found += devices(subcircuits, body, path, dict(zip(ports, map(net, nodes))))
+        elif model not in PASSIVES:
+            raise ValueError(f"{path}: no rating known for {model}")
     return found
 
 
+# ===========================================================================
+# Data
+# ===========================================================================
+
 def read_table(path):
+    """Vectors by name from a wrdata file with one scale and vector names."""
+    path = Path(path)
     with open(path) as stream:
-        names = stream.readline().split()
-        data = np.loadtxt(stream, ndmin=2)
-    if not names or data.shape[1] != len(names) or data.shape[0] < 2:
+        names = [name.lower() for name in stream.readline().split()]
+        try:
+            data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+    if not names or data.shape[0] < 2 or data.shape[1] != len(names):
         raise ValueError(f"{path}: no table of named vectors")
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    table = {}
+    for column, name in enumerate(names):
+        if name in table and not np.array_equal(table[name], data[:, column]):
+            raise ValueError(f"{path}: two different vectors named {name}")
+        table[name] = data[:, column]
+    if "time" not in table:
+        raise ValueError(f"{path}: no time vector")
+    if np.any(np.diff(table["time"]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return table
 
 
-def worst(found, table):
-    zero = np.zeros_like(next(iter(table.values())))
+def check_log(path):
+    """The overload run must start from a converged operating point."""
+    if "transient op started" in Path(path).read_text().lower():
+        raise ValueError(f"{path}: an operating point needed ngspice's transient fallback")
+
+
+# ===========================================================================
+# Figures
+# ===========================================================================
+
+class Peak:
+    """Largest magnitude seen so far, where (a device or a run) and when."""
+
+    def __init__(self):
+        self.value, self.where, self.time = 0.0, None, math.nan
+
+    def take(self, values, times, where):
+        index = int(np.argmax(np.abs(values)))
+        value = float(abs(values[index]))
+        if self.where is None or value > self.value:
+            self.value, self.where, self.time = value, where, float(times[index])
+
+
+def worst(found, table, file_name):
+    """Largest |VGS|, |VDS| and |VGD| over the devices, on the raw time points."""
+    times = table["time"]
+    zero = np.zeros_like(times)
 
     def voltage(net):
         if net == "0":
             return zero
         if net not in table:
-            raise ValueError(f"net {net} is not in {DATA_FILE}")
+            raise ValueError(f"net {net} is not in {file_name}")
         return table[net]
 
-    largest = {"vgs": (0.0, ""), "vds": (0.0, ""), "vgd": (0.0, "")}
+    largest = {key: Peak() for key in KEYS}
     for path, drain, gate, source in found:
         d, g, s = voltage(drain), voltage(gate), voltage(source)
         for key, value in (("vgs", g - s), ("vds", d - s), ("vgd", g - d)):
-            peak = float(np.max(np.abs(value)))
-            if peak > largest[key][0]:
-                largest[key] = (peak, path)
+            largest[key].take(value, times, path)
     return largest
+
+
+def substrate(tables):
+    """Largest current out of SUB during the ramp, and from RAMP_END_S through the overload."""
+    for name, table in tables.items():
+        if SUB_CURRENT not in table:
+            raise ValueError(f"{RUNS[name]}: no {SUB_CURRENT} vector")
+    up, clip = tables["up"], tables["clip"]
+    ramp = up["time"] <= RAMP_END_S
+    if not np.any(ramp):
+        raise ValueError(f"{RUNS['up']}: no point in the rail ramp")
+    ramp_peak, later = Peak(), Peak()
+    ramp_peak.take(up[SUB_CURRENT][ramp], up["time"][ramp], "up")
+    if not np.all(ramp):
+        later.take(up[SUB_CURRENT][~ramp], up["time"][~ramp], "up")
+    later.take(clip[SUB_CURRENT], clip["time"], "clip")
+    return ramp_peak, later
+
+
+def report(folder, peaks, ramp, later):
+    lines = ["Largest device voltages of the sg13_hv devices (rating 3.3 V)",
+             "",
+             "The power-up run starts as the rails ramp from 0 V; the overload run starts",
+             "from its operating point with the rails up and the input sine from 10 us.",
+             "",
+             f"{'figure':<12} {'value':>8}  {'run':<9} {'time':>11}  device"]
+    for figure, (value, run_name, time, device) in peaks.items():
+        lines.append(f"{figure:<12} {value:8.4f}  {RUN_NAMES[run_name]:<9} "
+                     f"{time * 1e6:8.4f} us  {device}")
+    for figure, peak in (("sub_ramp_ua", ramp), ("sub_ua", later)):
+        lines.append(f"{figure:<12} {peak.value * 1e6:8.4f}  {RUN_NAMES[peak.where]:<9} "
+                     f"{peak.time * 1e6:8.4f} us  SUB")
+    (folder / REPORT_FILE).write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -116,11 +238,27 @@ def main():
     found = devices(subcircuits, top)
     if not found:
         raise ValueError("no sg13_hv device found in the deck")
-    largest = worst(found, read_table(folder / DATA_FILE))
-    for key, (value, path) in largest.items():
-        print(f"largest {key} on {path}")
-    for key, (value, _) in largest.items():
-        print(f"{key}_max_v = {value:.4f}")
+    check_log(folder / LOG_FILE)
+    tables = {name: read_table(folder / file) for name, file in RUNS.items()}
+    largest = {name: worst(found, table, RUNS[name]) for name, table in tables.items()}
+    ramp, later = substrate(tables)
+
+    # each run's figure, and the larger of the two over the whole bench
+    peaks = {}
+    for key in KEYS:
+        for name in RUNS:
+            peak = largest[name][key]
+            peaks[f"{key}_{name}_v"] = (peak.value, name, peak.time, peak.where)
+        up, clip = peaks[f"{key}_up_v"], peaks[f"{key}_clip_v"]
+        peaks[f"{key}_max_v"] = clip if clip[0] > up[0] else up
+    report(folder, peaks, ramp, later)
+
+    for figure, (value, run_name, time, device) in peaks.items():
+        print(f"largest {figure} on {device} at {time * 1e6:.4f} us of the {RUN_NAMES[run_name]} run")
+    for figure, (value, _, _, _) in peaks.items():
+        print(f"{figure} = {value:.4f}")
+    print(f"sub_ua = {later.value * 1e6:.6g}")
+    print(f"sub_ramp_ua = {ramp.value * 1e6:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,20 @@
-* JABOT device voltages with an overloaded input, from power-up
+* JABOT device voltages at power-up and with an overloaded input
 * ============================================================================
-* devvolt.sp     device voltages, overloaded input, power-up
+* devvolt.sp     device voltages, power-up and overloaded input
 * ============================================================================
 
 .include ../spice/jabot.spice
 
-* rails ramped from 0 V in 1 us, then a 1 kHz input twice full scale
-vdd   vdd  0  pwl(0 0 1u {vdd})
-vss   vss  0  pwl(0 0 1u {vneg})
-vgain gain_pin 0 pwl(0 0 1u {vdd})
+* power-up run (overload=0) and overload run (overload=1)
+.param overload=0
 
-vsrc  src  0  sin(0 0.8 1k 10u)
+* rails ramped from 0 V in 1 us; held at their values in the overload run
+vdd   vdd  0  pwl(0 {vdd*overload} 1u {vdd})
+vss   vss  0  pwl(0 {vneg*overload} 1u {vneg})
+vgain gain_pin 0 pwl(0 {vdd*overload} 1u {vdd})
+
+* 1 kHz input twice full scale in the overload run, quiet at power-up
+vsrc  src  0  sin(0 {0.8*overload} 1k 10u)
 rsrc  src  in 100
 
 * substrate at AGND through a current probe
@@ -22,18 +26,43 @@ xdut  in out gain_pin 0 vdd vss sub jabot
 rload out 0 32
 cload out 0 1n
 
+* every net on a terminal of an sg13_hv device, and the substrate current
+.save v(vdd) v(vss) v(gain_pin) v(out) v(xdut.sum) i(vsub)
+.save v(xdut.xamp.out1) v(xdut.xamp.casp) v(xdut.xamp.casn) v(xdut.xamp.gp)
+.save v(xdut.xamp.gn) v(xdut.xamp.vres1) v(xdut.xamp.vbp) v(xdut.xamp.vbn)
+.save v(xdut.xamp.vcp) v(xdut.xamp.vcn)
+.save v(xdut.xamp.xbias.n4) v(xdut.xamp.xbias.n5) v(xdut.xamp.xbias.rs)
+.save v(xdut.xamp.xbias.sx) v(xdut.xamp.xbias.sk1) v(xdut.xamp.xbias.sk2)
+.save v(xdut.xamp.xbias.sk3) v(xdut.xamp.xbias.sk4) v(xdut.xamp.xbias.sk5)
+.save v(xdut.xamp.xbias.sk6) v(xdut.xamp.xbias.sk7) v(xdut.xamp.xbias.sk8)
+.save v(xdut.xamp.xbias.sk9)
+.save v(xdut.xamp.xinput.tail) v(xdut.xamp.xinput.casd) v(xdut.xamp.xinput.d1)
+.save v(xdut.xamp.xinput.n1) v(xdut.xamp.xinput.n2)
+.save v(xdut.xamp.xstage2.d) v(xdut.xamp.xstage2.y)
+.save v(xdut.xamp.xoutput.a1) v(xdut.xamp.xoutput.abp) v(xdut.xamp.xoutput.b1)
+.save v(xdut.xamp.xoutput.abn)
+.save v(xdut.xamp.xsense.sp) v(xdut.xamp.xsense.sn) v(xdut.xamp.xsense.p1)
+.save v(xdut.xamp.xsense.s2) v(xdut.xamp.xsense.th)
+.save v(xdut.xfeedback.rind) v(xdut.xfeedback.rf0) v(xdut.xfeedback.rf6)
+.save v(xdut.xfeedback.sel6) v(xdut.xfeedback.sel6b) v(xdut.xfeedback.gb)
+.save v(xdut.xfeedback.la) v(xdut.xfeedback.lb) v(xdut.xfeedback.lc)
+.save v(xdut.xfeedback.ld) v(xdut.xfeedback.le) v(xdut.xfeedback.lf)
+.save v(xdut.xfeedback.sa1) v(xdut.xfeedback.sa3) v(xdut.xfeedback.sb1)
+.save v(xdut.xfeedback.sb3)
+
 .control
-tran 1u 1.2m 0 1u uic
-let isub = abs(i(vsub))
-meas tran sub_ramp max isub from=0 to=5u
-meas tran sub_peak max isub from=5u to=1.2m
-let sub_ramp_ua = sub_ramp * 1e6
-let sub_ua = sub_peak * 1e6
-print sub_ua sub_ramp_ua
-linearize
 set wr_singlescale
 set wr_vecnames
-wrdata devvolt.dat all
+
+* power-up from zero rails
+tran 2n 20u 0 2n uic
+wrdata devvolt_up.dat all
+
+* overload from the operating point with the rails up
+alterparam overload=1
+reset
+tran 20n 1.2m 0 20n
+wrdata devvolt_clip.dat all
 .endc
 
 .end
