@@ -445,3 +445,49 @@ impedance; the gates are held to their own rails in the rail runs, as the
 class-AB loop holds them. In .ci/run on commit e3905c6 the model reads 73.9 dB and 64.9 dB
 against the psrr bench's 74.3 dB and 65.4 dB, and is within 0.5 dB at every
 corner.
+
+40 The device-voltage bench's coarse grid hid the power-up stress
+=================================================================
+
+The device-voltage bench stepped at most 1 us through the 1 us rail ramp and
+resampled its output onto a 1 us grid, so the ramp was four points and the
+stress between them was lost. It read 3.15 V from gate to drain, which met
+device_vgd. At 2 ns steps the fast corner shows 3.33 V from gate to drain
+(1.63 us after the rails start) and 3.34 V from drain to source (1.87 us) on
+the output PMOS MOP. The output is not held quiet while the bias starts: with
+VBP still at 0.67 V, GN sits 1.58 V above VSS, the output NMOS MON pulls OUT
+to -1.54 V and GP holds MOP off at VDD. MOP stays above 3.3 V from drain to
+source from 1.50 us to 2.02 us.
+
+The bench now makes two runs and judges the raw time points of both. The
+power-up run ramps the rails from 0 V in 1 us and steps 2 ns through 20 us.
+The overload run starts from its own operating point with the rails up,
+which converges by gmin stepping, and steps at most 20 ns through the 1 kHz
+input twice full scale. Only the nets on sg13_hv terminals and the substrate
+current are saved. Each figure is printed for each run and over both, and
+the post script writes the device and time of each into its run folder.
+
+Runs by hand on the same netlist read the power-up peak of MOP as 3.3469 V
+at 20 ns steps, 3.3441 V at 2 ns, 3.3429 V at 1 ns and 3.3424 V at 0.5 ns.
+The overload figures agree within 0.1 mV at most steps of 200 ns, 50 ns,
+20 ns and 5 ns. At the fast corner the output does not clip in the overload
+run: OUT peaks at 1.59 V, SUM stays within 1 mV of AGND, and the fastest
+node, VRES1, moves at 0.57 V/us. The table gives the figures of
+``signoff sim signoff/jabot.toml devvolt --corner fast`` on commit e4e6157,
+from the schematic netlists with the extracted second stage and sensor.
+Times count from the start of each run; the input starts 10 us into the
+overload run.
+
+========  ================================  ================================
+Figure    Power-up run                      Overload run
+========  ================================  ================================
+VGS       3.10 V, M21 (X8), 0.92 us         2.75 V, MCAP (X5), 739.7 us
+VDS       3.34 V, MOP, 1.87 us              3.39 V, MON, 760.3 us
+VGD       3.33 V, MOP, 1.63 us              3.02 V, MOP, 260.1 us
+========  ================================  ================================
+
+The substrate current from 5 us on reads 0.0230 uA (0.0229 uA before) and
+3.56 uA during the ramp (3.52 uA before). device_vgd and device_vds now miss
+at power-up, which a power-sequencing mode is to mend, and device_vds_clip
+misses with 3.39 V on MON at the positive peak; all three stand in
+signoff/pending.
