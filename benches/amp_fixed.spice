@@ -3,7 +3,7 @@
 * ============================================================================
 
 * No sensor: the shunt MOS resistor's gate sits at VDD, so it stays off.
-.subckt jabot_amp_fixed INM INP OUT AGND VDD VSS SUB
+.subckt jabot_amp_fixed INM INP OUT AGND VDD VSS SUB VBP VBN
 xbias    VDD VSS AGND VBP VBN VCP VCN SUB                  jabot_bias
 xinput   INM INP OUT1 CASP VBP VCP VCN VDD VSS SUB         jabot_input
 xstage2  OUT1 GP GN CASN VDD VBN VCN VDD VSS SUB           jabot_stage2

@@ -4,7 +4,7 @@
 
 * The three branches of jabot_comp return to OUT1, CASP and CASN through the
 * zero-volt sources of a local-loop bench, which breaks them there.
-.subckt jabot_amp_open INM INP OUT AGND VDD VSS SUB OUT1 OUT1_RET CASP CASP_RET CASN CASN_RET
+.subckt jabot_amp_open INM INP OUT AGND VDD VSS SUB OUT1 OUT1_RET CASP CASP_RET CASN CASN_RET VBP VBN
 xbias    VDD VSS AGND VBP VBN VCP VCN SUB                  jabot_bias
 xinput   INM INP OUT1 CASP VBP VCP VCN VDD VSS SUB         jabot_input
 xstage2  OUT1 GP GN CASN VRES1 VBN VCN VDD VSS SUB         jabot_stage2

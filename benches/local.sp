@@ -18,9 +18,9 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  {vin_hold}
 rsrc  src  in 100
 
-xamp       sum 0 out 0 vdd vss 0 out1 ret1 casp ret2 casn ret3   jabot_amp_open
-xfeedback  in sum out gain_pin vdd vss 0 0                    jabot_feedback
-xwell      vdd vss 0                                            jabot_feedback_well
+xamp       sum 0 out 0 vdd vss 0 out1 ret1 casp ret2 casn ret3 vbp vbn   jabot_amp_open
+xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn                    jabot_feedback
+xwell      vdd vss 0 0                                                  jabot_feedback_well
 
 * Middlebrook injection at each break: a series voltage source and a shunt
 * current source, whose two runs give the return ratio exactly

@@ -426,8 +426,9 @@ def feedback(corner, gain, span_v=2.5):
     resistor current, so they run with a tighter relative tolerance.
     """
     body = f"""
-xfeedback  in sum out gain_pin vdd vss 0 0   jabot_feedback
-xwell      vdd vss 0                         jabot_feedback_well
+xbias      vdd vss 0 vbp vbn vcp vcn 0               jabot_bias
+xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn   jabot_feedback
+xwell      vdd vss 0 0                               jabot_feedback_well
 
 vdd   vdd  0  {{vdd}}
 vss   vss  0  {{vneg}}

@@ -4,15 +4,17 @@
 
 .include jabot_amp.spice
 
-* isolated p-well of the switches and level shifter
-.subckt jabot_feedback_well VDD VSS SUB
-xwell  VSS VDD SUB  isolbox  l=24u w=24u
+* isolated p-wells of the feedback cell: the switches and most of the GAIN
+* receiver at VSS, and the receiver's NMOS with sources at AGND at AGND
+.subckt jabot_feedback_well VDD VSS SUB AGND
+xwell           VSS   VDD SUB  isolbox  l=24u w=24u
+xwell_receiver  AGND  VDD SUB  isolbox  l=10u w=10u
 .ends jabot_feedback_well
 
 .subckt jabot IN OUT GAIN AGND VDD VSS SUB
 
-xamp            SUM AGND OUT AGND VDD VSS SUB         jabot_amp
-xfeedback       IN SUM OUT GAIN VDD VSS AGND SUB      jabot_feedback
-xfeedback_well  VDD VSS SUB                           jabot_feedback_well
+xamp            SUM AGND OUT AGND VDD VSS SUB VBP VBN         jabot_amp
+xfeedback       IN SUM OUT GAIN VDD VSS AGND SUB VBP VBN      jabot_feedback
+xfeedback_well  VDD VSS SUB AGND                              jabot_feedback_well
 
 .ends jabot

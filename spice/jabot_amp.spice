@@ -14,7 +14,7 @@ xwell_output  VSS VDD SUB    isolbox  l=48u     w=48u
 xwell_sense   VSS VDD SUB    isolbox  l=48.5u   w=45.5u
 .ends jabot_amp_wells
 
-.subckt jabot_amp INM INP OUT AGND VDD VSS SUB
+.subckt jabot_amp INM INP OUT AGND VDD VSS SUB VBP VBN
 
 * bias
 xbias    VDD VSS AGND VBP VBN VCP VCN SUB                  jabot_bias

@@ -6,7 +6,7 @@ S {}
 E {}
 L 4 -440 -1060 3700 -1060 {}
 T {jabot_feedback.sch
-Gain-select feedback network with level shifter} -440 -1050 0 0 0.4 0.4 {}
+Gain-select feedback network with GAIN receiver} -440 -1050 0 0 0.4 0.4 {}
 L 4 -440 -980 3700 -980 {}
 T {Cell ports} -440 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -360 -840 0 0 {name=p1 lab=IN}
@@ -17,6 +17,8 @@ C {devices/iopin.sym} -360 -680 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -360 -640 0 0 {name=p6 lab=VSS}
 C {devices/iopin.sym} -360 -600 0 0 {name=p7 lab=AGND}
 C {devices/iopin.sym} -360 -560 0 0 {name=p8 lab=SUB}
+C {devices/ipin.sym} -360 -520 0 0 {name=p9 lab=VBP}
+C {devices/ipin.sym} -360 -480 0 0 {name=p10 lab=VBN}
 T {Gain network} 0 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -720 0 0 {name=RIN w=1e-6 l=76.65e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -750 0 0 {name=l1 sig_type=std_logic lab=IN}
@@ -91,209 +93,281 @@ C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CC model=cap_cmim w=72e-6 l=72e-6 
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l35 sig_type=std_logic lab=RCC}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l36 sig_type=std_logic lab=AGND}
 T {140 pF puts the Rc zero at 0.76 MHz, eighteen plates under the MIM area limit} 760 -408 0 0 0.2 0.2 {}
-T {GAIN level shifter} 0 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=LI1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -210 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -180 0 0 {name=l38 sig_type=std_logic lab=GAIN}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l39 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {2u PMOS balances the 1u NMOS} 100 -188 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=LI2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l41 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} -20 -40 0 0 {name=l42 sig_type=std_logic lab=GAIN}
-C {devices/lab_pin.sym} 20 -10 0 1 {name=l43 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 20 -40 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {1u pull-down, PMOS twice as wide} 100 -48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -180 0 0 {name=LP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -210 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 -180 0 0 {name=l46 sig_type=std_logic lab=GAIN}
-C {devices/lab_pin.sym} 620 -150 0 1 {name=l47 sig_type=std_logic lab=LA}
-C {devices/lab_pin.sym} 620 -180 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {2u matches LI1, outpulls the sink} 700 -188 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -40 0 0 {name=LQ1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l49 sig_type=std_logic lab=LA}
-C {devices/lab_pin.sym} 580 -40 0 0 {name=l50 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 620 -10 0 1 {name=l51 sig_type=std_logic lab=LE}
-C {devices/lab_pin.sym} 620 -40 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {same as LP, holds the LP drain above AGND} 700 -48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=LC1 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 70 0 1 {name=l53 sig_type=std_logic lab=LE}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l54 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l55 sig_type=std_logic lab=LC}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {12u keeps LC high near threshold when cold} 700 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=LN1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 210 0 1 {name=l57 sig_type=std_logic lab=LC}
-C {devices/lab_pin.sym} 580 240 0 0 {name=l58 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 240 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {0.3u/20u sink of 1 to 3 uA, not a latch, so the DC state is unique} 700 232 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=LP2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -210 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 -180 0 0 {name=l62 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 -150 0 1 {name=l63 sig_type=std_logic lab=LB}
-C {devices/lab_pin.sym} 1220 -180 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {2u matches LI1, outpulls the sink} 1300 -188 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -40 0 0 {name=LQ2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l65 sig_type=std_logic lab=LB}
-C {devices/lab_pin.sym} 1180 -40 0 0 {name=l66 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1220 -10 0 1 {name=l67 sig_type=std_logic lab=LF}
-C {devices/lab_pin.sym} 1220 -40 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {same as LP, holds the LP drain above AGND} 1300 -48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=LC2 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l69 sig_type=std_logic lab=LF}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l70 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l71 sig_type=std_logic lab=LD}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {12u keeps LD high near threshold when cold} 1300 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=LN2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l73 sig_type=std_logic lab=LD}
-C {devices/lab_pin.sym} 1180 240 0 0 {name=l74 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 240 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {0.3u/20u sink of 1 to 3 uA, not a latch, so the DC state is unique} 1300 232 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=A1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -210 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1780 -180 0 0 {name=l78 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1820 -150 0 1 {name=l79 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} 1820 -180 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {2u PMOS balances the 1u NMOS} 1900 -188 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -40 0 0 {name=A2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l81 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} 1780 -40 0 0 {name=l82 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1820 -10 0 1 {name=l83 sig_type=std_logic lab=SEL6}
-C {devices/lab_pin.sym} 1820 -40 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {same as the top PMOS, splits the rail span} 1900 -48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=A3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 70 0 1 {name=l85 sig_type=std_logic lab=SEL6}
-C {devices/lab_pin.sym} 1780 100 0 0 {name=l86 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1820 130 0 1 {name=l87 sig_type=std_logic lab=SA3}
-C {devices/lab_pin.sym} 1820 100 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {same as the pull-down, splits the rail span} 1900 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 240 0 0 {name=A4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 210 0 1 {name=l89 sig_type=std_logic lab=SA3}
-C {devices/lab_pin.sym} 1780 240 0 0 {name=l90 sig_type=std_logic lab=LC}
-C {devices/lab_pin.sym} 1820 270 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 240 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {1u pull-down, PMOS twice as wide} 1900 232 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -180 0 0 {name=B1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -210 0 1 {name=l93 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2380 -180 0 0 {name=l94 sig_type=std_logic lab=GAIN}
-C {devices/lab_pin.sym} 2420 -150 0 1 {name=l95 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 2420 -180 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {2u PMOS balances the 1u NMOS} 2500 -188 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -40 0 0 {name=B2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -70 0 1 {name=l97 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 2380 -40 0 0 {name=l98 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 2420 -10 0 1 {name=l99 sig_type=std_logic lab=SEL6B}
-C {devices/lab_pin.sym} 2420 -40 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {same as the top PMOS, splits the rail span} 2500 -48 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=B3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 70 0 1 {name=l101 sig_type=std_logic lab=SEL6B}
-C {devices/lab_pin.sym} 2380 100 0 0 {name=l102 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 2420 130 0 1 {name=l103 sig_type=std_logic lab=SB3}
-C {devices/lab_pin.sym} 2420 100 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {same as the pull-down, splits the rail span} 2500 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 240 0 0 {name=B4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 210 0 1 {name=l105 sig_type=std_logic lab=SB3}
-C {devices/lab_pin.sym} 2380 240 0 0 {name=l106 sig_type=std_logic lab=LD}
-C {devices/lab_pin.sym} 2420 270 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 240 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {1u pull-down, PMOS twice as wide} 2500 232 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 40 500 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 40 470 0 0 {name=l109 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 40 530 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {port route out of the cell} 130 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 500 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 460 470 0 0 {name=l111 sig_type=std_logic lab=GAIN}
-C {devices/lab_pin.sym} 460 530 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {port route out of the cell} 550 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 500 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 880 470 0 0 {name=l113 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 530 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {port route out of the cell} 970 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 470 0 0 {name=l115 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1300 530 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {port route out of the cell} 1390 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1720 500 0 0 {name=Cw5 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l117 sig_type=std_logic lab=SUM}
-C {devices/lab_pin.sym} 1720 530 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {summing node} 1810 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2140 500 0 0 {name=Cw6 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2140 470 0 0 {name=l119 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2140 530 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {feedback resistor end} 2230 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2560 500 0 0 {name=Cw7 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 470 0 0 {name=l121 sig_type=std_logic lab=RF0}
-C {devices/lab_pin.sym} 2560 530 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {feedback resistor end} 2650 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2980 500 0 0 {name=Cw8 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2980 470 0 0 {name=l123 sig_type=std_logic lab=RF6}
-C {devices/lab_pin.sym} 2980 530 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {feedback resistor end} 3070 492 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 40 660 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 40 630 0 0 {name=l125 sig_type=std_logic lab=RIND}
-C {devices/lab_pin.sym} 40 690 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {internal node} 130 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 660 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 460 630 0 0 {name=l127 sig_type=std_logic lab=RF6M}
-C {devices/lab_pin.sym} 460 690 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {internal node} 550 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 660 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 880 630 0 0 {name=l129 sig_type=std_logic lab=RCC}
-C {devices/lab_pin.sym} 880 690 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {internal node} 970 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 660 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 630 0 0 {name=l131 sig_type=std_logic lab=SEL6}
-C {devices/lab_pin.sym} 1300 690 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {internal node} 1390 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1720 660 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1720 630 0 0 {name=l133 sig_type=std_logic lab=SEL6B}
-C {devices/lab_pin.sym} 1720 690 0 0 {name=l134 sig_type=std_logic lab=VSS}
-T {internal node} 1810 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2140 660 0 0 {name=Cw14 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2140 630 0 0 {name=l135 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 2140 690 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {internal node} 2230 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2560 660 0 0 {name=Cw15 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 630 0 0 {name=l137 sig_type=std_logic lab=LA}
-C {devices/lab_pin.sym} 2560 690 0 0 {name=l138 sig_type=std_logic lab=VSS}
-T {internal node} 2650 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2980 660 0 0 {name=Cw16 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2980 630 0 0 {name=l139 sig_type=std_logic lab=LB}
-C {devices/lab_pin.sym} 2980 690 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {internal node} 3070 652 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 40 820 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 40 790 0 0 {name=l141 sig_type=std_logic lab=LE}
-C {devices/lab_pin.sym} 40 850 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {internal node} 130 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 820 0 0 {name=Cw18 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 460 790 0 0 {name=l143 sig_type=std_logic lab=LF}
-C {devices/lab_pin.sym} 460 850 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {internal node} 550 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 820 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 880 790 0 0 {name=l145 sig_type=std_logic lab=LC}
-C {devices/lab_pin.sym} 880 850 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {internal node} 970 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 820 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 790 0 0 {name=l147 sig_type=std_logic lab=LD}
-C {devices/lab_pin.sym} 1300 850 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {internal node} 1390 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1720 820 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1720 790 0 0 {name=l149 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} 1720 850 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {internal node} 1810 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2140 820 0 0 {name=Cw22 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2140 790 0 0 {name=l151 sig_type=std_logic lab=SA3}
-C {devices/lab_pin.sym} 2140 850 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {internal node} 2230 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2560 820 0 0 {name=Cw23 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 790 0 0 {name=l153 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 2560 850 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {internal node} 2650 812 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2980 820 0 0 {name=Cw24 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2980 790 0 0 {name=l155 sig_type=std_logic lab=SB3}
-C {devices/lab_pin.sym} 2980 850 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {internal node} 3070 812 0 0 0.2 0.2 {}
+T {GAIN receiver} 0 -280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=RI1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l401 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l402 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l403 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l404 sig_type=std_logic lab=VDD}
+T {1/20 of the 10u/4u bias diode, 0.27 uA} 100 -188 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=RI2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l405 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} -20 -40 0 0 {name=l406 sig_type=std_logic lab=GAIN}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l407 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l408 sig_type=std_logic lab=AGND}
+T {well at AGND; trips where it sinks RI1, 0.55 V to 0.70 V} 100 -48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -180 0 0 {name=RU1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -210 0 1 {name=l409 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 -180 0 0 {name=l410 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=l411 sig_type=std_logic lab=U1}
+C {devices/lab_pin.sym} 620 -180 0 1 {name=l412 sig_type=std_logic lab=VDD}
+T {as RI1, limits GU and the SEL6 pull-up} 700 -188 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -40 0 0 {name=RU2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l413 sig_type=std_logic lab=U1}
+C {devices/lab_pin.sym} 580 -40 0 0 {name=l414 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} 620 -10 0 1 {name=l415 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 620 -40 0 1 {name=l416 sig_type=std_logic lab=VDD}
+T {pulls GU up while GBU is low} 700 -48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=RU3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l417 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l418 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l419 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l420 sig_type=std_logic lab=AGND}
+T {pulls GU to AGND, in the AGND well} 700 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=RV1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -210 0 1 {name=l421 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 -180 0 0 {name=l422 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l423 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=l424 sig_type=std_logic lab=VDD}
+T {as RI1, limits GV and the SEL6B pull-up} 1300 -188 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -40 0 0 {name=RV2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=l425 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 1180 -40 0 0 {name=l426 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 1220 -10 0 1 {name=l427 sig_type=std_logic lab=GV}
+C {devices/lab_pin.sym} 1220 -40 0 1 {name=l428 sig_type=std_logic lab=VDD}
+T {pulls GV up while GU is low} 1300 -48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=RV3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l429 sig_type=std_logic lab=GV}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l430 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l431 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l432 sig_type=std_logic lab=AGND}
+T {pulls GV to AGND, in the AGND well} 1300 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=RL1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -210 0 1 {name=l433 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 -180 0 0 {name=l434 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1820 -150 0 1 {name=l435 sig_type=std_logic lab=L1}
+C {devices/lab_pin.sym} 1820 -180 0 1 {name=l436 sig_type=std_logic lab=VDD}
+T {as RI1, four times the RL6 sink} 1900 -188 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -40 0 0 {name=RL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l437 sig_type=std_logic lab=L1}
+C {devices/lab_pin.sym} 1780 -40 0 0 {name=l438 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} 1820 -10 0 1 {name=l439 sig_type=std_logic lab=L2}
+C {devices/lab_pin.sym} 1820 -40 0 1 {name=l440 sig_type=std_logic lab=VDD}
+T {feeds GL from RL1 while GBU is low} 1900 -48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=RL3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l441 sig_type=std_logic lab=L2}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l442 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l443 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l444 sig_type=std_logic lab=AGND}
+T {holds L2 at AGND otherwise, in the AGND well} 1900 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 240 0 0 {name=RL4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 210 0 1 {name=l445 sig_type=std_logic lab=L2}
+C {devices/lab_pin.sym} 1780 240 0 0 {name=l446 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=l447 sig_type=std_logic lab=L4}
+C {devices/lab_pin.sym} 1820 240 0 1 {name=l448 sig_type=std_logic lab=VDD}
+T {gate at AGND splits the rail span} 1900 232 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 380 0 0 {name=RL5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 350 0 1 {name=l449 sig_type=std_logic lab=L4}
+C {devices/lab_pin.sym} 1780 380 0 0 {name=l450 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1820 410 0 1 {name=l451 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 1820 380 0 1 {name=l452 sig_type=std_logic lab=VSS}
+T {gate at AGND holds GL below AGND; 2u lifts it} 1900 372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 520 0 0 {name=RL6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 490 0 1 {name=l453 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 1780 520 0 0 {name=l454 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1820 550 0 1 {name=l455 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 520 0 1 {name=l456 sig_type=std_logic lab=VSS}
+T {1/80 of the 20u/2u bias diode, 0.07 uA} 1900 512 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -180 0 0 {name=RM1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -210 0 1 {name=l457 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -180 0 0 {name=l458 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2420 -150 0 1 {name=l459 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 2420 -180 0 1 {name=l460 sig_type=std_logic lab=VDD}
+T {same as RL1} 2500 -188 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -40 0 0 {name=RM2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -70 0 1 {name=l461 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 2380 -40 0 0 {name=l462 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 2420 -10 0 1 {name=l463 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 2420 -40 0 1 {name=l464 sig_type=std_logic lab=VDD}
+T {feeds GBL from RM1 while GU is low} 2500 -48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=RM3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l465 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l466 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 2420 130 0 1 {name=l467 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l468 sig_type=std_logic lab=AGND}
+T {same as RL3} 2500 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 240 0 0 {name=RM4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 210 0 1 {name=l469 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 2380 240 0 0 {name=l470 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2420 270 0 1 {name=l471 sig_type=std_logic lab=M4}
+C {devices/lab_pin.sym} 2420 240 0 1 {name=l472 sig_type=std_logic lab=VDD}
+T {same as RL4} 2500 232 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 380 0 0 {name=RM5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 350 0 1 {name=l473 sig_type=std_logic lab=M4}
+C {devices/lab_pin.sym} 2380 380 0 0 {name=l474 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2420 410 0 1 {name=l475 sig_type=std_logic lab=GBL}
+C {devices/lab_pin.sym} 2420 380 0 1 {name=l476 sig_type=std_logic lab=VSS}
+T {same as RL5} 2500 372 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 520 0 0 {name=RM6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 490 0 1 {name=l477 sig_type=std_logic lab=GBL}
+C {devices/lab_pin.sym} 2380 520 0 0 {name=l478 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2420 550 0 1 {name=l479 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 520 0 1 {name=l480 sig_type=std_logic lab=VSS}
+T {same as RL6} 2500 512 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -40 0 0 {name=RA1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -70 0 1 {name=l481 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 2980 -40 0 0 {name=l482 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3020 -10 0 1 {name=l483 sig_type=std_logic lab=SEL6}
+C {devices/lab_pin.sym} 3020 -40 0 1 {name=l484 sig_type=std_logic lab=VDD}
+T {passes GU to SEL6; gate at AGND splits the span} 3100 -48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 100 0 0 {name=RA2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l485 sig_type=std_logic lab=SEL6}
+C {devices/lab_pin.sym} 2980 100 0 0 {name=l486 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3020 130 0 1 {name=l487 sig_type=std_logic lab=A2}
+C {devices/lab_pin.sym} 3020 100 0 1 {name=l488 sig_type=std_logic lab=VSS}
+T {gate at AGND splits the rail span} 3100 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 240 0 0 {name=RA3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 210 0 1 {name=l489 sig_type=std_logic lab=A2}
+C {devices/lab_pin.sym} 2980 240 0 0 {name=l490 sig_type=std_logic lab=GBL}
+C {devices/lab_pin.sym} 3020 270 0 1 {name=l491 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 240 0 1 {name=l492 sig_type=std_logic lab=VSS}
+T {pulls SEL6 to VSS while GBL is high} 3100 232 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -40 0 0 {name=RB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -70 0 1 {name=l493 sig_type=std_logic lab=GV}
+C {devices/lab_pin.sym} 3580 -40 0 0 {name=l494 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3620 -10 0 1 {name=l495 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 3620 -40 0 1 {name=l496 sig_type=std_logic lab=VDD}
+T {passes GV to SEL6B; gate at AGND splits the span} 3700 -48 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 100 0 0 {name=RB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 70 0 1 {name=l497 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 3580 100 0 0 {name=l498 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3620 130 0 1 {name=l499 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 3620 100 0 1 {name=l500 sig_type=std_logic lab=VSS}
+T {gate at AGND splits the rail span} 3700 92 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 240 0 0 {name=RB3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 210 0 1 {name=l501 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 3580 240 0 0 {name=l502 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 3620 270 0 1 {name=l503 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 240 0 1 {name=l504 sig_type=std_logic lab=VSS}
+T {pulls SEL6B to VSS while GL is high} 3700 232 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 40 800 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 40 770 0 0 {name=l505 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 40 830 0 0 {name=l506 sig_type=std_logic lab=VSS}
+T {port route out of the cell} 130 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 800 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 460 770 0 0 {name=l507 sig_type=std_logic lab=GAIN}
+C {devices/lab_pin.sym} 460 830 0 0 {name=l508 sig_type=std_logic lab=VSS}
+T {port route out of the cell} 550 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 800 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 880 770 0 0 {name=l509 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 830 0 0 {name=l510 sig_type=std_logic lab=VSS}
+T {port route out of the cell} 970 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l511 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l512 sig_type=std_logic lab=VSS}
+T {port route out of the cell} 1390 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 800 0 0 {name=Cw5 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 1720 770 0 0 {name=l513 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 1720 830 0 0 {name=l514 sig_type=std_logic lab=VSS}
+T {summing node} 1810 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 800 0 0 {name=Cw6 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 2140 770 0 0 {name=l515 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2140 830 0 0 {name=l516 sig_type=std_logic lab=VSS}
+T {feedback resistor end} 2230 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2560 800 0 0 {name=Cw7 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 2560 770 0 0 {name=l517 sig_type=std_logic lab=RF0}
+C {devices/lab_pin.sym} 2560 830 0 0 {name=l518 sig_type=std_logic lab=VSS}
+T {feedback resistor end} 2650 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2980 800 0 0 {name=Cw8 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 2980 770 0 0 {name=l519 sig_type=std_logic lab=RF6}
+C {devices/lab_pin.sym} 2980 830 0 0 {name=l520 sig_type=std_logic lab=VSS}
+T {feedback resistor end} 3070 792 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 40 960 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 40 930 0 0 {name=l521 sig_type=std_logic lab=RIND}
+C {devices/lab_pin.sym} 40 990 0 0 {name=l522 sig_type=std_logic lab=VSS}
+T {internal node} 130 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 960 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 460 930 0 0 {name=l523 sig_type=std_logic lab=RF6M}
+C {devices/lab_pin.sym} 460 990 0 0 {name=l524 sig_type=std_logic lab=VSS}
+T {internal node} 550 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 960 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 880 930 0 0 {name=l525 sig_type=std_logic lab=RCC}
+C {devices/lab_pin.sym} 880 990 0 0 {name=l526 sig_type=std_logic lab=VSS}
+T {internal node} 970 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 960 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 930 0 0 {name=l527 sig_type=std_logic lab=SEL6}
+C {devices/lab_pin.sym} 1300 990 0 0 {name=l528 sig_type=std_logic lab=VSS}
+T {internal node} 1390 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 960 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1720 930 0 0 {name=l529 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 1720 990 0 0 {name=l530 sig_type=std_logic lab=VSS}
+T {internal node} 1810 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 960 0 0 {name=Cw14 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 2140 930 0 0 {name=l531 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2140 990 0 0 {name=l532 sig_type=std_logic lab=VSS}
+T {port route out of the cell} 2230 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2560 960 0 0 {name=Cw15 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 2560 930 0 0 {name=l533 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2560 990 0 0 {name=l534 sig_type=std_logic lab=VSS}
+T {port route out of the cell} 2650 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2980 960 0 0 {name=Cw16 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2980 930 0 0 {name=l535 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} 2980 990 0 0 {name=l536 sig_type=std_logic lab=VSS}
+T {internal node} 3070 952 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 40 1120 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 40 1090 0 0 {name=l537 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 40 1150 0 0 {name=l538 sig_type=std_logic lab=VSS}
+T {internal node} 130 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 1120 0 0 {name=Cw18 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 460 1090 0 0 {name=l539 sig_type=std_logic lab=GV}
+C {devices/lab_pin.sym} 460 1150 0 0 {name=l540 sig_type=std_logic lab=VSS}
+T {internal node} 550 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1120 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 880 1090 0 0 {name=l541 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 880 1150 0 0 {name=l542 sig_type=std_logic lab=VSS}
+T {internal node} 970 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1120 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1090 0 0 {name=l543 sig_type=std_logic lab=GBL}
+C {devices/lab_pin.sym} 1300 1150 0 0 {name=l544 sig_type=std_logic lab=VSS}
+T {internal node} 1390 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 1120 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1090 0 0 {name=l545 sig_type=std_logic lab=U1}
+C {devices/lab_pin.sym} 1720 1150 0 0 {name=l546 sig_type=std_logic lab=VSS}
+T {internal node} 1810 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 1120 0 0 {name=Cw22 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2140 1090 0 0 {name=l547 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 2140 1150 0 0 {name=l548 sig_type=std_logic lab=VSS}
+T {internal node} 2230 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2560 1120 0 0 {name=Cw23 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1090 0 0 {name=l549 sig_type=std_logic lab=L1}
+C {devices/lab_pin.sym} 2560 1150 0 0 {name=l550 sig_type=std_logic lab=VSS}
+T {internal node} 2650 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2980 1120 0 0 {name=Cw24 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2980 1090 0 0 {name=l551 sig_type=std_logic lab=L2}
+C {devices/lab_pin.sym} 2980 1150 0 0 {name=l552 sig_type=std_logic lab=VSS}
+T {internal node} 3070 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 40 1280 0 0 {name=Cw25 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 40 1250 0 0 {name=l553 sig_type=std_logic lab=L4}
+C {devices/lab_pin.sym} 40 1310 0 0 {name=l554 sig_type=std_logic lab=VSS}
+T {internal node} 130 1272 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 1280 0 0 {name=Cw26 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 460 1250 0 0 {name=l555 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 460 1310 0 0 {name=l556 sig_type=std_logic lab=VSS}
+T {internal node} 550 1272 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1280 0 0 {name=Cw27 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 880 1250 0 0 {name=l557 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 880 1310 0 0 {name=l558 sig_type=std_logic lab=VSS}
+T {internal node} 970 1272 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1280 0 0 {name=Cw28 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1250 0 0 {name=l559 sig_type=std_logic lab=M4}
+C {devices/lab_pin.sym} 1300 1310 0 0 {name=l560 sig_type=std_logic lab=VSS}
+T {internal node} 1390 1272 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 1280 0 0 {name=Cw29 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1250 0 0 {name=l561 sig_type=std_logic lab=A2}
+C {devices/lab_pin.sym} 1720 1310 0 0 {name=l562 sig_type=std_logic lab=VSS}
+T {internal node} 1810 1272 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2140 1280 0 0 {name=Cw30 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2140 1250 0 0 {name=l563 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 2140 1310 0 0 {name=l564 sig_type=std_logic lab=VSS}
+T {internal node} 2230 1272 0 0 0.2 0.2 {}
