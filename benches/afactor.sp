@@ -20,14 +20,14 @@ vgain gain_pin 0 0
 vsrc       src  0  dc {vin_hold} ac 1
 rsrc       src  in 100
 xamp       sum 0 out 0 vdd vss 0 vbp vbn                jabot_amp
-xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn      jabot_feedback
+xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn rcc      jabot_feedback
 xwell      vdd vss 0 0                                  jabot_feedback_well
 rload      out 0 32
 cload      out 0 1n
 
 rsrc_ref       src  in_ref 100
 xamp_ref       sum_ref 0 out_ref 0 vdd vss 0 vbp_ref vbn_ref                jabot_amp_fixed
-xfeedback_ref  in_ref sum_ref out_ref gain_pin vdd vss 0 0 vbp_ref vbn_ref   jabot_feedback
+xfeedback_ref  in_ref sum_ref out_ref gain_pin vdd vss 0 0 vbp_ref vbn_ref rcc_ref   jabot_feedback
 xwell_ref      vdd vss 0 0                                                  jabot_feedback_well
 rload_ref      out_ref 0 32
 cload_ref      out_ref 0 1n

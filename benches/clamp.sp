@@ -7,11 +7,11 @@
 vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
 
-* bias generator and clamp, SUM held at AGND through a current probe
+* bias generator and clamp, RCC held at AGND through a current probe
 xbias   vdd vss 0 vbp vbn vcp vcn 0         jabot_bias
-xclamp  out sum vbp vbn vdd vss 0 0         jabot_clamp
+xclamp  out rcc vbp vbn vdd vss 0 0         jabot_clamp
 vout    out 0 0
-vsum    sum 0 0
+vrcc    rcc 0 0
 
 .control
 op
@@ -24,7 +24,7 @@ if refp_v < 0.2
 end
 
 dc vout -1.7 1.7 2m
-let iclamp = i(vsum)
+let iclamp = i(vrcc)
 meas dc knee_pos_v when iclamp=1u cross=1
 meas dc knee_neg_v when iclamp=-1u cross=1
 meas dc hard_pos_v when iclamp=40u cross=1

@@ -19,7 +19,7 @@ vsrc  src  0  {vin_hold}
 rsrc  src  in 100
 
 xamp       sum 0 out 0 vdd vss 0 out1 ret1 casp ret2 casn ret3 vbp vbn   jabot_amp_open
-xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn                    jabot_feedback
+xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn rcc                    jabot_feedback
 xwell      vdd vss 0 0                                                  jabot_feedback_well
 
 * Middlebrook injection at each break: a series voltage source and a shunt

@@ -18,7 +18,7 @@ vagnd  agnd  0  0
 vgain  gain_pin 0 0
 
 xbias      vdd vss 0 vbp vbn vcp vcn 0                        jabot_bias
-xfeedback  agnd agnd agnd gain_pin vddr vssr agnd 0 vbp vbn   jabot_feedback
+xfeedback  agnd agnd agnd gain_pin vddr vssr agnd 0 vbp vbn rcc   jabot_feedback
 xwell      vddr vssr 0 agnd                                   jabot_feedback_well
 
 .control

@@ -427,7 +427,7 @@ def feedback(corner, gain, span_v=2.5):
     """
     body = f"""
 xbias      vdd vss 0 vbp vbn vcp vcn 0               jabot_bias
-xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn   jabot_feedback
+xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn rcc   jabot_feedback
 xwell      vdd vss 0 0                               jabot_feedback_well
 
 vdd   vdd  0  {{vdd}}

@@ -11,10 +11,17 @@ xwell           VSS   VDD SUB  isolbox  l=24u w=24u
 xwell_receiver  AGND  VDD SUB  isolbox  l=10u w=10u
 .ends jabot_feedback_well
 
+* isolated p-well of the clipping clamp
+.subckt jabot_clamp_well VDD VSS SUB
+xwell  VSS VDD SUB  isolbox  l=20u w=20u
+.ends jabot_clamp_well
+
 .subckt jabot IN OUT GAIN AGND VDD VSS SUB
 
 xamp            SUM AGND OUT AGND VDD VSS SUB VBP VBN         jabot_amp
-xfeedback       IN SUM OUT GAIN VDD VSS AGND SUB VBP VBN      jabot_feedback
+xfeedback       IN SUM OUT GAIN VDD VSS AGND SUB VBP VBN RCC  jabot_feedback
 xfeedback_well  VDD VSS SUB AGND                              jabot_feedback_well
+xclamp          OUT RCC VBP VBN VDD VSS AGND SUB              jabot_clamp
+xclamp_well     VDD VSS SUB                                   jabot_clamp_well
 
 .ends jabot

@@ -19,6 +19,7 @@ C {devices/iopin.sym} -360 -600 0 0 {name=p7 lab=AGND}
 C {devices/iopin.sym} -360 -560 0 0 {name=p8 lab=SUB}
 C {devices/ipin.sym} -360 -520 0 0 {name=p9 lab=VBP}
 C {devices/ipin.sym} -360 -480 0 0 {name=p10 lab=VBN}
+C {devices/iopin.sym} -360 -440 0 0 {name=p11 lab=RCC}
 T {Gain network} 0 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -720 0 0 {name=RIN w=1e-6 l=76.65e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -750 0 0 {name=l1 sig_type=std_logic lab=IN}
@@ -94,24 +95,24 @@ C {devices/lab_pin.sym} 600 -430 0 0 {name=l35 sig_type=std_logic lab=RCC}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l36 sig_type=std_logic lab=AGND}
 T {140 pF puts the Rc zero at 0.77 MHz in the 0 dB range and 0.43 MHz in the +6 dB range, eighteen plates under the MIM area limit} 760 -408 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=RCB w=1e-6 l=12.2e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -430 0 0 {name=l401 sig_type=std_logic lab=SUM}
-C {devices/lab_pin.sym} 1200 -370 0 0 {name=l402 sig_type=std_logic lab=RCS}
+C {devices/lab_pin.sym} 1200 -430 0 0 {name=l601 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 1200 -370 0 0 {name=l602 sig_type=std_logic lab=RCS}
 T {3.2 kOhm with its switch in parallel with RC makes 1.48 kOhm in the 0 dB range} 1360 -408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -400 0 0 {name=SCN l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l403 sig_type=std_logic lab=RCS}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l404 sig_type=std_logic lab=SEL6B}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l405 sig_type=std_logic lab=RCC}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l406 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l603 sig_type=std_logic lab=RCS}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l604 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l605 sig_type=std_logic lab=RCC}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l606 sig_type=std_logic lab=VSS}
 T {on in the 0 dB range, 180 Ohm with SCP, so corners move the 0 dB Rc by under 1 %} 1900 -408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=SCP l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -430 0 1 {name=l407 sig_type=std_logic lab=RCC}
-C {devices/lab_pin.sym} 2380 -400 0 0 {name=l408 sig_type=std_logic lab=SEL6}
-C {devices/lab_pin.sym} 2420 -370 0 1 {name=l409 sig_type=std_logic lab=RCS}
-C {devices/lab_pin.sym} 2420 -400 0 1 {name=l410 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 -430 0 1 {name=l607 sig_type=std_logic lab=RCC}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=l608 sig_type=std_logic lab=SEL6}
+C {devices/lab_pin.sym} 2420 -370 0 1 {name=l609 sig_type=std_logic lab=RCS}
+C {devices/lab_pin.sym} 2420 -400 0 1 {name=l610 sig_type=std_logic lab=VDD}
 T {twice SCN, the switch node sits at AGND} 2500 -408 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 -400 0 0 {name=Cw30 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3000 -430 0 0 {name=l411 sig_type=std_logic lab=RCS}
-C {devices/lab_pin.sym} 3000 -370 0 0 {name=l412 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 -400 0 0 {name=Cw31 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -430 0 0 {name=l611 sig_type=std_logic lab=RCS}
+C {devices/lab_pin.sym} 3000 -370 0 0 {name=l612 sig_type=std_logic lab=VSS}
 T {internal node} 3090 -408 0 0 0.2 0.2 {}
 T {GAIN receiver} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=RI1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
