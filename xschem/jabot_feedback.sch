@@ -142,12 +142,12 @@ C {devices/lab_pin.sym} 1180 100 0 0 {name=l430 sig_type=std_logic lab=GU}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l431 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l432 sig_type=std_logic lab=AGND}
 T {pulls GV to AGND, in the AGND well} 1300 92 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=RL1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=RL1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -210 0 1 {name=l433 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 -180 0 0 {name=l434 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l435 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1820 -180 0 1 {name=l436 sig_type=std_logic lab=VDD}
-T {as RI1, four times the RL6 sink} 1900 -188 0 0 0.2 0.2 {}
+T {1/10 of the bias diode, three times the RL6 sink} 1900 -188 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -40 0 0 {name=RL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -70 0 1 {name=l437 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1780 -40 0 0 {name=l438 sig_type=std_logic lab=GBU}
@@ -172,13 +172,13 @@ C {devices/lab_pin.sym} 1780 380 0 0 {name=l450 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1820 410 0 1 {name=l451 sig_type=std_logic lab=GL}
 C {devices/lab_pin.sym} 1820 380 0 1 {name=l452 sig_type=std_logic lab=VSS}
 T {gate at AGND holds GL below AGND; 2u lifts it} 1900 372 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 520 0 0 {name=RL6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 520 0 0 {name=RL6 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 490 0 1 {name=l453 sig_type=std_logic lab=GL}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l454 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l455 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 520 0 1 {name=l456 sig_type=std_logic lab=VSS}
-T {1/80 of the 20u/2u bias diode, 0.07 uA} 1900 512 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -180 0 0 {name=RM1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1/40 of the 20u/2u bias diode, 0.16 uA} 1900 512 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -180 0 0 {name=RM1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -210 0 1 {name=l457 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 -180 0 0 {name=l458 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l459 sig_type=std_logic lab=M1}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 2380 380 0 0 {name=l474 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 2420 410 0 1 {name=l475 sig_type=std_logic lab=GBL}
 C {devices/lab_pin.sym} 2420 380 0 1 {name=l476 sig_type=std_logic lab=VSS}
 T {same as RL5} 2500 372 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 520 0 0 {name=RM6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 520 0 0 {name=RM6 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 490 0 1 {name=l477 sig_type=std_logic lab=GBL}
 C {devices/lab_pin.sym} 2380 520 0 0 {name=l478 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2420 550 0 1 {name=l479 sig_type=std_logic lab=VSS}
@@ -229,145 +229,165 @@ T {gate at AGND splits the rail span} 3100 92 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 240 0 0 {name=RA3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 210 0 1 {name=l489 sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 2980 240 0 0 {name=l490 sig_type=std_logic lab=GBL}
-C {devices/lab_pin.sym} 3020 270 0 1 {name=l491 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 270 0 1 {name=l491 sig_type=std_logic lab=A3}
 C {devices/lab_pin.sym} 3020 240 0 1 {name=l492 sig_type=std_logic lab=VSS}
-T {pulls SEL6 to VSS while GBL is high} 3100 232 0 0 0.2 0.2 {}
+T {pulls SEL6 down while GBL is high} 3100 232 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 380 0 0 {name=RA4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 350 0 1 {name=l493 sig_type=std_logic lab=A3}
+C {devices/lab_pin.sym} 2980 380 0 0 {name=l494 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 3020 410 0 1 {name=l495 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 380 0 1 {name=l496 sig_type=std_logic lab=VSS}
+T {1/20 of the 20u/2u bias diode limits the pull-down} 3100 372 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -40 0 0 {name=RB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -70 0 1 {name=l493 sig_type=std_logic lab=GV}
-C {devices/lab_pin.sym} 3580 -40 0 0 {name=l494 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 3620 -10 0 1 {name=l495 sig_type=std_logic lab=SEL6B}
-C {devices/lab_pin.sym} 3620 -40 0 1 {name=l496 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3620 -70 0 1 {name=l497 sig_type=std_logic lab=GV}
+C {devices/lab_pin.sym} 3580 -40 0 0 {name=l498 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3620 -10 0 1 {name=l499 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 3620 -40 0 1 {name=l500 sig_type=std_logic lab=VDD}
 T {passes GV to SEL6B; gate at AGND splits the span} 3700 -48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 100 0 0 {name=RB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 70 0 1 {name=l497 sig_type=std_logic lab=SEL6B}
-C {devices/lab_pin.sym} 3580 100 0 0 {name=l498 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 3620 130 0 1 {name=l499 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 3620 100 0 1 {name=l500 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 70 0 1 {name=l501 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 3580 100 0 0 {name=l502 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 3620 130 0 1 {name=l503 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 3620 100 0 1 {name=l504 sig_type=std_logic lab=VSS}
 T {gate at AGND splits the rail span} 3700 92 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 240 0 0 {name=RB3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 210 0 1 {name=l501 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 3580 240 0 0 {name=l502 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 3620 270 0 1 {name=l503 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3620 240 0 1 {name=l504 sig_type=std_logic lab=VSS}
-T {pulls SEL6B to VSS while GL is high} 3700 232 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3620 210 0 1 {name=l505 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 3580 240 0 0 {name=l506 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 3620 270 0 1 {name=l507 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 3620 240 0 1 {name=l508 sig_type=std_logic lab=VSS}
+T {pulls SEL6B down while GL is high} 3700 232 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 380 0 0 {name=RB4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 350 0 1 {name=l509 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 3580 380 0 0 {name=l510 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 3620 410 0 1 {name=l511 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 380 0 1 {name=l512 sig_type=std_logic lab=VSS}
+T {same as RA4} 3700 372 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 800 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 40 770 0 0 {name=l505 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 40 830 0 0 {name=l506 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 770 0 0 {name=l513 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 40 830 0 0 {name=l514 sig_type=std_logic lab=VSS}
 T {port route out of the cell} 130 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 800 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 460 770 0 0 {name=l507 sig_type=std_logic lab=GAIN}
-C {devices/lab_pin.sym} 460 830 0 0 {name=l508 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 770 0 0 {name=l515 sig_type=std_logic lab=GAIN}
+C {devices/lab_pin.sym} 460 830 0 0 {name=l516 sig_type=std_logic lab=VSS}
 T {port route out of the cell} 550 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 800 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 880 770 0 0 {name=l509 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 830 0 0 {name=l510 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 770 0 0 {name=l517 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 830 0 0 {name=l518 sig_type=std_logic lab=VSS}
 T {port route out of the cell} 970 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 770 0 0 {name=l511 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l512 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l519 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l520 sig_type=std_logic lab=VSS}
 T {port route out of the cell} 1390 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1720 800 0 0 {name=Cw5 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1720 770 0 0 {name=l513 sig_type=std_logic lab=SUM}
-C {devices/lab_pin.sym} 1720 830 0 0 {name=l514 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 770 0 0 {name=l521 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 1720 830 0 0 {name=l522 sig_type=std_logic lab=VSS}
 T {summing node} 1810 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2140 800 0 0 {name=Cw6 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2140 770 0 0 {name=l515 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2140 830 0 0 {name=l516 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2140 770 0 0 {name=l523 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2140 830 0 0 {name=l524 sig_type=std_logic lab=VSS}
 T {feedback resistor end} 2230 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2560 800 0 0 {name=Cw7 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 770 0 0 {name=l517 sig_type=std_logic lab=RF0}
-C {devices/lab_pin.sym} 2560 830 0 0 {name=l518 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2560 770 0 0 {name=l525 sig_type=std_logic lab=RF0}
+C {devices/lab_pin.sym} 2560 830 0 0 {name=l526 sig_type=std_logic lab=VSS}
 T {feedback resistor end} 2650 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2980 800 0 0 {name=Cw8 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2980 770 0 0 {name=l519 sig_type=std_logic lab=RF6}
-C {devices/lab_pin.sym} 2980 830 0 0 {name=l520 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 770 0 0 {name=l527 sig_type=std_logic lab=RF6}
+C {devices/lab_pin.sym} 2980 830 0 0 {name=l528 sig_type=std_logic lab=VSS}
 T {feedback resistor end} 3070 792 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 40 960 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 40 930 0 0 {name=l521 sig_type=std_logic lab=RIND}
-C {devices/lab_pin.sym} 40 990 0 0 {name=l522 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 930 0 0 {name=l529 sig_type=std_logic lab=RIND}
+C {devices/lab_pin.sym} 40 990 0 0 {name=l530 sig_type=std_logic lab=VSS}
 T {internal node} 130 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 960 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 460 930 0 0 {name=l523 sig_type=std_logic lab=RF6M}
-C {devices/lab_pin.sym} 460 990 0 0 {name=l524 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 930 0 0 {name=l531 sig_type=std_logic lab=RF6M}
+C {devices/lab_pin.sym} 460 990 0 0 {name=l532 sig_type=std_logic lab=VSS}
 T {internal node} 550 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 960 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 880 930 0 0 {name=l525 sig_type=std_logic lab=RCC}
-C {devices/lab_pin.sym} 880 990 0 0 {name=l526 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 930 0 0 {name=l533 sig_type=std_logic lab=RCC}
+C {devices/lab_pin.sym} 880 990 0 0 {name=l534 sig_type=std_logic lab=VSS}
 T {internal node} 970 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 960 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 930 0 0 {name=l527 sig_type=std_logic lab=SEL6}
-C {devices/lab_pin.sym} 1300 990 0 0 {name=l528 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 930 0 0 {name=l535 sig_type=std_logic lab=SEL6}
+C {devices/lab_pin.sym} 1300 990 0 0 {name=l536 sig_type=std_logic lab=VSS}
 T {internal node} 1390 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1720 960 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1720 930 0 0 {name=l529 sig_type=std_logic lab=SEL6B}
-C {devices/lab_pin.sym} 1720 990 0 0 {name=l530 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 930 0 0 {name=l537 sig_type=std_logic lab=SEL6B}
+C {devices/lab_pin.sym} 1720 990 0 0 {name=l538 sig_type=std_logic lab=VSS}
 T {internal node} 1810 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2140 960 0 0 {name=Cw14 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2140 930 0 0 {name=l531 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2140 990 0 0 {name=l532 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2140 930 0 0 {name=l539 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2140 990 0 0 {name=l540 sig_type=std_logic lab=VSS}
 T {port route out of the cell} 2230 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2560 960 0 0 {name=Cw15 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 930 0 0 {name=l533 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2560 990 0 0 {name=l534 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2560 930 0 0 {name=l541 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2560 990 0 0 {name=l542 sig_type=std_logic lab=VSS}
 T {port route out of the cell} 2650 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2980 960 0 0 {name=Cw16 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2980 930 0 0 {name=l535 sig_type=std_logic lab=GBU}
-C {devices/lab_pin.sym} 2980 990 0 0 {name=l536 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 930 0 0 {name=l543 sig_type=std_logic lab=GBU}
+C {devices/lab_pin.sym} 2980 990 0 0 {name=l544 sig_type=std_logic lab=VSS}
 T {internal node} 3070 952 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 40 1120 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 40 1090 0 0 {name=l537 sig_type=std_logic lab=GU}
-C {devices/lab_pin.sym} 40 1150 0 0 {name=l538 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 1090 0 0 {name=l545 sig_type=std_logic lab=GU}
+C {devices/lab_pin.sym} 40 1150 0 0 {name=l546 sig_type=std_logic lab=VSS}
 T {internal node} 130 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 1120 0 0 {name=Cw18 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 460 1090 0 0 {name=l539 sig_type=std_logic lab=GV}
-C {devices/lab_pin.sym} 460 1150 0 0 {name=l540 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 1090 0 0 {name=l547 sig_type=std_logic lab=GV}
+C {devices/lab_pin.sym} 460 1150 0 0 {name=l548 sig_type=std_logic lab=VSS}
 T {internal node} 550 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 1120 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 880 1090 0 0 {name=l541 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 880 1150 0 0 {name=l542 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 1090 0 0 {name=l549 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} 880 1150 0 0 {name=l550 sig_type=std_logic lab=VSS}
 T {internal node} 970 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 1120 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1090 0 0 {name=l543 sig_type=std_logic lab=GBL}
-C {devices/lab_pin.sym} 1300 1150 0 0 {name=l544 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1090 0 0 {name=l551 sig_type=std_logic lab=GBL}
+C {devices/lab_pin.sym} 1300 1150 0 0 {name=l552 sig_type=std_logic lab=VSS}
 T {internal node} 1390 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1720 1120 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1090 0 0 {name=l545 sig_type=std_logic lab=U1}
-C {devices/lab_pin.sym} 1720 1150 0 0 {name=l546 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1090 0 0 {name=l553 sig_type=std_logic lab=U1}
+C {devices/lab_pin.sym} 1720 1150 0 0 {name=l554 sig_type=std_logic lab=VSS}
 T {internal node} 1810 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2140 1120 0 0 {name=Cw22 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2140 1090 0 0 {name=l547 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 2140 1150 0 0 {name=l548 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2140 1090 0 0 {name=l555 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} 2140 1150 0 0 {name=l556 sig_type=std_logic lab=VSS}
 T {internal node} 2230 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2560 1120 0 0 {name=Cw23 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 1090 0 0 {name=l549 sig_type=std_logic lab=L1}
-C {devices/lab_pin.sym} 2560 1150 0 0 {name=l550 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2560 1090 0 0 {name=l557 sig_type=std_logic lab=L1}
+C {devices/lab_pin.sym} 2560 1150 0 0 {name=l558 sig_type=std_logic lab=VSS}
 T {internal node} 2650 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2980 1120 0 0 {name=Cw24 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2980 1090 0 0 {name=l551 sig_type=std_logic lab=L2}
-C {devices/lab_pin.sym} 2980 1150 0 0 {name=l552 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 1090 0 0 {name=l559 sig_type=std_logic lab=L2}
+C {devices/lab_pin.sym} 2980 1150 0 0 {name=l560 sig_type=std_logic lab=VSS}
 T {internal node} 3070 1112 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 40 1280 0 0 {name=Cw25 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 40 1250 0 0 {name=l553 sig_type=std_logic lab=L4}
-C {devices/lab_pin.sym} 40 1310 0 0 {name=l554 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 1250 0 0 {name=l561 sig_type=std_logic lab=L4}
+C {devices/lab_pin.sym} 40 1310 0 0 {name=l562 sig_type=std_logic lab=VSS}
 T {internal node} 130 1272 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 1280 0 0 {name=Cw26 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 460 1250 0 0 {name=l555 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 460 1310 0 0 {name=l556 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 1250 0 0 {name=l563 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 460 1310 0 0 {name=l564 sig_type=std_logic lab=VSS}
 T {internal node} 550 1272 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 880 1280 0 0 {name=Cw27 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 880 1250 0 0 {name=l557 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 880 1310 0 0 {name=l558 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 1250 0 0 {name=l565 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 880 1310 0 0 {name=l566 sig_type=std_logic lab=VSS}
 T {internal node} 970 1272 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 1280 0 0 {name=Cw28 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1250 0 0 {name=l559 sig_type=std_logic lab=M4}
-C {devices/lab_pin.sym} 1300 1310 0 0 {name=l560 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1250 0 0 {name=l567 sig_type=std_logic lab=M4}
+C {devices/lab_pin.sym} 1300 1310 0 0 {name=l568 sig_type=std_logic lab=VSS}
 T {internal node} 1390 1272 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1720 1280 0 0 {name=Cw29 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1250 0 0 {name=l561 sig_type=std_logic lab=A2}
-C {devices/lab_pin.sym} 1720 1310 0 0 {name=l562 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1250 0 0 {name=l569 sig_type=std_logic lab=A2}
+C {devices/lab_pin.sym} 1720 1310 0 0 {name=l570 sig_type=std_logic lab=VSS}
 T {internal node} 1810 1272 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2140 1280 0 0 {name=Cw30 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2140 1250 0 0 {name=l563 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 2140 1310 0 0 {name=l564 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2140 1250 0 0 {name=l571 sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 2140 1310 0 0 {name=l572 sig_type=std_logic lab=VSS}
 T {internal node} 2230 1272 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2560 1280 0 0 {name=Cw31 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1250 0 0 {name=l573 sig_type=std_logic lab=A3}
+C {devices/lab_pin.sym} 2560 1310 0 0 {name=l574 sig_type=std_logic lab=VSS}
+T {internal node} 2650 1272 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2980 1280 0 0 {name=Cw32 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2980 1250 0 0 {name=l575 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 2980 1310 0 0 {name=l576 sig_type=std_logic lab=VSS}
+T {internal node} 3070 1272 0 0 0.2 0.2 {}
