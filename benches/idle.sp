@@ -5,10 +5,11 @@
 
 .include ../spice/jabot.spice
 
-* supplies and GAIN pin
+* supplies and GAIN pin, by default low
+.param gain_pin_v = 0
 vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
-vgain gain_pin 0 0
+vgain gain_pin 0 {gain_pin_v}
 
 * input at AGND through 100 ohm
 rsrc  in 0 100

@@ -8,10 +8,11 @@
 .param vin_peak = {0.8 * 1.02329 / (1 + gain)}
 .csparam ratio = {1 + gain}
 
-* supplies and GAIN pin
+* supplies and GAIN pin, by default at the logic level gain x vdd
+.param gain_pin_v = {gain * vdd}
 vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
-vgain gain_pin 0 {gain * vdd}
+vgain gain_pin 0 {gain_pin_v}
 
 * source through 100 ohm
 vsrc  src  0  sin(0 {vin_peak} 1k)
