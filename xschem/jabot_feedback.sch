@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 2380 -400 0 0 {name=l608 sig_type=std_logic lab=SEL6}
 C {devices/lab_pin.sym} 2420 -370 0 1 {name=l609 sig_type=std_logic lab=RCS}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l610 sig_type=std_logic lab=VDD}
 T {twice SCN, the switch node sits at AGND} 2500 -408 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 -400 0 0 {name=Cw31 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3000 -400 0 0 {name=Cw40 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -430 0 0 {name=l611 sig_type=std_logic lab=RCS}
 C {devices/lab_pin.sym} 3000 -370 0 0 {name=l612 sig_type=std_logic lab=VSS}
 T {internal node} 3090 -408 0 0 0.2 0.2 {}
