@@ -445,3 +445,49 @@ impedance; the gates are held to their own rails in the rail runs, as the
 class-AB loop holds them. In .ci/run on commit e3905c6 the model reads 73.9 dB and 64.9 dB
 against the psrr bench's 74.3 dB and 65.4 dB, and is within 0.5 dB at every
 corner.
+
+30 GAIN threshold referred to VDD
+=================================
+
+The level shifter's input inverter ran from VDD to AGND with a PMOS whose
+source was at VDD, so its threshold followed VDD. At the fast corner
+(ff, 85 C, +-1.8 V) the GAIN pin at 1.0 V, a high level from a DSP with
+1.2 V logic, left the driver in the 0 dB range, and the +6 dB gain was 50 %
+low; at 1.1 V and 1.2 V the gain error was 1.96 % and 1.70 %. With GAIN at
+1.2 V the driver drew 53 uA more from VDD than with GAIN low, through the
+inverter, and the shifter's two 0.3/20 sinks drew about 1 uA at any level
+(tran and idle benches with the GAIN pin's level set, fast corner, commit
+465b021). The shifter is replaced by a receiver whose input NMOS sits in a
+p-well at AGND and trips where it sinks a 1/20 copy of the bias
+generator's PMOS current; its trip lies between 0.55 V and 0.70 V at the
+four corners, and every path from rail to rail in it runs through a copy of
+the bias current, so it draws 0.14 uA to 0.20 uA with GAIN low and 0.36 uA
+to 0.54 uA with GAIN high.
+
+31 GAIN receiver's operating point at the slow corner
+=====================================================
+
+The first receiver (commit 309de2c) fed its two level shifters' 0.07 uA
+sinks from 0.27 uA sources, and pulled the switch gates down straight to
+VSS. In the driver five of six loop runs at the slow corner (20 nF, both
+ranges, idle and 25 mA both ways) and the transient with GAIN at 0.3 V
+needed ngspice's transient fallback; two loop runs stopped with OUT 116 mV
+and 540 mV off its target and one gave no operating point. In gmin stepping
+the shunt holds every receiver node near AGND until it falls below the
+node's drive of a fraction of a microampere, so the receiver picks its
+range late, when the amplifier has its gain, and the stepping stalled
+there (a shunt of 4e-7 S to 6e-7 S). Attempts, each on 48 operating points
+of the driver from the loop bench's deck (the six loop cases above, and the
+GAIN pin at 0, 0.3, 0.6, 1.0, 1.2 V and VDD, at the four corners):
+
+* one current limit shared by both switch-gate pull-ups (before the first
+  commit): gmin stepping failed in the receiver bench alone;
+* sinks and sources ten and forty times larger: 4 of 48 still fell back;
+* a 1/20 copy of the NMOS bias current under each switch-gate pull-down,
+  with the 0.07 uA sinks: none fell back in one netlist order, 11 of 48 in
+  the order that xschem writes;
+* the same limits with 0.16 uA sinks fed by 0.5 uA sources (kept): none
+  of 48 falls back in xschem's order or in three shuffled orders.
+
+The sinks cost 0.09 uA with either level on GAIN. No run of the benches in
+this round needs the fallback.

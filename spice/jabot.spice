@@ -4,8 +4,9 @@
 
 .include jabot_amp.spice
 
-* isolated p-wells of the feedback cell: the switches and most of the GAIN
-* receiver at VSS, and the receiver's NMOS with sources at AGND at AGND
+* isolated p-wells of the feedback cell: one at VSS for the switches and most
+* of the GAIN receiver, and one at AGND for the receiver's NMOS whose sources
+* sit at AGND
 .subckt jabot_feedback_well VDD VSS SUB AGND
 xwell           VSS   VDD SUB  isolbox  l=24u w=24u
 xwell_receiver  AGND  VDD SUB  isolbox  l=10u w=10u

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_wells.py  Isolated-well boxes against the drawn buried layer
+# test_wells.py  Isolated-well boxes against the layout and NMOS bodies
 # ---------------------------------------------------------------------------
 
 import re
@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWN = ("jabot_stage2", "jabot_sense")
+NMOS  = "sg13_hv_nmos"
 
 
 def buried_layer_um(mag_text):
@@ -36,6 +37,42 @@ def isolbox_um(spice_text, cell):
     if match is None:
         raise ValueError(f"no isolbox {name}")
     return float(match.group(2)), float(match.group(1))
+
+
+def nmos_bodies(netlist_text):
+    """Nets that hold the body of an sg13_hv NMOS in a netlisted cell."""
+    bodies = set()
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5] == NMOS:
+            bodies.add(words[4])
+    return bodies
+
+
+def isolbox_wells(spice_text, subcircuit):
+    """Nets of the isolated p-wells that a subcircuit of isolbox devices holds."""
+    match = re.search(rf"^\.subckt {subcircuit}\b.*?^\.ends", spice_text, re.M | re.S)
+    if match is None:
+        raise ValueError(f"no subcircuit {subcircuit}")
+    return {line.split()[1] for line in match.group(0).splitlines()
+            if re.search(r"\bisolbox\b", line)}
+
+
+def test_nmos_bodies_known_netlist():
+    text = "XA D G S VSS sg13_hv_nmos w=1u l=1u\nXB D G S AGND sg13_hv_nmos w=1u\nXC D G S VDD sg13_hv_pmos w=1u\n"
+    assert nmos_bodies(text) == {"VSS", "AGND"}
+
+
+def test_isolbox_wells_known_subcircuit():
+    text = ".subckt w VDD VSS SUB AGND\nx1 VSS VDD SUB isolbox l=1u w=1u\nx2 AGND VDD SUB isolbox l=1u w=1u\n.ends w\n"
+    assert isolbox_wells(text, "w") == {"VSS", "AGND"}
+
+
+def test_feedback_wells_hold_every_nmos_body():
+    bodies = nmos_bodies((ROOT / "build" / "xschem" / "jabot_feedback.spice").read_text())
+    wells = isolbox_wells((ROOT / "spice" / "jabot.spice").read_text(), "jabot_feedback_well")
+    assert bodies == {"VSS", "AGND"}
+    assert bodies <= wells
 
 
 def test_buried_layer_known_box():
