@@ -29,7 +29,7 @@ cload out 0 1n
 * every net on a terminal of an sg13_hv device, and the substrate current
 .save v(vdd) v(vss) v(gain_pin) v(out) v(xdut.sum) i(vsub)
 .save v(xdut.xamp.out1) v(xdut.xamp.casp) v(xdut.xamp.casn) v(xdut.xamp.gp)
-.save v(xdut.xamp.gn) v(xdut.xamp.vres1) v(xdut.xamp.vbp) v(xdut.xamp.vbn)
+.save v(xdut.xamp.gn) v(xdut.xamp.vres1) v(xdut.vbp) v(xdut.vbn)
 .save v(xdut.xamp.vcp) v(xdut.xamp.vcn)
 .save v(xdut.xamp.xbias.n4) v(xdut.xamp.xbias.n5) v(xdut.xamp.xbias.rs)
 .save v(xdut.xamp.xbias.sx) v(xdut.xamp.xbias.sk1) v(xdut.xamp.xbias.sk2)
@@ -43,12 +43,13 @@ cload out 0 1n
 .save v(xdut.xamp.xoutput.abn)
 .save v(xdut.xamp.xsense.sp) v(xdut.xamp.xsense.sn) v(xdut.xamp.xsense.p1)
 .save v(xdut.xamp.xsense.s2) v(xdut.xamp.xsense.th)
-.save v(xdut.xfeedback.rind) v(xdut.xfeedback.rf0) v(xdut.xfeedback.rf6)
-.save v(xdut.xfeedback.sel6) v(xdut.xfeedback.sel6b) v(xdut.xfeedback.gb)
-.save v(xdut.xfeedback.la) v(xdut.xfeedback.lb) v(xdut.xfeedback.lc)
-.save v(xdut.xfeedback.ld) v(xdut.xfeedback.le) v(xdut.xfeedback.lf)
-.save v(xdut.xfeedback.sa1) v(xdut.xfeedback.sa3) v(xdut.xfeedback.sb1)
-.save v(xdut.xfeedback.sb3)
+.save v(xdut.xfeedback.rind) v(xdut.xfeedback.rf0) v(xdut.xfeedback.rf6) v(xdut.xfeedback.rcs)
+.save v(xdut.xfeedback.sel6) v(xdut.xfeedback.sel6b) v(xdut.xfeedback.gbu) v(xdut.xfeedback.gu)
+.save v(xdut.xfeedback.gv) v(xdut.xfeedback.gl) v(xdut.xfeedback.gbl) v(xdut.xfeedback.u1)
+.save v(xdut.xfeedback.v1) v(xdut.xfeedback.l1) v(xdut.xfeedback.l2) v(xdut.xfeedback.l4)
+.save v(xdut.xfeedback.m1) v(xdut.xfeedback.m2) v(xdut.xfeedback.m4) v(xdut.xfeedback.a2)
+.save v(xdut.xfeedback.a3) v(xdut.xfeedback.b2) v(xdut.xfeedback.b3)
+.save v(xdut.rcc) v(xdut.xclamp.refp) v(xdut.xclamp.refn) v(xdut.xclamp.cs)
 
 .control
 set wr_singlescale
