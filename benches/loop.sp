@@ -18,12 +18,11 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  {vin_hold}
 rsrc  src  in 100
 
-* amplifier and feedback network, opened at OUT
+* amplifier and feedback network, opened at OUT; the clipping clamp is left
+* out, since below its knee it carries under 1 nA (row clamp_leakage)
 xamp       sum 0 out 0 vdd vss 0 vbp vbn             jabot_amp
 xfeedback  in sum fbk gain_pin vdd vss 0 0 vbp vbn rcc   jabot_feedback
 xwell      vdd vss 0 0                                jabot_feedback_well
-xclamp     fbk rcc vbp vbn vdd vss 0 0              jabot_clamp
-xcwell     vdd vss 0                                jabot_clamp_well
 vinj       fbk out dc 0 ac 1
 
 * receiver

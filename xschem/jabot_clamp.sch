@@ -23,14 +23,14 @@ C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l3 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {MRP  10/4: copy of MB3, one 4.6 uA bias unit into REFP} 120 -195 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 640 -180 0 0 {name=RRP1 w=1e-6 l=195e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 -180 0 0 {name=RRP1 w=1e-6 l=185e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 -210 0 0 {name=l5 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 640 -150 0 0 {name=l6 sig_type=std_logic lab=RPM}
-T {RRP1  1/195: half of 100 kOhm, REFP near 0.46 V; the PTAT bias current offsets the clamp VSG drift, so the knee stays near 1.17 V} 820 -195 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1280 -180 0 0 {name=RRP2 w=1e-6 l=195e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+T {RRP1  1/185: half of 95 kOhm, REFP near 0.44 V; the PTAT bias current offsets the clamp VSG drift, so the knee stays near 1.15 V} 820 -195 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1280 -180 0 0 {name=RRP2 w=1e-6 l=185e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -210 0 0 {name=l7 sig_type=std_logic lab=RPM}
 C {devices/lab_pin.sym} 1280 -150 0 0 {name=l8 sig_type=std_logic lab=AGND}
-T {RRP2  1/195: second half} 1460 -195 0 0 0.25 0.25 {}
+T {RRP2  1/185: second half} 1460 -195 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 -180 0 0 {name=CRP model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -210 0 0 {name=l9 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 1920 -150 0 0 {name=l10 sig_type=std_logic lab=AGND}
@@ -48,14 +48,14 @@ C {devices/lab_pin.sym} -20 180 0 0 {name=l16 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {MRN  20/2: copy of MB1, one 4.6 uA bias unit out of REFN} 120 165 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 640 180 0 0 {name=RRN1 w=1e-6 l=195e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 180 0 0 {name=RRN1 w=1e-6 l=185e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 150 0 0 {name=l19 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 640 210 0 0 {name=l20 sig_type=std_logic lab=RNM}
-T {RRN1  1/195: half of 100 kOhm, REFN near -0.46 V} 820 165 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1280 180 0 0 {name=RRN2 w=1e-6 l=195e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+T {RRN1  1/185: half of 95 kOhm, REFN near -0.44 V} 820 165 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1280 180 0 0 {name=RRN2 w=1e-6 l=185e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l21 sig_type=std_logic lab=RNM}
 C {devices/lab_pin.sym} 1280 210 0 0 {name=l22 sig_type=std_logic lab=REFN}
-T {RRN2  1/195: second half} 1460 165 0 0 0.25 0.25 {}
+T {RRN2  1/185: second half} 1460 165 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 180 0 0 {name=CRN model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 150 0 0 {name=l23 sig_type=std_logic lab=REFN}
 C {devices/lab_pin.sym} 1920 210 0 0 {name=l24 sig_type=std_logic lab=AGND}

@@ -94,7 +94,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CC model=cap_cmim w=72e-6 l=72e-6 
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l35 sig_type=std_logic lab=RCC}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l36 sig_type=std_logic lab=AGND}
 T {140 pF puts the Rc zero at 0.77 MHz in the 0 dB range and 0.43 MHz in the +6 dB range, eighteen plates under the MIM area limit} 760 -408 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=RCB w=1e-6 l=12.2e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=RCB w=1e-6 l=12.0e-6 model=rppd body=SUB spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l601 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l602 sig_type=std_logic lab=RCS}
 T {3.2 kOhm with its switch in parallel with RC makes 1.48 kOhm in the 0 dB range} 1360 -408 0 0 0.2 0.2 {}
@@ -103,13 +103,7 @@ C {devices/lab_pin.sym} 1820 -430 0 1 {name=l603 sig_type=std_logic lab=RCS}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l604 sig_type=std_logic lab=SEL6B}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l605 sig_type=std_logic lab=RCC}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l606 sig_type=std_logic lab=VSS}
-T {on in the 0 dB range, 180 Ohm with SCP, so corners move the 0 dB Rc by under 1 %} 1900 -408 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -400 0 0 {name=SCP l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -430 0 1 {name=l607 sig_type=std_logic lab=RCC}
-C {devices/lab_pin.sym} 2380 -400 0 0 {name=l608 sig_type=std_logic lab=SEL6}
-C {devices/lab_pin.sym} 2420 -370 0 1 {name=l609 sig_type=std_logic lab=RCS}
-C {devices/lab_pin.sym} 2420 -400 0 1 {name=l610 sig_type=std_logic lab=VDD}
-T {twice SCN, the switch node sits at AGND} 2500 -408 0 0 0.2 0.2 {}
+T {on in the 0 dB range, 220 to 290 Ohm with its node at AGND, so corners move the 0 dB Rc by under 1 %; NMOS only, to keep gate load off SEL6} 1900 -408 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 -400 0 0 {name=Cw40 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -430 0 0 {name=l611 sig_type=std_logic lab=RCS}
 C {devices/lab_pin.sym} 3000 -370 0 0 {name=l612 sig_type=std_logic lab=VSS}
