@@ -100,12 +100,12 @@ crossings: netlist layout
 sweeps: netlist layout
 	$(PYTHON) doc/model_sweeps.py
 
-# datasheet from a whole sign-off run (make check, or .ci/run in a clone)
-RUNS   ?= build/signoff
+# datasheet from a whole sign-off run (make check, or .ci/run in a clone), in RUNDIR
+RUNDIR ?= build/signoff
 COMMIT ?= $(shell git rev-parse --short HEAD)
 PLOTS  ?= $(COMMIT)
 datasheet:
-	$(PYTHON) doc/datasheet.py $(RUNS) $(COMMIT) $(PLOTS)
+	$(PYTHON) doc/datasheet.py $(RUNDIR) $(COMMIT) $(PLOTS)
 
 # ----------------------------------------------------------------------------
 # checks: tests, sign-off of every configuration, open items

@@ -3,7 +3,7 @@
 # datasheet.py   JABOT datasheet from a sign-off run
 # ---------------------------------------------------------------------------
 """Writes doc/datasheet.rst from the values of a whole sign-off run and the
-model sweeps' records (make datasheet RUNS=... COMMIT=...)."""
+model sweeps' records (make datasheet RUNDIR=... COMMIT=...)."""
 
 import argparse
 import csv

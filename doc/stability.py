@@ -19,16 +19,18 @@ from jabot.sim import (FALLBACK, ROOT, describe_corner, exit_fault, heading,  # 
 
 CONFIG        = "signoff/jabot.toml"
 BENCH         = "heldstep"
-CORNERS       = "tt,slow,fast"
+CORNERS       = "tt,slow,fast,fast_low"
 CURRENTS_MA   = "0,0.5,1,2.5,5,8,12,18,25"
 LOADS         = "5p,1n,4.7n,20n"
-GAIN          = "0"
+# the GAIN parameter of the bench in units of VDD, one level a range
+RANGES        = {"0": "0 dB", "1": "+6 dB"}
 FIGURES       = ("before_mv", "after_mv", "hold_error_mv")
 RINGING_MV    = 1.0
 OFF_TARGET_MV = 50.0
 
 
 class Case(NamedTuple):
+    gain: str
     corner: str
     cload: str
     iload: str
@@ -58,7 +60,7 @@ def held_currents(magnitudes):
 def sim_command(corners, loads, currents, out):
     return ["signoff", "sim", CONFIG, BENCH, "--samples", "0",
             "--corner", ",".join(corners),
-            "--at", f"gain={GAIN}",
+            "--at", "gain=" + ",".join(RANGES),
             "--at", "cload=" + ",".join(loads),
             "--at", "iload=" + ",".join(currents),
             "--out", str(out)]
@@ -70,7 +72,7 @@ def collect(cases, output):
     for run in output.runs:
         matches = [case for case in cases
                    if run.bench == BENCH and run.corner == case.corner
-                   and same_conditions(run.conditions, {"gain": GAIN, "cload": case.cload,
+                   and same_conditions(run.conditions, {"gain": case.gain, "cload": case.cload,
                                                         "iload": case.iload})]
         if len(matches) != 1 or matches[0] in results:
             stray.append(f"{run.bench} {run.corner} {run.conditions}: "
@@ -124,13 +126,15 @@ def document(corners, loads, currents, results, fallback, problems, command, rec
         "transconductance as the current in the output devices rises, so the main loop "
         "changes with the output current. This document records whether the driver "
         "settles after a small step at held currents from idle to 25 mA in either "
-        "direction, into 32 ohm shunted by loads across the 5 pF to 20 nF range.") + [""]
+        "direction, into 32 ohm shunted by loads across the 5 pF to 20 nF range, in "
+        "both gain ranges.") + [""]
 
     # bench
     lines += heading("Bench", "=")
     lines += [""] + paragraph(
         "The heldstep bench (benches/heldstep.sp) holds the output current with a DC "
-        "input in the 0 dB range and applies a 10 mV input step at 10 us. It prints the "
+        "input in the 0 dB range (GAIN low) or the +6 dB range (GAIN at VDD) and applies "
+        "a 10 mV input step at 10 us. It prints the "
         "output's peak-to-peak voltage over the 5 us before the step (before_mv) and from "
         "20 us to 30 us after it (after_mv), and the distance of the held output from "
         "-iload x 32 ohm (hold_error_mv). Each table cell below gives the larger of "
@@ -145,17 +149,19 @@ def document(corners, loads, currents, results, fallback, problems, command, rec
     # one table for each corner
     config_corners, _ = load_config(CONFIG)
     lines += heading("Results", "=")
-    for corner in corners:
-        words = (describe_corner(config_corners[corner]) if corner in config_corners
-                 else "unknown corner")
-        lines += [""] + heading(f"Corner {corner}", "-")
-        lines += [""] + paragraph(
-            f"The table below gives the larger peak-to-peak output in mV at {corner} "
-            f"({words}).") + [""]
-        rows = [[milliamps(iload)] + [cell(results[Case(corner, cload, iload)]) for cload in loads]
-                for iload in sorted(currents, key=spice_number)]
-        header = ["Current (mA)"] + [load_words(cload) for cload in loads]
-        lines += simple_table(header, rows, right=range(len(header)))
+    for gain, range_name in RANGES.items():
+        for corner in corners:
+            words = (describe_corner(config_corners[corner]) if corner in config_corners
+                     else "unknown corner")
+            lines += [""] + heading(f"{range_name} range, corner {corner}", "-")
+            lines += [""] + paragraph(
+                f"The table below gives the larger peak-to-peak output in mV in the "
+                f"{range_name} range at {corner} ({words}).") + [""]
+            rows = [[milliamps(iload)] + [cell(results[Case(gain, corner, cload, iload)])
+                                          for cload in loads]
+                    for iload in sorted(currents, key=spice_number)]
+            header = ["Current (mA)"] + [load_words(cload) for cload in loads]
+            lines += simple_table(header, rows, right=range(len(header)))
     lines.append("")
 
     measured = [case for case in results if not results[case].failure]
@@ -165,7 +171,7 @@ def document(corners, loads, currents, results, fallback, problems, command, rec
     failed = [case for case in results if results[case].failure]
 
     def case_cells(case):
-        return [case.corner, milliamps(case.iload), load_words(case.cload)]
+        return [RANGES[case.gain], case.corner, milliamps(case.iload), load_words(case.cload)]
 
     # ringing and off target
     lines += heading("Ringing cases", "=")
@@ -175,8 +181,8 @@ def document(corners, loads, currents, results, fallback, problems, command, rec
                            "before or after the step.") + [""]
         rows = [case_cells(case) + [f"{results[case].figures[name]:.3g}" for name in FIGURES]
                 for case in ringing]
-        lines += simple_table(["Corner", "Current (mA)", "Load", "Before (mV)", "After (mV)",
-                               "Hold error (mV)"], rows, right=[1, 3, 4, 5])
+        lines += simple_table(["Range", "Corner", "Current (mA)", "Load", "Before (mV)",
+                               "After (mV)", "Hold error (mV)"], rows, right=[2, 4, 5, 6])
     else:
         lines += paragraph(f"No run that printed its figures shows more than {RINGING_MV:g} mV "
                            "peak to peak.")
@@ -187,8 +193,8 @@ def document(corners, loads, currents, results, fallback, problems, command, rec
                            "do not carry the current of their row.") + [""]
         rows = [case_cells(case) + [f"{results[case].figures['hold_error_mv']:.3g}"]
                 for case in off_target]
-        lines += simple_table(["Corner", "Current (mA)", "Load", "Hold error (mV)"], rows,
-                              right=[1, 3])
+        lines += simple_table(["Range", "Corner", "Current (mA)", "Load", "Hold error (mV)"],
+                              rows, right=[2, 4])
     else:
         lines += paragraph(f"Every held output lies within {OFF_TARGET_MV:g} mV of "
                            "-iload x 32 ohm.")
@@ -202,8 +208,8 @@ def document(corners, loads, currents, results, fallback, problems, command, rec
         "true operating point.") + [""]
     if fallback:
         lines += paragraph("The runs below needed the fallback.") + [""]
-        lines += simple_table(["Corner", "Current (mA)", "Load"],
-                              [case_cells(case) for case in fallback], right=[1])
+        lines += simple_table(["Range", "Corner", "Current (mA)", "Load"],
+                              [case_cells(case) for case in fallback], right=[2])
     else:
         lines += paragraph("No run that left a log needed the fallback.")
     lines.append("")
@@ -215,7 +221,8 @@ def document(corners, loads, currents, results, fallback, problems, command, rec
         lines += paragraph(f"{len(failed)} of {len(results)} runs failed, and the table below "
                            "gives the reason for each.") + [""]
         rows = [case_cells(case) + [results[case].failure] for case in failed]
-        lines += simple_table(["Corner", "Current (mA)", "Load", "Reason"], rows, right=[1])
+        lines += simple_table(["Range", "Corner", "Current (mA)", "Load", "Reason"], rows,
+                              right=[2])
     else:
         lines += paragraph(f"Each of the {len(results)} runs printed its three figures.")
     lines.append("")
@@ -242,8 +249,8 @@ def main():
     corners = arguments.corners.split(",")
     loads = arguments.loads.split(",")
     currents = held_currents(arguments.currents.split(","))
-    cases = [Case(corner, cload, iload)
-             for corner in corners for cload in loads for iload in currents]
+    cases = [Case(gain, corner, cload, iload)
+             for gain in RANGES for corner in corners for cload in loads for iload in currents]
 
     # sweep
     record = origin()
