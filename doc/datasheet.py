@@ -18,7 +18,8 @@ CONFIGS = ("jabot", "jabot_stage2", "jabot_sense")
 PINS = (
     ("IN", "input", "signal input, referred to AGND, driven through up to 100 ohm"),
     ("OUT", "output", "receiver output"),
-    ("GAIN", "input", "range select referred to AGND: below 0.3 V 0 dB, above 1.0 V +6 dB"),
+    ("GAIN", "input", "range select referred to AGND: 0.3 V or below 0 dB, 1.0 V up to VDD "
+              "+6 dB; trips between 0.55 V and 0.70 V, under 0.6 uA at any level"),
     ("AGND", "supply", "analog ground, 0 V"),
     ("VDD", "supply", "positive rail, 1.5 V to 1.8 V"),
     ("VSS", "supply", "negative rail, -1.5 V to -1.8 V"),
@@ -35,7 +36,7 @@ CONDITIONS = (
 CORNERS = (
     "tt is tt transistors, +-1.65 V, 27 C and typical passives; slow is ss, "
     "+-1.5 V, -20 C, wcs rppd and cmim; fast is ff, +-1.8 V, 85 C, bcs rppd "
-    "and cmim.")
+    "and cmim; fast_low is ff, +-1.5 V, 85 C, bcs rppd and cmim.")
 FIGURES = (
     ("tran", "1 kHz transient at 0.8 V peak into 32 ohm || 1 nF in both ranges, tt "
              "(make demo)", "extracted core", "plots"),
@@ -107,12 +108,24 @@ def source_of(config, row):
         return "model against extracted core"
     if row["figure"].startswith("model."):
         return "model"
+    if row["figure"].startswith("clamp."):
+        return "schematic clamp and bias"
     return "extracted core"
+
+
+def pending_keys():
+    """The keys of signoff/pending: config:spec:row for the open sign-off rows."""
+    keys = set()
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
 
 
 def figure_table(runs, commit):
     lines = []
     missing = []
+    pending = pending_keys()
     for config in CONFIGS:
         _, rows = load_config(f"signoff/{config}.toml")
         values = read_values(Path(runs) / config / "spec/values.csv")
@@ -120,6 +133,10 @@ def figure_table(runs, commit):
         table = []
         for row in ordered:
             entries = [entry for entry in values if entry["row"] == row["name"]]
+            if not entries and f"{config}:spec:{row['name']}" in pending:
+                table.append((row["name"], limit_text(row), "", "not measured in every run",
+                              source_of(config, row), "open, in signoff/pending"))
+                continue
             if not entries:
                 missing.append(f"{config}: {row['name']}")
                 table.append((row["name"], limit_text(row), "", "not measured", "",
@@ -129,6 +146,8 @@ def figure_table(runs, commit):
             worst = worst_of(row, entries)
             value = float(worst["value"])
             status = "met" if meets(row, value) else "missed"
+            if f"{config}:spec:{row['name']}" in pending:
+                status = "open, in signoff/pending"
             if row.get("stretch"):
                 status += ", stretch"
             own = "" if row["file"].endswith(".limits.toml") else " (own)"
@@ -165,7 +184,7 @@ MODEL_FIGURES = (
 def model_corners(runs):
     """The model bench's printed figures at each corner of the run."""
     figures = {}
-    for corner in ("tt", "slow", "fast"):
+    for corner in ("tt", "slow", "fast", "fast_low"):
         log = Path(runs) / "jabot/spec/model" / corner / "command.log"
         printed = {}
         for line in log.read_text().splitlines():
@@ -178,7 +197,7 @@ def model_corners(runs):
         if any(name not in figures[corner] for corner in figures):
             raise SystemExit(f"datasheet: the model bench printed no {name}")
         rows.append((words, *(number(figures[corner][name]) for corner in figures)))
-    return simple_table(("Figure", "tt", "slow", "fast"), rows, right=(1, 2, 3))
+    return simple_table(("Figure", "tt", "slow", "fast", "fast_low"), rows, right=(1, 2, 3, 4))
 
 
 def model_table():
@@ -222,13 +241,14 @@ def main():
     lines += paragraph(
         f"Every figure below comes from {run}: `signoff run` on each configuration, "
         "whose values the run keeps in build/signoff/NAME/spec/values.csv. Typical is "
-        "the worst value at the tt corner, and Worst the worst over the tt, slow and fast "
-        "corners and every condition of the row. " + CORNERS + " Source names the "
+        "the worst value at the tt corner, and Worst the worst over the tt, slow, fast "
+        "and fast_low corners and every condition of the row. " + CORNERS + " Source names the "
         "netlist: extracted core is the whole transistor driver with the second stage "
         "and the sensor extracted from their layout (devices and wiring capacitance) and "
-        "the other five cells as schematics with estimated wire loads; extracted layout "
+        "the other six cells as schematics with estimated wire loads; extracted layout "
         "is a drawn cell alone; model is the Python model, built at each corner from "
-        "block runs of the same netlists. Stretch rows gate nothing.") + [""]
+        "block runs of the same netlists. Stretch rows gate nothing. A row in "
+        "signoff/pending is open: its figure and reason stand there.") + [""]
     lines += figure_table(options.runs, options.commit)
 
     lines += heading("Model against transistors", "=") + [""]
@@ -236,7 +256,7 @@ def main():
         "The model (model/jabot_model.py) solves the nodal equations of the three-stage "
         "amplifier at each harmonic, with the output stage's static transfer, its gate "
         "charge and the feedback switches' curvature, by harmonic balance. Its 1 kHz THD "
-        "at 0.8 V peak in the +6 dB range is within 0.05 dB of the transistors' at every "
+        "at 0.8 V peak in the +6 dB range is within 0.15 dB of the transistors' at every "
         "corner (model_thd above). The table below compares it over level at tt, from "
         "the sweeps of doc/sweeps.rst. The THD at this level is set by the CMOS range "
         "switches' second-order term; the amplifier's own distortion is near -112 dB "

@@ -4,8 +4,9 @@ JABOT design review table
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Nine faults were found and fixed in the plan. A
-second reading found one more case, later reviews added rows 11 to 18, and
-a reading of the layout plan rows 19 to 21. The
+second reading found one more case, later reviews added rows 11 to 18,
+a reading of the layout plan rows 19 to 21, and a review that tried the
+driver outside its benches' conditions rows 22 to 27. The
 table below gives each failing case, its severity, the fix or the reason for
 none, and the run or test that covers it. "Pending" means the covering run
 does not exist yet, and the case stands in signoff/pending.
@@ -62,10 +63,11 @@ does not exist yet, and the case stands in signoff/pending.
    * - 6
      - Rails 3.6 V apart exceed the 3.3 V sg13_hv rating at the fast corner.
      - medium
-     - Level shifter with protection devices whose gates sit at AGND;
-       output pair at L = 0.5 um.
+     - Protection devices whose gates sit at AGND (the GAIN receiver of
+       row 24 keeps its devices within 3.3 V); output pair at L = 0.5 um.
      - device_vgs, device_vds, device_vgd at the fast corner from power-up
-       with an overloaded input; device_vds and device_vgd are pending
+       with an overloaded input, and the _clip rows in overload alone;
+       device_vds and device_vgd are pending at power-up
    * - 7
      - Phase margin and start-up runs missed their worst cases.
      - medium
@@ -163,9 +165,10 @@ given in the table below.
      - medium
      - Cascodes at AGND on MTH, MB4 and MB5, and shunts to AGND at the
        unused feedback switch ends (doc/failures.rst, note 26):
-       device_vgd reads 3.15 V. The output pair stays at 3.39 V while the
-       output clips, and device_vds stays pending.
-     - device_vds (pending), device_vgd
+       device_vgd read 3.15 V on the bench's 1 us grid. The output pair
+       stayed at 3.39 V while the output clipped, until the clipping clamp
+       of row 25; at power-up both rows now miss (row 26).
+     - device_vds and device_vgd (pending at power-up), device_vds_clip
    * - 18
      - Size comments of MI2, MC2, MN2 and MN4 gave half the widths.
      - low
@@ -193,3 +196,63 @@ given in the table below.
      - Each bench holds its cell alone; biases, gate voltages and held
        outputs come from kit devices and bench sources.
      - dc_gain_unchanged, sums_both_devices
+   * - 22
+     - make demo on a fresh clone stopped at once: the demo and the other
+       targets that simulate the driver did not build the layout that the
+       benches use.
+     - medium
+     - Every target that simulates the driver depends on the netlists and
+       the layout, and .ci/run runs make demo on its clean checkout before
+       make check.
+     - .ci/run on a fresh clone with an empty HOME
+   * - 23
+     - +6 dB range, 32 ohm || 20 nF, idle, ff at 85 C with +-1.5 V and bcs
+       passives: 45.04 deg, and 44.16 deg to 46.36 deg over ten mismatch
+       samples; no row ran the +6 dB range there.
+     - high
+     - The noise-gain resistor switches with the range, so the +6 dB
+       crossover no longer sits at the lag-lead's greatest phase lag; the
+       fourth corner fast_low runs every row without a corner list
+       (doc/failures.rst, notes 33 and 35). 53.6 deg there, and 50.4 deg
+       at worst in the 0 dB range (sign-off run on commit 978af18).
+     - phase_margin and phase_margin_aim at four corners, mismatch_loop
+       in both ranges at slow and fast_low (2 of 40 runs pending, note
+       36), held_step rows in both ranges, make crossings and make
+       stability in both ranges
+   * - 24
+     - GAIN at 1.0 V read as low at the fast corner (gain error 50 %), and
+       the level shifter drew 8 uA to 54 uA from a high GAIN level.
+     - high
+     - A receiver referred to AGND with current-starved stages: trip 0.55 V
+       to 0.70 V at the four corners, under 0.6 uA at any level
+       (doc/failures.rst, notes 30 and 31).
+     - gain_error_pin_high, gain_error_pin_low,
+       quiescent_current_gain_high, the receiver bench
+   * - 25
+     - In overload OUT came within 0.21 V of a rail, and the off output
+       device saw 3.39 V at the fast corner.
+     - high
+     - The clipping clamp jabot_clamp feeds the noise-gain node RCC
+       through 2 kohm once OUT passes about 1.15 V (doc/failures.rst,
+       note 34): 0.50 V of headroom, 3.05 V on the off device, recovery in
+       0.41 us (sign-off run on commit 978af18).
+     - clip_headroom, device_vds_clip, device_vgd_clip, device_vgs_clip,
+       recovery, recovery_ringing, clamp_leakage, clamp_hard_limit,
+       clamp_hard_limit_negative; thd and the margins with the clamp in
+   * - 26
+     - The device-voltage bench stepped 1 us through a 1 us rail ramp, so
+       its pass of device_vgd was an artefact of its grid.
+     - medium
+     - 2 ns steps through the first 20 us on raw points, and an overload
+       run of its own (doc/failures.rst, note 32). device_vds and
+       device_vgd now miss at power-up, 3.38 V and 3.33 V at fast, until
+       the power-sequencing mode holds the output quiet.
+     - device_vds and device_vgd (pending), the _clip rows,
+       tests/test_devvolt.py
+   * - 27
+     - The README, the datasheet and this table gave the figures of the
+       three-corner driver.
+     - low
+     - Refreshed from the sign-off run on commit 978af18; each figure
+       names its run.
+     - reading the README, doc/datasheet.rst and this table

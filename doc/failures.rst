@@ -537,3 +537,140 @@ The substrate current from 5 us on reads 0.0230 uA (0.0229 uA before) and
 at power-up, which a power-sequencing mode is to mend, and device_vds_clip
 misses with 3.39 V on MON at the positive peak; all three stand in
 signoff/pending.
+
+33 Phase margin of the +6 dB range at fast_low
+==============================================
+
+In the +6 dB range with 32 ohm || 20 nF at idle, ff at 85 C with +-1.5 V
+rails and bcs passives (the fast_low corner), the loop bench read
+45.04 deg, and 44.16 deg to 46.36 deg over ten fixed-seed mismatch samples.
+The noise-gain network (Rc in series with Cc from SUM to AGND) was sized on
+the 0 dB range's feedback factor. It makes the feedback factor a lag-lead,
+with its pole near 77 kHz and its zero near 0.76 MHz in the +6 dB range,
+where Rf is 40 kohm. The +6 dB range's lower feedback factor moves the
+crossover down to about 237 kHz, close to the geometric mean of pole and
+zero, which is where the lag-lead takes most phase; in the 0 dB range the
+crossover lies above the zero.
+
+The noise-gain resistor is now switched with the range: Rc alone (2.64 kohm)
+in the +6 dB range, which puts the zero at 0.43 MHz, and Rc in parallel with
+a 3.2 kohm branch through an NMOS switch (1.48 kohm) in the 0 dB range, which
+keeps the 0 dB loop as it was. The switch is NMOS only, with its node at
+AGND (note 35). In the sign-off run on commit 978af18 (schematic, with the
+extracted second stage and sensor) the +6 dB range reads 53.6 deg at
+fast_low and 52.6 deg to 55.0 deg over the ten samples there; the lowest
+phase margin of any case is now 50.4 deg in the 0 dB range at fast_low, and
+the lowest gain margin 10.08 dB.
+
+34 Output stress at clipping
+============================
+
+With the input at twice full scale, OUT came within 0.21 V of a rail, and the
+off output device saw 3.39 V from drain to source at the fast corner
+(device_vds_clip). A clamp limits OUT by feeding current into the loop once
+OUT passes a knee, so that the loop stays closed while the input overdrives
+it. Three forms were run with the recover bench (10 us ramps to twice full
+scale, held, and back, at 5 ns steps) on the working tree before commit
+abac8a4, from the schematic:
+
+* the clamp's current into SUM, the virtual ground: with 20 nF the clamped
+  loop oscillated at 4.7 MHz to 4.9 MHz, since the clamp's own loop from OUT
+  to SUM has no compensation;
+* the current into RCC, the node between the noise-gain resistor and its
+  capacitor, where Cc rolls the clamp's loop off: 62 mV of oscillation at
+  slow in the 0 dB range with 20 nF while clamped;
+* the same with 2 kohm in series from OUT to the clamp devices' sources
+  (kept): stable at twice full scale at every corner and load.
+
+A coupling capacitor on the reference node and a wider clamp with a lower
+knee were run as well, and both made a rail-level input worse. The knee
+sits at 1.15 V (the reference divider is 95 kohm), which leaves the 0.8 V
+peak signal undistorted: thd reads -75.7 dB at slow, as before. In the
+sign-off run on commit 978af18 OUT stays 0.50 V inside the rails at the fast
+corner (clip_headroom), the off device sees 3.05 V (device_vds_clip), and
+the output recovers within 0.41 us of the input's return (recovery).
+
+The clamp has two known limits that no row covers yet. A rail-level input in
+the +6 dB range (4.5 times full scale, about 57 uA of clamp current)
+oscillates at slow and at fast with 20 nF; and a 20 ns input step to
+overload overshoots to 1.62 V for about 0.5 us before the clamp takes over,
+while band-limited 10 us edges do not.
+
+35 Operating point with a CMOS noise-gain switch
+================================================
+
+The first range-switched noise-gain branch used a transmission gate, an
+NMOS driven by SEL6B and a 32/0.45 PMOS driven by SEL6. The PMOS's gate
+load on SEL6, which the GAIN receiver drives through sub-uA sources, made
+the offset bench's sample 28 need ngspice's transient fallback and gave
+the model's fast_low run a singular matrix. The switch node sits at AGND,
+so the NMOS alone (16/0.45) is 220 ohm to 290 ohm over the corners, which
+moves the 0 dB range's Rc by under 1 %; the PMOS is gone, and the offset
+bench and the model's run need no fallback in the sign-off run on commit
+978af18.
+
+36 Operating point of two mismatch samples at slow in the +6 dB range
+====================================================================
+
+In the mismatch_loop row at slow (ss, -20 C, +-1.5 V, wcs), fixed-seed
+samples 2 and 4 in the +6 dB range fail gmin and source stepping, and
+ngspice's transient fallback ends with OUT 170 mV off its target, so the
+row prints no value for them; sample 4 in the 0 dB range also needs the
+fallback but lands on its target. The other 38 runs read 48.75 deg or more
+(sign-off run on commit 978af18).
+
+Diagnosis on sample 2, by hand, from the netlists of that run:
+
+* The driver has an operating point there. A DC sweep of temperature from
+  27 C, where the operating point converges, to -20 C follows one smooth
+  solution (OUT at 1.8 mV, VRES1 at 1.48 V), and a 400 us transient from
+  the fallback's state settles on the same point. From 24 C up the
+  operating point converges at once; at 20 C and below it does not.
+* With a .nodeset of every node of the bias generator and the amplifier,
+  taken from sample 1's operating point, the operating point converges for
+  samples 2 and 4, and the loop reads 58.2 deg and 58.5 deg with 19.2 dB of
+  gain margin. A .nodeset of the sensor, of the GAIN receiver, of the bias
+  generator or of the amplifier's main nodes alone does not help.
+* The fallback's state is not a second operating point: it breaks the
+  current balance at SUM by 4 uA, which charges Cc.
+* ngspice's tolerances are not the cause: reltol at 1e-3 in place of 1e-4
+  fails the same way (a diagnosis, not a setting of the project).
+
+Three circuit changes were run on copies of the netlists, at samples 2 and
+4 in both ranges and at sample 1:
+
+* the bias generator's start-up kick MS3 made weaker (0.5/4, 1/4, 0.5/10)
+  or replaced by a permanent small pull-down: samples 2 and 4 in the +6 dB
+  range still need the fallback;
+* 1 Gohm from the GAIN receiver's near-floating nodes A2 and B2 to VSS,
+  and from the sensor's S2 between its two diodes to VDD: no change;
+* the sensor replaced by a source at VRES1 (a test, since the sensor is the
+  technique): sample 2 converges, but the result moves with the order of
+  the netlist, since ngspice draws mismatch per device in order, so it does
+  not single out a cause.
+
+The same fault shows without mismatch. make stability on commit 198bd8b
+ran the held-current step in both ranges at four corners: at slow in the
++6 dB range with 0.5 mA sourced, all four loads needed the fallback, and
+with 1 nF the fallback itself failed, so that run gave no figures; the
+other 540 runs settle within 1 mV.
+
+Further runs on copies of the netlists point at the sensor's sink path,
+VRES1 through the cascode MCN to SN and the NMOS replica MSN:
+
+* with the gate of MCN or of MSN tied to VSS (no device removed, so the
+  mismatch draws stay in place), samples 2 and 4 in both ranges converge
+  at once on the operating point that the temperature sweep found (OUT at
+  1.78 mV and 2.28 mV); with the PMOS replica or the threshold source off,
+  or MCN at other sizes (1/0.5, 4/0.5, 2/1, 2/2), they do not;
+* in the held-step case, 1 Gohm from S2 to VDD, 100 Mohm from SN to VSS or
+  10 Mohm from VRES1 to VDD mends it, but none of these mends samples 2
+  and 4;
+* ngspice's first Newton attempt on sample 2 ends in NaN at IN, dynamic
+  gmin stepping stalls near 5e-8 S, and source stepping fails at 0.24 %
+  of the rails.
+
+The sensor is a drawn cell whose function is the technique itself, so no
+change to it is made without a cause that explains every failing case.
+The row stays in signoff/pending with these figures. Nothing in the project
+sets a .nodeset or a solver option to pass it.

@@ -2,21 +2,22 @@
 
 JABOT is a class-AB receiver driver IP for earbud and hearing-aid chips on IHP SG13G2, built from sg13_hv devices alone. It drives a 32 ohm receiver shunted by 5 pF to 20 nF with 10 mW at 1 kHz (0.8 V and 25 mA peak), from split rails of +-1.5 V to +-1.8 V over -20 C to 85 C. The amplifier is inverting, so its inputs stay at AGND, and the GAIN pin selects the 0 dB or +6 dB range by switching rppd feedback resistors.
 
-The core is a three-stage amplifier with nested Miller compensation and dynamic transconductance compensation. A current sensor mirrors both output devices at 1/1000, subtracts a threshold current of three times the idle replica current and turns the excess into the gate voltage of a MOS resistor in the second stage. Above the threshold this resistor and its DC-blocking MOS capacitor divert part of the second stage's signal current at high frequency, so gm2 falls from about 1 mA of output current on as gm3 rises, while the DC gain stays. The outer Miller capacitor is split between a branch into the second stage's input (OUT1) and an Ahuja branch into the input stage's cascode node, and a series RC from OUT1 to VSS damps both Miller loops. Every NMOS sits in an isolated p-well at VSS, so the chip's substrate stays at the DSP's ground. The second stage and the current sensor, where the technique lives, are drawn in Magic, and every simulation of the driver uses their extracted netlists. A Python model of the driver, built at each corner from block runs of the same netlists, gives its loop and poles against output current, its distortion, noise and supply rejection, and agrees with the transistors' 1 kHz THD within 0.05 dB. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The core is a three-stage amplifier with nested Miller compensation and dynamic transconductance compensation. A current sensor mirrors both output devices at 1/1000, subtracts a threshold current of three times the idle replica current and turns the excess into the gate voltage of a MOS resistor in the second stage. Above the threshold this resistor and its DC-blocking MOS capacitor divert part of the second stage's signal current at high frequency, so gm2 falls from about 1 mA of output current on as gm3 rises, while the DC gain stays. The outer Miller capacitor is split between a branch into the second stage's input (OUT1) and an Ahuja branch into the input stage's cascode node, and a series RC from OUT1 to VSS damps both Miller loops. Every NMOS sits in an isolated p-well at VSS, so the chip's substrate stays at the DSP's ground. The second stage and the current sensor, where the technique lives, are drawn in Magic, and every simulation of the driver uses their extracted netlists. A Python model of the driver, built at each corner from block runs of the same netlists, gives its loop and poles against output current, its distortion, noise and supply rejection, and agrees with the transistors' 1 kHz THD within 0.15 dB at the four corners. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
 ```
  IN --100R--+--[Rin 20k]--[dummy sw]--+-- SUM --> jabot_input --> jabot_stage2 --> jabot_output --+-- OUT
             |                         |    |      (PMOS pair)   (gm2 x A, 1:8     (2 mm PMOS,    |   |
-            |                 Rc 1.5k |    |                     mirror, CASN)     0.8 mm NMOS,   | 32R || CL
-            |                 Cc 140p |    |   CASP  ^   Cm1 (Miller + Ahuja)^ Cm2 class-AB loop) |
-            |                    AGND |    +---------|----------------------|---------------------+
-            |                         |              +----------------------+--- jabot_comp
+            |        Rc 2.64k (+6 dB) |    |                     mirror, CASN)     0.8 mm NMOS,   | 32R || CL
+            |   || 3.2k + sw (0 dB)   |    |   CASP  ^   Cm1 (Miller + Ahuja)^ Cm2 class-AB loop) |
+            |                     RCC +<---|---------|----------------------|-- jabot_clamp <-----+
+            |                 Cc 140p |    +---------|----------------------|---------------------+
+            |                    AGND |              +----------------------+--- jabot_comp
             |                         |                                     A <-- jabot_sense <-- GP, GN
             |                         +--[0 dB sw]--[Rf 20k]--------------------------------------+
             |                         +--[6 dB sw]--[Rf 2 x 20k]----------------------------------+
-  GAIN --> level shifter (jabot_feedback)            jabot_bias (beta multiplier, start-up) --> every stage
+  GAIN --> receiver at AGND (jabot_feedback)          jabot_bias (beta multiplier, start-up) --> every stage
 ```
 
 The leaf cells are xschem schematics in `xschem/`; the amplifier (`spice/jabot_amp.spice`) and the top cell (`spice/jabot.spice`) are SPICE netlists that hold instances only. The drawn cells jabot_stage2 and jabot_sense come from one Magic script, `layout/jabot_core.tcl`.
@@ -27,7 +28,7 @@ The top cell has the following ports.
 |---|---|---|
 | IN | input | signal input, referred to AGND |
 | OUT | output | receiver output |
-| GAIN | input | range select, CMOS referred to AGND: low (below 0.3 V) 0 dB, high (above 1.0 V, up to VDD) +6 dB |
+| GAIN | input | range select referred to AGND: low (0.3 V or below) 0 dB, high (1.0 V up to VDD) +6 dB; the receiver trips between 0.55 V and 0.70 V and draws under 0.6 uA at any level |
 | AGND | supply | analog ground, 0 V |
 | VDD | supply | positive rail, 1.5 V to 1.8 V |
 | VSS | supply | negative rail, -1.5 V to -1.8 V |
@@ -35,55 +36,65 @@ The top cell has the following ports.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other five cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors) and fast (ff, 1.8 V, 85 C, bcs) corners unless the row is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` in `.ci/run` on a fresh clone of commit e3905c6 with an empty HOME (its values are in `build/signoff/jabot/spec/values.csv`); the rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because five of the seven cells have no layout yet; its notes name those five, and the netlists in its run folders hold the extracted second stage and sensor.
+The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other six cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors), fast (ff, 1.8 V, 85 C, bcs) and fast_low (ff, 1.5 V, 85 C, bcs) corners unless the row names its own corners or is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` on commit 978af18 (its values are in `build/signoff/jabot/spec/values.csv`); the commits after it change no cell, bench or limit, and `.ci/run` runs the same command on a fresh clone. The rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because six of the eight cells have no layout yet; its notes name those six, and the netlists in its run folders hold the extracted second stage and sensor.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, load power | >= 10 mW | 10.37 mW | tt, both ranges | extracted core | met |
 | function, load power | >= 10 mW | 10.36 mW | fast, 0 dB | extracted core | met |
-| phase_margin, lowest over every 0 dB crossing | >= 45 deg | 46.2 deg | fast, 20 nF, +6 dB, idle | extracted core | met |
+| phase_margin, every load, range and held current | >= 45 deg | 50.4 deg | fast_low, 20 nF, 0 dB, idle | extracted core | met |
 | thd, 1 kHz, 0.8 V peak, 32 ohm and 1 nF | <= -66 dB | -75.7 dB | slow, 0 dB | extracted core | met |
-| psrr_positive, 1 kHz | >= 60 dB | 72.5 dB | slow | extracted core | met |
-| psrr_negative, 1 kHz | >= 60 dB | 63.9 dB | slow | extracted core | met |
+| psrr_positive, 1 kHz | >= 60 dB | 72.8 dB | slow | extracted core | met |
+| psrr_negative, 1 kHz | >= 60 dB | 64.0 dB | slow | extracted core | met |
 | noise, 20 Hz to 20 kHz | <= 14 uVrms | 11.0 uVrms | fast | extracted core (.noise) | met |
 | offset, +6 dB, 30 mismatch samples | <= 10 mV | 3.41 mV | tt | extracted core | met |
-| quiescent_current | <= 450 uA | 308 uA | tt | extracted core | met |
-| model_thd, model THD less transistor THD, +6 dB, 0.8 V peak | <= 3 dB | 0.046 dB (model -86.99 dB, transistors -87.03 dB) | tt | model against extracted core | met |
-| startup, reference within 10 % | <= 100 us | 1.52 us | slow, 1 us ramp | extracted core | met |
-| gain_margin (own) | >= 10 dB | 10.1 dB | slow, 20 nF, 0 dB, 25 mA sunk | extracted core | met |
-| phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 48.2 deg | fast, +6 dB, idle | extracted core | met |
-| held_step_1n_before / after, 10 mV step, 2.5 and 8 mA held both ways (own) | <= 1 mV | 2.5e-6 mV | slow | extracted core | met |
-| held_step_20n_before / after, idle and 25 mA held both ways (own) | <= 1 mV | 2.9e-6 mV | slow | extracted core | met |
-| mismatch_loop, idle 20 nF, 10 samples (own) | >= 45 deg | 55.9 deg | slow, 0 dB | extracted core | met |
+| quiescent_current, GAIN low | <= 450 uA | 312.5 uA | tt | extracted core | met |
+| model_thd, model THD less transistor THD, +6 dB, 0.8 V peak | <= 3 dB | 0.147 dB | fast_low | model against extracted core | met |
+| startup, reference within 10 % | <= 100 us | 1.57 us | slow, 1 us ramp | extracted core | met |
+| gain_margin (own) | >= 10 dB | 10.08 dB | slow, 20 nF, 0 dB, 25 mA sunk | extracted core | met |
+| phase_margin_aim, the phase_margin conditions (stretch) | >= 50 deg | 50.4 deg | fast_low, 20 nF, 0 dB, idle | extracted core | met |
+| phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 55.5 deg | fast_low, 0 dB, idle | extracted core | met |
+| mismatch_loop, idle 20 nF, 10 samples, both ranges, slow and fast_low (own) | >= 45 deg | 48.75 deg over 38 of 40 runs; 2 runs give no value | fast_low, 0 dB | extracted core | not measured in 2 runs, pending |
+| held_step_1n_before / after, 10 mV step, 2.5 and 8 mA held both ways, both ranges (own) | <= 1 mV | 0.0010 mV | slow, +6 dB | extracted core | met |
+| held_step_20n_before / after, idle and 25 mA held both ways, both ranges (own) | <= 1 mV | 0.0012 mV | slow, +6 dB | extracted core | met |
 | gain_error (own) | <= 0.1 % | 0.0043 % | slow, +6 dB | extracted core | met |
-| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 22.7 % | fast, +6 dB | extracted core | met |
-| step_20n_ringing (own) | <= 2 mV | 0.0018 mV | slow, +6 dB | extracted core | met |
-| startup_quiet, output after power-up (own) | <= 1 mV | 9e-7 mV | slow | extracted core | met |
-| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.52 us | slow, 1 us ramp | extracted core | met |
+| gain_error_pin_high, GAIN at 1.0 V, +6 dB (own) | <= 0.1 % | 0.0043 % | slow | extracted core | met |
+| gain_error_pin_low, GAIN at 0.3 V, 0 dB (own) | <= 0.1 % | 0.0013 % | slow | extracted core | met |
+| quiescent_current_gain_high, GAIN at 1.2 V (own) | <= 450 uA | 312.5 uA | tt | extracted core | met |
+| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 19.2 % | fast_low, 0 dB | extracted core | met |
+| step_20n_ringing (own) | <= 2 mV | 0.00065 mV | slow, +6 dB | extracted core | met |
+| startup_quiet, output after power-up (own) | <= 1 mV | 8e-7 mV | slow | extracted core | met |
+| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.58 us | slow, 1 us ramp | extracted core | met |
 | startup_skew_quiet (own) | <= 1 mV | 3e-7 mV | slow | extracted core | met |
-| device_vgs, power-up and overload (own) | <= 3.3 V | 3.02 V | fast | extracted core | met |
-| device_vds, power-up and overload (own) | <= 3.3 V | 3.39 V | fast | extracted core | missed, pending |
-| device_vgd, power-up and overload (own) | <= 3.3 V | 3.15 V | fast | extracted core | met |
-| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.023 uA | fast | extracted core | met |
+| device_vgs, power-up (2 ns steps) and overload (own) | <= 3.3 V | 3.10 V | fast | extracted core | met |
+| device_vds, power-up and overload (own) | <= 3.3 V | 3.38 V, at power-up | fast | extracted core | missed, pending |
+| device_vgd, power-up and overload (own) | <= 3.3 V | 3.33 V, at power-up | fast | extracted core | missed, pending |
+| device_vgs_clip / vds_clip / vgd_clip, overload run alone (own) | <= 3.3 V | 2.75 / 3.05 / 2.75 V | fast | extracted core | met |
+| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.051 uA | fast | extracted core | met |
+| clamp_leakage, within the 0.8 V peak (own) | <= 1 nA | 0.45 nA | fast_low | schematic clamp | met |
+| clamp_hard_limit / negative, OUT at 40 uA of clamp current (own) | <= 1.4 V | 1.384 / 1.335 V | fast | schematic clamp | met |
+| clip_headroom, input twice full scale held (own) | >= 0.4 V | 0.50 V | fast, 20 nF, 0 dB | extracted core | met |
+| recovery, output within 10 mV after overload ends (own) | <= 2 us | 0.41 us | slow, 5 pF, +6 dB | extracted core | met |
+| recovery_ringing (own) | <= 1 mV | 0.0062 mV | slow, 5 pF, +6 dB | extracted core | met |
 | adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | extracted core | met |
 | adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.51 | tt | extracted core | met |
 | offset_bias_state (own) | 0.03 V to 0.1 V | 0.060 V to 0.066 V | tt, 30 samples | extracted core | met |
-| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -5.2 dB | fast | extracted core | reported |
-| phase_margin_fixed_a, A held at 1 (stretch) | >= 45 deg | -5.0 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | reported |
-| dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | reported, listed in signoff/pending |
-| psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | reported, listed in signoff/pending |
+| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -4.8 dB | fast_low | extracted core | missed, listed in signoff/pending |
+| phase_margin_fixed_a, A held at 1 (comparison, stretch) | >= 45 deg | -5.2 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | missed, listed in signoff/pending |
+| dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | missed, listed in signoff/pending |
+| psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | missed, listed in signoff/pending |
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (3.5 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The only missed row, device_vds, is 3.39 V across the output pair while the output clips at the fast corner's 3.6 V between the rails (doc/failures.rst, notes 15 and 26). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is caught by adjustment_idle, and `floating_pair_wide` (the floating class-AB PMOS MFP drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 46 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (3.5 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Three rows are open. device_vds and device_vgd miss at power-up only: the devvolt bench steps 2 ns through the first 20 us after the rails start, and at the fast corner MON sees 3.38 V from drain to source 4.5 us in and MOP 3.33 V from gate to drain 1.6 us in, because the output is not held quiet while the bias starts (doc/failures.rst, note 32); in overload the clipping clamp holds the output pair to 3.05 V. mismatch_loop has no value in 2 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (note 36); the 38 others read 48.75 deg or more. The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is caught by adjustment_idle, and `floating_pair_wide` (the floating class-AB PMOS MFP drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
-`make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the three corners, 204 cases with the extracted core, on commit 9b0ed5a (doc/stability.rst; the tree held only the regenerated crossings document). No case shows more than 1 mV peak to peak before or after the step (the largest is 5.5e-6 mV), and no operating point needed ngspice's transient fallback. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
+`make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the four corners and in both ranges, 544 cases with the extracted core, on commit 198bd8b (doc/stability.rst). 540 cases settle with at most 0.0015 mV peak to peak before and after the step. At slow in the +6 dB range with 0.5 mA sourced, every load needed ngspice's transient fallback for its operating point: three of these runs start from an unsettled state (up to 40.6 mV before the step, 0.0014 mV after it), and the one with 1 nF gave no figures. This is the operating-point fault of doc/failures.rst note 36, listed with mismatch_loop in signoff/pending. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
-`make crossings` ran idle, psrr and the idle 20 nF loop once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) with the extracted core, on commit 9b0ed5a (doc/crossings.rst). Every figure meets its limit. The lowest are 63.05 dB of rejection from VSS (ss at 85 C), 50.2 degrees of phase margin (ff at 85 C and +-1.5 V) and 10.17 dB of gain margin (ss transistors with bcs passives), and the highest supply current is 379 uA (ff at 85 C).
+`make crossings` ran idle and the idle 20 nF loop in both ranges, and psrr in the 0 dB range, once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) with the extracted core, on commit 198bd8b (doc/crossings.rst). Every figure meets its limit. The lowest are 63.1 dB of rejection from VSS (ss at 85 C), 50.4 degrees of phase margin in the 0 dB range and 53.6 degrees in the +6 dB range (both ff at 85 C and +-1.5 V, the fast_low corner's conditions) and 10.18 dB of gain margin (ss transistors with bcs passives, 0 dB), and the highest supply current is 385 uA (ff at 85 C and +-1.5 V, either GAIN level).
 
-The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 2fec50e with the extracted core).
+The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 198bd8b with the extracted core).
 
 ![1 kHz transient](doc/figures/tran.png)
 
-The loop gain and phase of the +6 dB range at typical with 5 pF, 1 nF and 20 nF, idle and with 25 mA sunk, are shown below (`make plots`, run on commit 2fec50e with the extracted core).
+The loop gain and phase of the +6 dB range at typical with 5 pF, 1 nF and 20 nF, idle and with 25 mA sunk, are shown below (`make plots`, run on commit 198bd8b with the extracted core).
 
 ![Loop gain](doc/figures/loop.png)
 
@@ -102,7 +113,7 @@ Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.
 | jabot_stage2 | 9098 um2 (77.9 um x 101.2 um buried layer) | 425 fF | dc_gain_unchanged | <= 0.1 dB | 1.5e-7 dB (slow) |
 | jabot_sense | 5374 um2 (45.5 um x 48.5 um buried layer, MIM above it) | 130 fF | sums_both_devices | <= 20 % | 11.5 % (fast) |
 
-The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 2fec50e).
+The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 198bd8b; the drawing is unchanged since commit 2fec50e).
 
 ![Layout](doc/figures/layout.png)
 
@@ -110,7 +121,7 @@ The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror ou
 
 `model/jabot_model.py` is the driver's model, on numpy and scipy. It holds the technique paper's three-stage equations (Tang et al., "A Low Power Class-AB Audio Power Amplifier With Dynamic Transconductance Compensation in 55 nm CMOS Process", Section III-A, equations 1 to 7) and the adjustment factor of Section III-B, and a nodal model of the driver: SUM, OUT1, the two cascode nodes of the Ahuja branches, OUT, and the gate node of the output stage, whose state is the output-stage current. `model/blocks.py` makes its parameters at each corner from block runs through the sign-off netlists: the static transfer of stages 2 and 3 with the class-AB loop into the load, the input stage's short-circuit figures at OUT1 and CASP, the second and output stages at 17 held output currents (gm2 over frequency with the sensor acting, gate capacitances, CASN, rail currents), the compensation and feedback networks (with the feedback paths' DC curvature), and .noise of the whole driver. Nothing is typed in from an earlier run.
 
-From these the model gives the loop gain and the poles against output current, with A from the sensor; THD by harmonic balance of the nodal equations with the output stage's static transfer and gate charge and the feedback switches' curvature; output noise integrated flat and A-weighted; and PSRR from either rail against frequency. The command bench `model` (`model/bench.py`) runs all of it and the transistors' own 1 kHz THD at each corner. At 0.8 V peak into 32 ohm || 1 nF in the +6 dB range the two agree within 0.05 dB at every corner, and within 0.07 dB over five levels at typical in both ranges; the model's PSRR at 1 kHz is within 0.5 dB of the psrr bench's. The model's phase margin is 2 to 3 degrees above the loop bench's at 1 nF. The THD is set by the CMOS range switches' second-order term; the amplifier's own distortion is near -112 dB at typical (doc/failures.rst, note 28).
+From these the model gives the loop gain and the poles against output current, with A from the sensor; THD by harmonic balance of the nodal equations with the output stage's static transfer and gate charge and the feedback switches' curvature; output noise integrated flat and A-weighted; and PSRR from either rail against frequency. The command bench `model` (`model/bench.py`) runs all of it and the transistors' own 1 kHz THD at each corner. At 0.8 V peak into 32 ohm || 1 nF in the +6 dB range the two agree within 0.15 dB at every corner (0.147 dB at fast_low, 0.035 dB at best; sign-off run on commit 978af18), and within 0.07 dB over five levels at typical in both ranges; the model's PSRR at 1 kHz is within 0.5 dB of the psrr bench's. The model's phase margin is 2 to 3 degrees above the loop bench's at 1 nF. The THD is set by the CMOS range switches' second-order term; the amplifier's own distortion is near -112 dB at typical (doc/failures.rst, note 28).
 
 `make sweeps` runs the bench `sweeps` at typical: THD+N against level from -60 dBV to clipping for 16 and 32 ohm with 5 pF, 1 nF and 20 nF in both ranges, the transistors' THD at five levels, A and the poles against output current, the loop at each load, PSRR and noise density against frequency. It writes `doc/sweeps.rst`, the records in `doc/sweeps/` and the plots in `doc/figures/`; the sweep that it records ran on commit 89831bd. THD+N at -4 dBV (0.89 V peak) and 1 kHz into 32 ohm || 1 nF is -85.1 dB in the +6 dB range and -83.3 dB in the 0 dB range, and the output clips between +0.5 and +1 dBV into 32 ohm and between -0.5 and 0 dBV into 16 ohm (doc/sweeps.rst). `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run.
 
@@ -123,7 +134,7 @@ make demo     # netlists, then the 1 kHz transient at typical in both ranges: lo
 make check    # netlists, layout, pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`.ci/run` installs what CI needs and calls `make check`. The following targets run outside CI and record their results.
+`.ci/run` installs what CI needs and calls `make demo` and then `make check` on its clean checkout. The following targets run outside CI and record their results.
 
 | Target | Runs | Writes |
 |---|---|---|
@@ -131,10 +142,10 @@ make check    # netlists, layout, pytest, signoff run on every configuration in 
 | `make layout-plot` | KLayout's Python module on the GDS | doc/figures/layout.png |
 | `make plots` | loop bench at typical, +6 dB, three loads, idle and 25 mA | doc/figures/loop.png |
 | `make sweeps` | the sweeps bench at typical (model and transistor THD) | doc/sweeps.rst, doc/sweeps/, doc/figures/thdn_level.png, thdn_load.png, afactor.png, psrr_noise.png |
-| `make datasheet` | doc/datasheet.py on a sign-off run (RUNS, COMMIT, PLOTS) | doc/datasheet.rst |
+| `make datasheet` | doc/datasheet.py on a sign-off run (RUNDIR, COMMIT, PLOTS) | doc/datasheet.rst |
 | `make heldstep-plot` | held-current step on commit 9bdc8f7 and on this tree | doc/figures/heldstep.png |
-| `make stability` | held-current step at 17 currents, 4 loads and 3 corners | doc/stability.rst |
-| `make crossings` | idle, psrr and the idle 20 nF loop at five crossings of the ranges | doc/crossings.rst |
+| `make stability` | held-current step at 17 currents, 4 loads, 4 corners and both ranges | doc/stability.rst |
+| `make crossings` | idle and the idle 20 nF loop in both ranges, and psrr, at five crossings of the ranges | doc/crossings.rst |
 | `make local` | return ratios of the three Miller branches at 1 nF | the run folders under build/, summarised in doc/local_loops.rst |
 | `make afactor` | A against held output current at three corners | the run folders under build/ |
 
@@ -144,10 +155,10 @@ The project needs these tools on the machine: ngspice, xschem, Magic, the IHP SG
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: jabot_bias, jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback |
+| `xschem/` | leaf cells: jabot_bias, jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback (with the GAIN receiver), jabot_clamp |
 | `spice/` | amplifier with its well junctions, and top cell, instances only |
 | `layout/` | Magic script that draws jabot_stage2 and jabot_sense |
-| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, local, devvolt, outstage, afactor, afactor_sweep, stage2_gain, sense_sum), their post scripts and the bench copies of the amplifier |
+| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, local, devvolt, outstage, afactor, afactor_sweep, receiver, clamp, recover, stage2_gain, sense_sum), their post scripts and the bench copies of the amplifier |
 | `model/` | the driver's model (`jabot_model.py`), its block runs (`blocks.py`), the model bench (`bench.py`) and the sweeps bench (`sweeps.py`) |
 | `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer, and the runner of the sweeps outside CI; `benches/devvolt.py` flattens the netlist for device voltages |
 | `signoff/` | sign-off configurations (the driver and the two drawn cells), the locked limits and the pending list |
