@@ -197,9 +197,10 @@ def test_garbled_table_fails(tmp_path):
     assert run(tmp_path).returncode != 0
 
 
-def test_missing_table_fails(tmp_path):
-    write_case(tmp_path, [(0, 0, 0, 0), (1, 1, 1, 1)])
-    (tmp_path / UP_FILE).unlink()
+@pytest.mark.parametrize("name", [UP_FILE, devvolt.RUNS["clip"]])
+def test_missing_table_fails(tmp_path, name):
+    write_case(tmp_path, [(0, 0, 0, 0), (1e-6, 1, 1, 1)])
+    (tmp_path / name).unlink()
     result = run(tmp_path)
     assert result.returncode != 0
     assert "_max_v" not in result.stdout
@@ -220,14 +221,6 @@ def test_garbled_overload_table_fails(tmp_path, text):
     assert result.returncode != 0
     assert "_max_v" not in result.stdout
     assert "devvolt:" in result.stderr
-
-
-def test_missing_overload_table_fails(tmp_path):
-    write_case(tmp_path, [(0, 0, 0, 0), (1e-6, 1, 1, 1)])
-    (tmp_path / devvolt.RUNS["clip"]).unlink()
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "_max_v" not in result.stdout
 
 
 @pytest.mark.parametrize("line", [
