@@ -7,6 +7,7 @@ model sweeps' records (make datasheet RUNDIR=... COMMIT=...)."""
 
 import argparse
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -113,19 +114,42 @@ def source_of(config, row):
     return "extracted core"
 
 
-def pending_keys():
-    """The keys of signoff/pending: config:spec:row for the open sign-off rows."""
-    keys = set()
+def pending_reasons():
+    """The open items of signoff/pending, by key (config:spec:row for sign-off rows)."""
+    reasons = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         if line.strip() and not line.startswith("#"):
-            keys.add(line.split()[0])
-    return keys
+            key, _, reason = line.strip().partition(" ")
+            reasons[key] = reason.strip()
+    return reasons
+
+
+def verdicts(runs):
+    """The last verdict of each configuration's sign-off run."""
+    rows = []
+    for config in CONFIGS:
+        report = Path(runs) / config / "report.json"
+        verdict = json.loads(report.read_text())["verdict"]
+        meaning = {"PASS": "signed off",
+                   "OPEN": "not signed off: every failure stands in signoff/pending"}
+        rows.append((config, f"SIGNOFF {verdict}", meaning.get(verdict, "not signed off")))
+    return rows
+
+
+def sample_statistics(entries):
+    """Mean, sigma and count of a row's mismatch samples."""
+    values = [float(entry["value"]) for entry in entries]
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5 \
+        if len(values) > 1 else 0.0
+    return f"mean {number(mean)}, sigma {number(sigma)}, {len(values)} runs"
 
 
 def figure_table(runs, commit):
     lines = []
     missing = []
-    pending = pending_keys()
+    pending = pending_reasons()
+    open_rows = []
     for config in CONFIGS:
         _, rows = load_config(f"signoff/{config}.toml")
         values = read_values(Path(runs) / config / "spec/values.csv")
@@ -134,8 +158,10 @@ def figure_table(runs, commit):
         for row in ordered:
             entries = [entry for entry in values if entry["row"] == row["name"]]
             if not entries and f"{config}:spec:{row['name']}" in pending:
-                table.append((row["name"], limit_text(row), "", "not measured in every run",
+                table.append((row["name"], f"{limit_text(row)} {row.get('unit', '')}".strip(),
+                              "", "not measured in every run",
                               source_of(config, row), "open, in signoff/pending"))
+                open_rows.append((row["name"], pending[f"{config}:spec:{row['name']}"]))
                 continue
             if not entries:
                 missing.append(f"{config}: {row['name']}")
@@ -146,18 +172,28 @@ def figure_table(runs, commit):
             worst = worst_of(row, entries)
             value = float(worst["value"])
             status = "met" if meets(row, value) else "missed"
-            if f"{config}:spec:{row['name']}" in pending:
+            key = f"{config}:spec:{row['name']}"
+            if key in pending:
                 status = "open, in signoff/pending"
+                open_rows.append((row["name"], pending[key]))
             if row.get("stretch"):
                 status += ", stretch"
             own = "" if row["file"].endswith(".limits.toml") else " (own)"
             table.append((row["name"] + own, f"{limit_text(row)} {row.get('unit', '')}".strip(),
-                          number(worst_of(row, typical)["value"]) if typical else "",
+                          sample_statistics(entries) if row.get("samples")
+                          else number(worst_of(row, typical)["value"]) if typical else "",
                           f"{number(worst['value'])} ({worst['where']})",
                           source_of(config, row), status))
         lines += heading(f"Configuration {config}", "-") + [""]
         lines += simple_table(("Row", "Limit", "Typical", "Worst (where)", "Source", "Status"),
                               table) + [""]
+        if open_rows:
+            lines += paragraph(f"Open rows of {config}, with the reason and best figure that "
+                               "signoff/pending gives for each:") + [""]
+            for name, reason in open_rows:
+                wrapped = paragraph(f"{name}: {reason}")
+                lines += ["* " + wrapped[0]] + ["  " + line for line in wrapped[1:]] + [""]
+        open_rows = []
     if missing:
         raise SystemExit("datasheet: no value for " + ", ".join(missing))
     return lines
@@ -198,6 +234,23 @@ def model_corners(runs):
             raise SystemExit(f"datasheet: the model bench printed no {name}")
         rows.append((words, *(number(figures[corner][name]) for corner in figures)))
     return simple_table(("Figure", "tt", "slow", "fast", "fast_low"), rows, right=(1, 2, 3, 4))
+
+
+def operating_notes():
+    """A note for each device-stress row that stands open in signoff/pending."""
+    stress = [(key.split(":")[-1], reason) for key, reason in pending_reasons().items()
+              if key.startswith("jabot:spec:device_")]
+    if not stress:
+        return []
+    lines = heading("Operating notes", "=") + [""]
+    lines += paragraph(
+        "The sg13_hv devices are rated 3.3 V, and the driver does not yet hold every device "
+        "within that rating in every state. Each open stress row follows, with its figure "
+        "and the state in which it occurs.") + [""]
+    for name, reason in stress:
+        wrapped = paragraph(f"{name}: {reason}")
+        lines += ["* " + wrapped[0]] + ["  " + line for line in wrapped[1:]] + [""]
+    return lines
 
 
 def model_table():
@@ -249,7 +302,17 @@ def main():
         "is a drawn cell alone; model is the Python model, built at each corner from "
         "block runs of the same netlists. Stretch rows gate nothing. A row in "
         "signoff/pending is open: its figure and reason stand there.") + [""]
+    lines += heading("Verdict", "-") + [""]
+    lines += paragraph(
+        "The last line of each configuration's `signoff run` is its verdict; only SIGNOFF "
+        "PASS is signed off.") + [""]
+    lines += simple_table(("Configuration", "Verdict", "Meaning"), verdicts(options.runs)) + [""]
+    lines += paragraph(
+        "Rows with mismatch samples give the mean and sigma of their samples in the Typical "
+        "column. In the Where column a positive iload is sunk by the NMOS output device and "
+        "a negative one is sourced by the PMOS.") + [""]
     lines += figure_table(options.runs, options.commit)
+    lines += operating_notes()
 
     lines += heading("Model against transistors", "=") + [""]
     lines += paragraph(

@@ -12,6 +12,8 @@ import klayout.lay as lay
 CELLS = ["jabot_stage2", "jabot_sense"]
 SPACING_UM = 10.0
 WIDTH_PX = 900
+TEXT_UM = 4.0
+SCALE_UM = 20.0
 
 
 def main(gds_dir, png):
@@ -37,13 +39,27 @@ def main(gds_dir, png):
         top.insert(db.DCellInstArray(copy.cell_index(), shift))
         x += box.width() + SPACING_UM
 
-    # labels of the two cells
-    text_layer = layout.layer(63, 0)
+    # names of the two cells and a scale bar, drawn as Metal1 shapes below the cells
+    label_layer = layout.layer(8, 0)
+    generator = db.TextGenerator.default_generator()
+
+    def text(words, left, bottom):
+        shapes = generator.text(words, layout.dbu)
+        height = shapes.bbox().height() * layout.dbu
+        shapes = generator.text(words, layout.dbu, TEXT_UM / height)
+        box = shapes.bbox()
+        move = db.Trans(int(round(left / layout.dbu)) - box.left,
+                        int(round(bottom / layout.dbu)) - box.bottom)
+        top.shapes(label_layer).insert(shapes.transformed(move))
+
     x = 0.0
     for name in CELLS:
         box = layout.cell(name).dbbox()
-        top.shapes(text_layer).insert(db.DText(name, x, -6.0))
+        text(name, x, -2.0 * TEXT_UM)
         x += box.width() + SPACING_UM
+    bar_bottom = -4.5 * TEXT_UM
+    top.shapes(label_layer).insert(db.DBox(0.0, bar_bottom, SCALE_UM, bar_bottom + 1.0))
+    text(f"{SCALE_UM:g} um", SCALE_UM + 3.0, bar_bottom - 0.5 * TEXT_UM + 0.5)
 
     layout_file = os.path.join(gds_dir, "jabot_core_plot.gds")
     layout.write(layout_file)
