@@ -47,6 +47,8 @@ Attempts, each a 3 us transient from a 10 mV step at 1 nF:
 
 Cm1 is therefore plain Miller from OUT to OUT1 through a 9 k rppd nulling
 resistor. This costs supply rejection from VSS, which is pending (note 13).
+Later, the Ahuja branch of note 20 brought psrr_negative within its limit,
+and it left signoff/pending.
 
 5 Idle 20 nF loop with plain nested Miller
 ==========================================
@@ -168,6 +170,8 @@ drain to source on the bias mirrors MB4 and MB5 during the rail ramp,
 3.42 V on the sensor threshold source MTH and 3.39 V on the output pair
 while the output clips, and 3.39 V from gate to drain on the off 0 dB
 switch, whose far end follows OUT. These stand in signoff/pending.
+Later, the cascodes and shunts of note 26 and the clipping clamp of note 34
+mended all but the power-up stress of note 32.
 
 16 Local Miller loop peak at the fast corner
 ============================================
@@ -282,7 +286,8 @@ The device-voltage rows of note 15 were not worked on again. The same bench
 now reads 3.53 V from drain to source on the sensor threshold source MTH,
 3.39 V from gate to drain on the off 0 dB switch and 3.01 V from gate to
 source on the bleed MBL of note 18, which meets its row. Both missed rows stay in signoff/pending against the
-3.3 V rating; the kit's model cards carry 3.0 V.
+3.3 V rating; the kit's model cards carry 3.0 V. Later, notes 26 and 34
+mended them, and only the power-up stress of note 32 stays pending.
 
 22 Gain margin at ss transistors with bcs passives
 ==================================================
@@ -300,7 +305,9 @@ at 27 C and +-1.65 V, against the project's own 10 dB. Attempts:
 
 RD stays at 16 k and CD at four plates, which keep the binding phase margin
 2.7 degrees clear at every corner, and the crossing stands in
-signoff/pending.
+signoff/pending. Later, the range-switched noise-gain resistor of note 33
+left this crossing at 10.18 dB (make crossings on commit 198bd8b), and it
+left signoff/pending.
 
 
 23 Sensor sum uneven at the slow corner
@@ -390,7 +397,8 @@ between the rails the device that is off sees the rails less the on
 device's drop whenever the output clips. Keeping it below 3.3 V needs
 cascoded output devices, or a clipping control that holds both the output
 and the loop inside their ranges; device_vds stays in signoff/pending with
-3.39 V.
+3.39 V. Later, the clipping clamp of note 34 holds the off device to 3.05 V
+in overload.
 
 27 Gain margin at ss transistors with bcs passives, third attempt
 =================================================================
@@ -536,7 +544,8 @@ The substrate current from 5 us on reads 0.0230 uA (0.0229 uA before) and
 3.56 uA during the ramp (3.52 uA before). device_vgd and device_vds now miss
 at power-up, which a power-sequencing mode is to mend, and device_vds_clip
 misses with 3.39 V on MON at the positive peak; all three stand in
-signoff/pending.
+signoff/pending. Later, the clipping clamp of note 34 met device_vds_clip;
+device_vgd and device_vds stay pending at power-up.
 
 33 Phase margin of the +6 dB range at fast_low
 ==============================================
