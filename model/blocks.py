@@ -255,8 +255,8 @@ class DriverStage:
     freq:        np.ndarray   # Hz
     gm2:         np.ndarray   # [state, freq] current into GP and GN per volt at OUT1, S
     y_in:        np.ndarray   # admittance at OUT1 of stage 2 at idle, S
-    c_gp:        np.ndarray   # [state] GP to AC ground at 1 kHz, F
-    c_gn:        np.ndarray   # [state] GN to AC ground at 1 kHz, F
+    c_gp:        np.ndarray   # [state] GP at 1 kHz with OUT held, less c_gp_out, F
+    c_gn:        np.ndarray   # [state] GN at 1 kHz with OUT held, less c_gn_out, F
     c_gp_out:    float        # GP to OUT at idle, F
     c_gn_out:    float        # GN to OUT at idle, F
     c_out:       float        # OUT to AC ground from the output devices at idle, F
@@ -363,14 +363,19 @@ wrdata stage2_vss.dat i(vgp) i(vgn) i(vout) v(casn)
     _, (out_hold, out_gp, out_gn) = read_complex(folder, "stage2_out.dat", 3)
     c_gp_out = float(np.imag(gp_out[0])) / omega
     c_gn_out = float(np.imag(gn_out[0])) / omega
+    # each gate's capacitance was taken with OUT held, so it holds the part
+    # to OUT, which the model carries on its own: leave it out here, so the
+    # gate node counts it once
+    c_gp = np.array(c_gp) - c_gp_out
+    c_gn = np.array(c_gn) - c_gn_out
     c_out = float(np.imag(-out_hold[0])) / omega - c_gp_out - c_gn_out
     cfreq, (casn_gp, casn_gn, casn) = read_complex(folder, "stage2_casn.dat", 3)
     _, (vdd_gp, vdd_gn, vdd_out, vdd_casn) = read_complex(folder, "stage2_vdd.dat", 4)
     _, (vss_gp, vss_gn, vss_out, vss_casn) = read_complex(folder, "stage2_vss.dat", 4)
     if not np.array_equal(cfreq, freq):
         raise ValueError("stage2: frequency grids differ")
-    return DriverStage(np.array(STATE_CURRENTS), freq, np.array(gm2), y_in, np.array(c_gp),
-                       np.array(c_gn), c_gp_out, c_gn_out, c_out, casn, casn_gp + casn_gn,
+    return DriverStage(np.array(STATE_CURRENTS), freq, np.array(gm2), y_in, c_gp,
+                       c_gn, c_gp_out, c_gn_out, c_out, casn, casn_gp + casn_gn,
                        (vdd_gp + vdd_gn, vdd_out, vdd_casn), (vss_gp + vss_gn, vss_out, vss_casn))
 
 
