@@ -29,13 +29,19 @@ def main():
                                        LOAD_OHM, LOAD_F)
               for gain in (0, 1)}
 
-    # 1 kHz distortion, model against transistors
-    model_thd = ranges[THD_RANGE].thd_db(PEAK_V)
-    transistor = blocks.transistor_thd(corner, THD_RANGE, PEAK_V, LOAD_OHM, LOAD_F)
+    # 1 kHz distortion, model against transistors, both driven from the
+    # thd bench's source level
+    source = blocks.source_peak(THD_RANGE, PEAK_V)
+    model_out = ranges[THD_RANGE].harmonics(source)
+    model_thd = jabot_model.thd_db(model_out)
+    transistor = blocks.transistor_thd(corner, THD_RANGE, source, LOAD_OHM, LOAD_F)
+    print(f"thd_source_peak_v = {source:.6f}")
+    print(f"thd_out_peak_v = {abs(model_out[0]):.6f}")
+    print(f"thd_transistor_out_peak_v = {transistor.fundamental_v:.6f}")
     print(f"thd_db = {model_thd:.3f}")
     print(f"thd_transistor_db = {transistor.db:.3f}")
     print(f"thd_error_db = {abs(model_thd - transistor.db):.3f}")
-    amplifier = ranges[THD_RANGE].thd_db(PEAK_V, feedback_curvature=False)
+    amplifier = ranges[THD_RANGE].thd_db(source, feedback_curvature=False)
     print(f"thd_amplifier_db = {amplifier:.3f}")
 
     # noise and dynamic range, 0 dB range

@@ -510,13 +510,17 @@ wrdata noise.dat onoise_spectrum
     return freq, density
 
 
-def transistor_thd(corner, gain, peak_v, load_ohm, load_f, f0=1e3):
-    """THD of the whole transistor driver, 1 kHz sine through 100 ohm, steady state."""
-    closed_loop = 2.0 if gain else 1.0
+def source_peak(gain, peak_out):
+    """The source's peak for a rated output peak, as the thd bench sets it: peak / (1 + gain)."""
+    return peak_out / (1.0 + gain)
+
+
+def transistor_thd(corner, gain, peak_source, load_ohm, load_f, f0=1e3):
+    """THD of the whole transistor driver, 1 kHz sine of peak_source through 100 ohm, steady state."""
     period = 1 / f0
     body = f"""
 {supplies(corner, gain)}
-vsrc  src  0  sin(0 {peak_v / closed_loop:.6g} {f0:.6g})
+vsrc  src  0  sin(0 {peak_source:.9g} {f0:.6g})
 rsrc  src  in 100
 xdut  in out gain_pin 0 vdd vss 0 jabot
 rload out 0 {load_ohm:.6g}

@@ -616,8 +616,10 @@ class Driver:
         self.solution = x_ph
         return nodes(x_ph, waveform(x_ph))[2]
 
-    def thd_db(self, peak_out, f0=1e3, feedback_curvature=True):
-        """THD of the output for a sine at IN sized to give peak_out at OUT."""
-        gain = abs(self.closed_loop_gain(f0)[0])
-        return thd_db(self.harmonics(peak_out / gain, f0,
-                                     feedback_curvature=feedback_curvature))
+    def thd_db(self, peak_source, f0=1e3, feedback_curvature=True):
+        """THD of the output for a sine of peak_source at the source, behind its resistance.
+
+        The source level is the transistor benches' own, so that both runs
+        are driven alike.
+        """
+        return thd_db(self.harmonics(peak_source, f0, feedback_curvature=feedback_curvature))

@@ -103,7 +103,8 @@ def main():
     def transistor(job):
         gain, peak = job
         try:
-            return gain, peak, blocks.transistor_thd(at(f"thd_{gain}_{peak:g}"), gain, peak,
+            return gain, peak, blocks.transistor_thd(at(f"thd_{gain}_{peak:g}"), gain,
+                                                     blocks.source_peak(gain, peak),
                                                      32.0, 1e-9).db, "ok"
         except ValueError as error:
             return gain, peak, None, str(error)
@@ -126,7 +127,7 @@ def main():
     for gain, peak, measured_db, status in transistor_runs:
         driver = jabot_model.Driver(model[(32.0, gain)], 32.0, 1e-9)
         try:
-            modelled = f"{driver.thd_db(peak):.3f}"
+            modelled = f"{driver.thd_db(blocks.source_peak(gain, peak)):.3f}"
         except ValueError as error:
             modelled, status = "", f"{status}; model: {error}"
         rows.append((range_name(gain), peak, f"{20 * math.log10(peak / math.sqrt(2)):.2f}",

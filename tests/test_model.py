@@ -248,5 +248,6 @@ def test_linear_feedback_leaves_the_amplifier():
     volts = np.linspace(-2.0, 2.0, 801)
     driver = jm.Driver(made_up(feedback_out_i=(volts + a * volts ** 3) / 40e3), 32, 1e-9,
                        source_ohm=100)
-    assert driver.thd_db(1.0, feedback_curvature=False) < -150
-    assert driver.thd_db(1.0) == pytest.approx(20 * math.log10(a / 4), abs=0.3)
+    # the source's 20.1 / 40 V gives 1 V at OUT
+    assert driver.thd_db(20.1 / 40, feedback_curvature=False) < -150
+    assert driver.thd_db(20.1 / 40) == pytest.approx(20 * math.log10(a / 4), abs=0.3)
