@@ -4,8 +4,15 @@
 
 from dataclasses import dataclass
 
+import sys
+from pathlib import Path
+
 import numpy as np
 from scipy import integrate, interpolate, optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jabot.measure import loop_margins  # noqa: E402
 
 HARMONICS   = 20       # harmonics in THD, as in the transistor benches
 SAMPLES     = 512      # samples per period of the harmonic balance
@@ -227,6 +234,11 @@ class Blocks:
             setattr(self, name, value)
         if not np.all(np.isfinite(self.gm2)) or np.any(self.gm2.real[:, 0] <= 0):
             raise ValueError("gm2 is not a positive transconductance at low frequency")
+        # SUM drives INM: OUT1 must rise with it, or the main loop is positive feedback
+        if not self.gm1.real[0] > 0:
+            raise ValueError(f"gm1 = {self.gm1[0].real:.4g} S at {self.freq[0]:g} Hz: the input "
+                             f"stage's current into OUT1 must rise with INM, or the main loop "
+                             f"is positive feedback")
 
         for side in ("in", "out"):
             volts = np.asarray(getattr(self, f"feedback_{side}_v"), dtype=float)
@@ -253,6 +265,11 @@ class Blocks:
             raise ValueError("static transfer current must increase")
         if not current[0] < 0 < current[-1]:
             raise ValueError("static transfer does not pass through zero current")
+        # stages 2 and 3 invert: OUT1 and the gates fall as the current into OUT rises
+        for name, node in zip(("OUT1", "GP", "GN"), nodes):
+            if np.any(np.diff(node) > 0):
+                raise ValueError(f"static transfer: {name} rises with the output current, so "
+                                 f"stages 2 and 3 do not invert and the main loop is unstable")
         self.static_current = current
         self.static_out1, self.static_gp, self.static_gn = nodes
         if self.state_current[0] < current[0] or self.state_current[-1] > current[-1]:
@@ -290,6 +307,7 @@ class Driver:
         if not (self.rl > 0 and self.cl >= 0 and self.rs >= 0):
             raise ValueError("load and source must be positive")
         self._static()
+        self.margins = self.check_loop(0.0)
 
     # -----------------------------------------------------------------------
     # static transfer and charge at the gates
@@ -456,6 +474,31 @@ class Driver:
         """T = -v(OUT) / v(feedback end) with the loop opened between OUT and Rf."""
         return np.array([-self.small_signal(f, current, opened=True, sources={"fb": 1})[4]
                          for f in np.atleast_1d(freq)])
+
+    def check_loop(self, current=0.0, per_decade=40):
+        """The loop's margins at an output current; an unstable loop is refused.
+
+        T is taken over the blocks' whole grid. It must be negative feedback
+        at the lowest frequency (its phase between 0 and -180 degrees), with
+        a positive phase margin at every 0 dB crossing and a positive gain
+        margin above the last one. An open loop with a pole in the right
+        half-plane is not seen here; the signs of gm1, gm2 and the static
+        transfer, checked in Blocks, keep each stage's sign.
+        """
+        low, high = self.blocks.freq[0], self.blocks.freq[-1]
+        sweep = np.geomspace(low, high, int(round(np.log10(high / low) * per_decade)) + 1)
+        gain = self.loop_gain(sweep, current)
+        where = (f"at {current * 1e3:g} mA into {self.rl:g} ohm || {self.cl:.3g} F")
+        phase = float(np.degrees(np.angle(gain[0])))
+        if not (abs(gain[0]) > 1 and -180 < phase <= 0):
+            raise ValueError(f"the model's loop is not negative feedback {where}: T = "
+                             f"{abs(gain[0]):.4g} at {phase:.1f} deg at {low:g} Hz")
+        margins = loop_margins(sweep, gain)
+        if not (0 < margins.pm_deg < 180 and margins.gm_db > 0):
+            raise ValueError(f"the model's loop is unstable {where}: phase margin "
+                             f"{margins.pm_deg:.1f} deg at {margins.crossover_hz:.4g} Hz, "
+                             f"gain margin {margins.gm_db:.2f} dB")
+        return margins
 
     def closed_loop_gain(self, freq, current=0.0):
         return np.array([self.small_signal(f, current, sources={"in": 1})[4]

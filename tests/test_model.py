@@ -208,6 +208,35 @@ def test_garbled_blocks_fail(change):
         made_up(**change)
 
 
+def test_wrong_sign_gm1_is_refused():
+    with pytest.raises(ValueError, match="positive feedback"):
+        made_up(gm1=np.full(FREQ.size, -1e-4, dtype=complex))
+
+
+def test_non_inverting_output_stages_are_refused():
+    # OUT1 rising with the output current turns stages 2 and 3 non-inverting
+    current = np.linspace(-0.05, 0.05, 401)
+    with pytest.raises(ValueError, match="do not invert"):
+        made_up(static_out1=current / 0.1 / 1e3)
+
+
+def test_positive_feedback_loop_is_refused():
+    driver = jm.Driver(made_up(), 32, 1e-9)
+    loop = driver.loop_gain
+    driver.loop_gain = lambda freq, current=0.0: -loop(freq, current)
+    with pytest.raises(ValueError, match="not negative feedback"):
+        driver.check_loop()
+
+
+def test_unstable_loop_is_refused():
+    # 100 nF puts the load pole under the crossover: the phase margin is
+    # about -73 deg
+    with pytest.raises(ValueError, match="unstable"):
+        jm.Driver(made_up(), 32, 1e-7)
+    # with 10 nF it still holds, by 1.5 dB of gain margin
+    assert jm.Driver(made_up(), 32, 1e-8).margins.gm_db == pytest.approx(1.5, abs=0.2)
+
+
 def test_missing_block_fails():
     data = dict(freq=FREQ)
     with pytest.raises(TypeError):
