@@ -540,6 +540,61 @@ wrdata thd.dat v(out)
 
 
 # ===========================================================================
+# Transistor runs of the sign-off benches, to hold the model against
+# ===========================================================================
+
+def bench_deck(name, params):
+    """The body of benches/NAME.sp with the row's conditions as parameters.
+
+    simulate() includes the top cell, so the deck's own include of it and
+    its .end are dropped; a deck without them is refused.
+    """
+    path = ROOT / "benches" / f"{name}.sp"
+    lines = path.read_text().splitlines()
+    include = [line for line in lines if line.split()[:2] == [".include", "../spice/jabot.spice"]]
+    end = [line for line in lines if line.strip().lower() == ".end"]
+    if len(include) != 1 or len(end) != 1:
+        raise ValueError(f"{path}: expected one include of ../spice/jabot.spice and one .end")
+    kept = [line for line in lines[1:] if line not in include + end]
+    values = " ".join(f"{key}={value}" for key, value in params.items())
+    return (f".param {values}\n" if params else "") + "\n".join(kept)
+
+
+def echoed(folder, name, figures):
+    """Figures that a deck printed as 'name = number' into its log."""
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    values = {}
+    for figure in figures:
+        found = re.findall(rf"^\s*{figure}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{name}.log: {figure} printed {len(found)} times, not once")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{name}.log: {figure} = {found[0]} is not a number")
+        values[figure] = value
+    return values
+
+
+def transistor_psrr(corner):
+    """The psrr bench on the transistors: rejection from each rail at 1 kHz, 0 dB range, dB."""
+    folder = simulate(corner, "psrr", "JABOT supply rejection on transistors",
+                      bench_deck("psrr", {}))
+    figures = echoed(folder, "psrr", ("positive_db", "negative_db"))
+    return {"vdd": figures["positive_db"], "vss": figures["negative_db"]}
+
+
+def transistor_loop(corner, gain, cload, iload=0.0):
+    """The loop bench on the transistors: the loop gain T against frequency."""
+    name = f"loop_{gain}"
+    folder = simulate(corner, name, "JABOT main loop gain on transistors",
+                      bench_deck("loop", {"gain": gain, "cload": f"{cload:.6g}",
+                                          "iload": f"{iload:.6g}"}))
+    freq, (loop,) = read_complex(folder, "loop.dat", 1)
+    (folder / "loop.dat").rename(folder / f"{name}.dat")
+    return freq, loop
+
+
+# ===========================================================================
 # The model's block data at one corner
 # ===========================================================================
 
