@@ -198,6 +198,8 @@ class InputStage:
     rail_vss:    np.ndarray   # current into OUT1 per volt on VSS, S
     casp_vdd:    np.ndarray   # open CASP per volt on VDD
     casp_vss:    np.ndarray   # open CASP per volt on VSS
+    casp_inm:    np.ndarray   # open CASP per volt at INM
+    casp_out1:   np.ndarray   # open CASP per volt at OUT1
 
 
 def input_stage(corner, out1_v):
@@ -217,11 +219,11 @@ save i(vhold) v(casp)
 op
 alter vinm ac = 1
 ac {AC_SWEEP}
-wrdata stage1_gm.dat i(vhold)
+wrdata stage1_gm.dat i(vhold) v(casp)
 alter vinm ac = 0
 alter vhold ac = 1
 ac {AC_SWEEP}
-wrdata stage1_y.dat i(vhold)
+wrdata stage1_y.dat i(vhold) v(casp)
 alter vhold ac = 0
 alter icasp ac = 1
 ac {AC_SWEEP}
@@ -237,12 +239,13 @@ wrdata stage1_vss.dat i(vhold) v(casp)
 .endc
 """
     folder = simulate(corner, "stage1", "JABOT input stage, short-circuit figures", body)
-    freq, (gm,) = read_complex(folder, "stage1_gm.dat", 1)
-    _, (hold,) = read_complex(folder, "stage1_y.dat", 1)
+    freq, (gm, casp_inm) = read_complex(folder, "stage1_gm.dat", 2)
+    _, (hold, casp_out1) = read_complex(folder, "stage1_y.dat", 2)
     _, (gain, casp) = read_complex(folder, "stage1_casp.dat", 2)
     _, (vdd, casp_vdd) = read_complex(folder, "stage1_vdd.dat", 2)
     _, (vss, casp_vss) = read_complex(folder, "stage1_vss.dat", 2)
-    return InputStage(freq, gm, -hold, casp, gain, vdd, vss, casp_vdd, casp_vss)
+    return InputStage(freq, gm, -hold, casp, gain, vdd, vss, casp_vdd, casp_vss, casp_inm,
+                      casp_out1)
 
 
 # ===========================================================================
@@ -264,6 +267,9 @@ class DriverStage:
     cascode_gain: np.ndarray  # current into GP and GN per current into CASN at idle
     rail_vdd:    tuple        # (into GP and GN, into OUT, open CASN) per volt on VDD, GP moved with it
     rail_vss:    tuple        # the same for VSS, GN moved with it
+    casn_out1:   np.ndarray   # open CASN per volt at OUT1 at idle
+    casn_gp:     np.ndarray   # open CASN per volt at GP at idle
+    casn_gn:     np.ndarray   # open CASN per volt at GN at idle
 
 
 def driver_stage(corner, transfer):
@@ -284,7 +290,7 @@ alter vout dc = {s_out:.9f}
 op
 alter vhold ac = 1
 ac {AC_SWEEP}
-wrdata stage2_gm_{index}.dat i(vgp) i(vgn) i(vhold)
+wrdata stage2_gm_{index}.dat i(vgp) i(vgn) i(vhold) v(casn)
 alter vhold ac = 0
 alter vgp ac = 1
 ac lin 1 1k 1k
@@ -327,6 +333,14 @@ alter vout ac = 1
 ac lin 1 1k 1k
 wrdata stage2_out.dat i(vout) i(vgp) i(vgn)
 alter vout ac = 0
+alter vgp ac = 1
+ac {AC_SWEEP}
+wrdata stage2_gp_casn.dat v(casn)
+alter vgp ac = 0
+alter vgn ac = 1
+ac {AC_SWEEP}
+wrdata stage2_gn_casn.dat v(casn)
+alter vgn ac = 0
 alter icasn ac = 1
 ac {AC_SWEEP}
 wrdata stage2_casn.dat i(vgp) i(vgn) v(casn)
@@ -350,10 +364,11 @@ wrdata stage2_vss.dat i(vgp) i(vgn) i(vout) v(casn)
     gm2, c_gp, c_gn = [], [], []
     idle = STATE_CURRENTS.index(0.0)
     for index in range(len(states)):
-        freq, (into_gp, into_gn, hold) = read_complex(folder, f"stage2_gm_{index}.dat", 3)
+        freq, (into_gp, into_gn, hold, casn_out1) = read_complex(
+            folder, f"stage2_gm_{index}.dat", 4)
         gm2.append(into_gp + into_gn)
         if index == idle:
-            y_in = -hold
+            y_in, idle_casn_out1 = -hold, casn_out1
         _, (hold_gp,) = read_complex(folder, f"stage2_cgp_{index}.dat", 1)
         _, (hold_gn,) = read_complex(folder, f"stage2_cgn_{index}.dat", 1)
         c_gp.append(float(np.imag(-hold_gp[0])) / omega)
@@ -370,13 +385,16 @@ wrdata stage2_vss.dat i(vgp) i(vgn) i(vout) v(casn)
     c_gn = np.array(c_gn) - c_gn_out
     c_out = float(np.imag(-out_hold[0])) / omega - c_gp_out - c_gn_out
     cfreq, (casn_gp, casn_gn, casn) = read_complex(folder, "stage2_casn.dat", 3)
+    _, (gp_casn,) = read_complex(folder, "stage2_gp_casn.dat", 1)
+    _, (gn_casn,) = read_complex(folder, "stage2_gn_casn.dat", 1)
     _, (vdd_gp, vdd_gn, vdd_out, vdd_casn) = read_complex(folder, "stage2_vdd.dat", 4)
     _, (vss_gp, vss_gn, vss_out, vss_casn) = read_complex(folder, "stage2_vss.dat", 4)
     if not np.array_equal(cfreq, freq):
         raise ValueError("stage2: frequency grids differ")
     return DriverStage(np.array(STATE_CURRENTS), freq, np.array(gm2), y_in, c_gp,
                        c_gn, c_gp_out, c_gn_out, c_out, casn, casn_gp + casn_gn,
-                       (vdd_gp + vdd_gn, vdd_out, vdd_casn), (vss_gp + vss_gn, vss_out, vss_casn))
+                       (vdd_gp + vdd_gn, vdd_out, vdd_casn), (vss_gp + vss_gn, vss_out, vss_casn),
+                       idle_casn_out1, gp_casn, gn_casn)
 
 
 # ===========================================================================
@@ -632,6 +650,8 @@ def model_blocks(measured, network):
         freq=stage1.freq, gm1=stage1.gm, y_out1=stage1.admittance + driver.y_in,
         z_casp=stage1.cascode_in, alpha_casp=stage1.cascode_gain,
         z_casn=driver.cascode_in, alpha_casn=driver.cascode_gain,
+        casp_sum=stage1.casp_inm, casp_out1=stage1.casp_out1,
+        casn_out1=driver.casn_out1, casn_gp=driver.casn_gp, casn_gn=driver.casn_gn,
         z_miller=comp.miller, z_ahuja1=comp.ahuja1, z_ahuja2=comp.ahuja2,
         z_shunt=network.shunt, rin=network.rin, rf=network.rf,
         feedback_in_v=network.in_v, feedback_in_i=network.in_i,

@@ -166,6 +166,11 @@ class Blocks:
     alpha_casp:    np.ndarray   # OUT1 current per CASP current
     z_casn:        np.ndarray   # impedance at CASN, ohm
     alpha_casn:    np.ndarray   # GP and GN current per CASN current
+    casp_sum:      np.ndarray   # open CASP per volt at SUM (INM)
+    casp_out1:     np.ndarray   # open CASP per volt at OUT1
+    casn_out1:     np.ndarray   # open CASN per volt at OUT1
+    casn_gp:       np.ndarray   # open CASN per volt at GP
+    casn_gn:       np.ndarray   # open CASN per volt at GN
     z_miller:      np.ndarray   # Cm1 branch, OUT to OUT1, ohm
     z_ahuja1:      np.ndarray   # Cm1 Ahuja branch, OUT to CASP, ohm
     z_ahuja2:      np.ndarray   # Cm2 branch, OUT to CASN, ohm
@@ -202,6 +207,7 @@ class Blocks:
                 and np.all(np.diff(self.freq) > 0)):
             raise ValueError("block frequencies must be positive and increasing")
         for name in ("gm1", "y_out1", "z_casp", "alpha_casp", "z_casn", "alpha_casn",
+                     "casp_sum", "casp_out1", "casn_out1", "casn_gp", "casn_gn",
                      "z_miller", "z_ahuja1", "z_ahuja2", "z_shunt"):
             setattr(self, name, self._response(name, getattr(self, name)))
         for rails in ("rail_out1", "rail_gate", "rail_out", "rail_casp", "rail_casn"):
@@ -295,6 +301,11 @@ class Driver:
     nodes GP and GN lumped into one node b whose state is the output-stage
     current x. The static transfer gives GP, GN and the OUT1 that holds x at
     DC; the gate capacitances turn it into charge.
+
+    Each cascode node is its open voltage behind its impedance: the open
+    voltage follows the nodes that drive the stage (CASP: SUM and OUT1;
+    CASN: OUT1, GP and GN) and the rails, and the current through the
+    impedance, which the Ahuja branch draws, passes on to OUT1 or the gates.
     """
 
     NODES = ("s", "a", "c", "n", "o")
@@ -406,6 +417,12 @@ class Driver:
         y[c, o] = -y_y
         y[n, n] = y_n2 + 1 / z_n
         y[n, o] = -y_n2
+        # the cascode nodes' open voltages (CASN's part from the gates is in x)
+        y[c, s] = -at(b.casp_sum) / z_c
+        y[c, a] = -at(b.casp_out1) / z_c
+        y[a, s] += at(b.alpha_casp) * at(b.casp_sum) / z_c
+        y[a, a] += at(b.alpha_casp) * at(b.casp_out1) / z_c
+        y[n, a] = -at(b.casn_out1) / z_n
         y[o, o] = (1 / self.rl + jw * (self.cl + b.c_out + b.c_gp_out + b.c_gn_out)
                    + y_m + y_y + y_n2)
         y[o, a] = -y_m
@@ -425,12 +442,20 @@ class Driver:
         k_gp, k_gn, k_a = self.slopes(current)
         c_gp = np.interp(current, b.state_current, b.c_gp)
         c_gn = np.interp(current, b.state_current, b.c_gn)
+        casn = self._at(b.alpha_casn, f)[0] / self._at(b.z_casn, f)[0]
         row = np.zeros(5, dtype=complex)
-        row[1] = self._gm2(f, current)[0]
-        row[3] = self._at(b.alpha_casn, f)[0] / self._at(b.z_casn, f)[0]
+        row[1] = self._gm2(f, current)[0] - casn * self._at(b.casn_out1, f)[0]
+        row[3] = casn
         row[4] = jw * (b.c_gp_out + b.c_gn_out)
-        x = -(self.gm2_dc * k_a + jw * ((c_gp + b.c_gp_out) * k_gp + (c_gn + b.c_gn_out) * k_gn))
+        x = -(self.gm2_dc * k_a + jw * ((c_gp + b.c_gp_out) * k_gp + (c_gn + b.c_gn_out) * k_gn)
+              + casn * self.casn_gates(f, current))
         return row, x
+
+    def casn_gates(self, freq, current):
+        """Open CASN per ampere of x, as the gates move along the static transfer."""
+        b = self.blocks
+        k_gp, k_gn, _ = self.slopes(current)
+        return self._at(b.casn_gp, freq)[0] * k_gp + self._at(b.casn_gn, freq)[0] * k_gn
 
     def small_signal(self, freq, current=0.0, opened=False, sources=None):
         """Solve the linearised driver at an output current.
@@ -445,6 +470,7 @@ class Driver:
         k_gp, k_gn, _ = self.slopes(current)
         jw = 2j * np.pi * np.atleast_1d(freq)[0]
         y[4, 5] = -1 - jw * (b.c_gp_out * k_gp + b.c_gn_out * k_gn)
+        y[3, 5] = -self.casn_gates(freq, current) / self._at(b.z_casn, freq)[0]
         row, x = self.gate_row(freq, current)
         y[5, :5] = row
         y[5, 5] = x
@@ -589,17 +615,22 @@ class Driver:
         # transfers of the linear network to OUT1, CASN and OUT from the
         # input current, x, GP, GN and the feedback path's excess current
         transfer = np.zeros((count, 3, 5), dtype=complex)
-        gate = np.zeros((count, 2), dtype=complex)
+        gate = np.zeros((count, 4), dtype=complex)
         for index, f in enumerate(freqs):
+            at = lambda table: self._at(table, f)[0]  # noqa: E731
+            z_n = at(b.z_casn)
             rhs = np.zeros((5, 5), dtype=complex)
             rhs[0, 0] = 1
             rhs[4, 1] = 1
             rhs[4, 2] = 2j * np.pi * f * b.c_gp_out
             rhs[4, 3] = 2j * np.pi * f * b.c_gn_out
+            rhs[3, 2] = at(b.casn_gp) / z_n
+            rhs[3, 3] = at(b.casn_gn) / z_n
             rhs[0, 4], rhs[4, 4] = 1, -1
             transfer[index] = np.linalg.solve(self.node_matrix(f), rhs)[[1, 3, 4]]
-            gate[index] = (self._gm2(f, 0.0)[0],
-                           self._at(b.alpha_casn, f)[0] / self._at(b.z_casn, f)[0])
+            casn = at(b.alpha_casn) / z_n
+            gate[index] = (self._gm2(f, 0.0)[0] - casn * at(b.casn_out1), casn,
+                           -casn * at(b.casn_gp), -casn * at(b.casn_gn))
 
         def waveform(phasors):
             spectrum = np.zeros(samples // 2 + 1, dtype=complex)
@@ -635,7 +666,8 @@ class Driver:
             x = self._clip(waveform(x_ph))
             v_a, v_n, v_o, gp_ph, gn_ph = nodes(x_ph, x)
             out1_ph, q_ph = phasors(self.out1(x)), phasors(self.charge(x))
-            kcl = (gate[:, 0] * v_a + gate[:, 1] * v_n - self.gm2_dc * out1_ph - jw * q_ph
+            kcl = (gate[:, 0] * v_a + gate[:, 1] * v_n + gate[:, 2] * gp_ph + gate[:, 3] * gn_ph
+                   - self.gm2_dc * out1_ph - jw * q_ph
                    - jw * b.c_gp_out * (gp_ph - v_o) - jw * b.c_gn_out * (gn_ph - v_o))
             kcl = kcl * 1e9
             return np.concatenate([kcl.real, kcl.imag])

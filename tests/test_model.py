@@ -43,6 +43,7 @@ def made_up(**changes):
         y_out1=np.full(FREQ.size, 1e-9, dtype=complex),
         z_casp=np.full(FREQ.size, 1e3, dtype=complex), alpha_casp=np.ones(FREQ.size),
         z_casn=np.full(FREQ.size, 1e3, dtype=complex), alpha_casn=np.ones(FREQ.size),
+        casp_sum=quiet, casp_out1=quiet, casn_out1=quiet, casn_gp=quiet, casn_gn=quiet,
         z_miller=1 / (JW * 10e-12), z_ahuja1=open_branch, z_ahuja2=open_branch,
         z_shunt=np.full(FREQ.size, 1e15, dtype=complex), rin=20e3, rf=40e3,
         feedback_in_v=volts, feedback_in_i=volts / 20e3,
@@ -88,6 +89,34 @@ def test_closed_loop_gain_is_inverting():
     driver = jm.Driver(made_up(), 32, 1e-9, source_ohm=100)
     gain = driver.closed_loop_gain(1e3)[0]
     assert gain.real == pytest.approx(-40e3 / 20.1e3, rel=1e-3)
+
+
+def full(value):
+    return np.full(FREQ.size, value, dtype=complex)
+
+
+def test_casp_following_the_input():
+    # With the Miller branch open and Cm1 = 10 pF as the Ahuja branch alone,
+    # OUT1 takes gm1 v_s less the branch's current j w Cm1 rho v_s, since
+    # CASP follows SUM by rho: T = beta (gm1 - j w Cm1 rho) / (j w Cm1)
+    rho, f = 2.0, 1e5
+    driver = jm.Driver(made_up(z_miller=1 / (JW * 1e-21), z_ahuja1=1 / (JW * 10e-12),
+                               casp_sum=full(rho)), 32, 1e-9, source_ohm=100)
+    beta = 20.1e3 / 60.1e3
+    omega = 2 * math.pi * f
+    ideal = beta * (1e-4 - 1j * omega * 10e-12 * rho) / (1j * omega * 10e-12)
+    assert driver.loop_gain(f)[0] == pytest.approx(ideal, rel=0.01)
+
+
+def test_harmonic_balance_meets_the_linear_solution():
+    # at a small level the harmonic balance's fundamental is the linear
+    # closed-loop gain, with both Ahuja branches and every cascode term
+    driver = jm.Driver(made_up(z_ahuja1=1 / (JW * 4e-12), z_ahuja2=1 / (JW * 2e-12),
+                               casp_sum=full(0.6), casp_out1=full(0.01), casn_out1=full(0.05),
+                               casn_gp=full(0.01), casn_gn=full(0.02)), 32, 1e-9)
+    for f0 in (1e3, 1e5):
+        out = driver.harmonics(0.01, f0=f0)
+        assert out[0] == pytest.approx(driver.closed_loop_gain(f0)[0] * -0.01j, rel=1e-6)
 
 
 # ===========================================================================
