@@ -2,7 +2,10 @@
 # test_model.py  Known-answer tests of the driver model
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -24,8 +27,8 @@ JW   = 2j * np.pi * FREQ
 # A made-up driver with lumped, ideal blocks
 # ===========================================================================
 
-def made_up(**changes):
-    """Blocks of an ideal three-stage amplifier.
+def made_up(model=jm, **changes):
+    """Blocks of an ideal three-stage amplifier, for the model module given.
 
     gm1 = 100 uS into Ra = 1 Gohm with Cm1 = 10 pF from OUT; a linear second
     stage of 1 mS into Rb = 1 Mohm; a linear output stage of 0.1 S. The Ahuja
@@ -59,7 +62,7 @@ def made_up(**changes):
         rail_casn={"vdd": quiet, "vss": quiet},
     )
     data.update(changes)
-    return jm.Blocks(**data)
+    return model.Blocks(**data)
 
 
 # ===========================================================================
@@ -309,3 +312,145 @@ def test_linear_feedback_leaves_the_amplifier():
     # the source's 20.1 / 40 V gives 1 V at OUT
     assert driver.thd_db(20.1 / 40, feedback_curvature=False) < -150
     assert driver.thd_db(20.1 / 40) == pytest.approx(20 * math.log10(a / 4), abs=0.3)
+
+
+# ===========================================================================
+# Known answers that a flipped sign or a factor of 2 must fail
+# ===========================================================================
+# Each check takes the model module, so that the same check runs on the
+# model and on a copy with a planted bug (below).
+
+KNOWN_F = 1e3
+NOISE_GAIN = 1 + 40e3 / 20.1e3          # 1 + Rf / (Rs + Rin) of made_up with 100 ohm
+BRANCHES = dict(z_miller=1 / (JW * 6e-12), z_ahuja1=1 / (JW * 4e-12),
+                z_ahuja2=1 / (JW * 2e-12))
+
+
+def rail_answer(path):
+    """A rail path's table value and OUT per rail volt at 1 kHz, by hand.
+
+    made_up with Cm1 = 6 pF Miller + 4 pF Ahuja and Cm2 = 2 pF, at 1 kHz,
+    where the loop gain is about 530 (so the answers hold to 0.2 %):
+    * out1: a current g into OUT1 is an input error -g / gm1, carried to
+      OUT by the noise gain G;
+    * casp: CASP open at k volts draws j w C k / (1 + j w C Zc) through the
+      4 pF Ahuja branch, taken from OUT1;
+    * gate: a current g into the gates needs v(OUT1) = -g / gm2, which the
+      input holds with (y_out1 + j w Cm) v(OUT1) / gm1 at SUM;
+    * casn: as gate, with the 2 pF branch's current from CASN open at k;
+    * out: a current g into OUT is taken by the output stage, x = -g, which
+      needs v(OUT1) = (dOUT1/dx + j w C_gates dv/dx / gm2) x.
+    """
+    omega = 2 * math.pi * KNOWN_F
+    y_m, y_y, y_n = (1j * omega * c for c in (6e-12, 4e-12, 2e-12))
+    gm1, gm2, y_out1 = 1e-4, 1e-3, 1e-9
+    gate_c = 2 * (1e-12 + 1e-16) * -10   # (c_gp + c_gp_out) k_gp + (c_gn + c_gn_out) k_gn
+    to_out = NOISE_GAIN * (y_out1 + y_m) / gm1       # OUT per volt at OUT1
+    answers = {
+        "out1": (2e-9, -NOISE_GAIN * 2e-9 / gm1),
+        "casp": (0.25, NOISE_GAIN * y_y * 0.25 / ((1 + y_y * 1e3) * gm1)),
+        "gate": (1e-9, -to_out * 1e-9 / gm2),
+        "casn": (0.25, to_out * y_n * 0.25 / ((1 + y_n * 1e3) * gm2)),
+        "out":  (1e-3, -to_out * (-0.01 + 1j * omega * gate_c / gm2) * 1e-3),
+    }
+    return answers[path]
+
+
+def check_rail_path(model, path):
+    """OUT per rail volt from one rail path alone, on either rail."""
+    value, expected = rail_answer(path)
+    quiet = np.zeros(FREQ.size, dtype=complex)
+    for rail, other in (("vdd", "vss"), ("vss", "vdd")):
+        blocks_ = made_up(model, **BRANCHES,
+                          **{f"rail_{path}": {rail: full(value), other: quiet}})
+        driver = model.Driver(blocks_, 32, 1e-9, source_ohm=100)
+        assert driver.small_signal(KNOWN_F, sources={rail: 1})[4] == pytest.approx(
+            expected, rel=0.01)
+        assert driver.small_signal(KNOWN_F, sources={other: 1})[4] == 0
+        assert driver.supply_rejection_db([KNOWN_F], rail)[0] == pytest.approx(
+            -20 * math.log10(abs(expected)), abs=0.1)
+
+
+def check_poles(model):
+    """poles() of made_up with Cm1 = 6 + 4 pF, Cm2 = 2 pF and A = 0.5 at 30 mA.
+
+    gm1 = 100 uS, Ra = 1 Gohm, gm2 = 1 mS, Rb = 1 Mohm, gm3 = 0.1 S, RL = 32
+    ohm, CL = 1 nF: A0 = 3.2e8, p1 = 1 / 32 rad/s, GBW = 1e7 rad/s,
+    p2 = A gm2 / Cm2 and p3 = gm3 / CL, since gm3 RL > 1.
+    """
+    gm2 = np.full((3, FREQ.size), 1e-3, dtype=complex)
+    gm2[2] = 0.5e-3
+    driver = model.Driver(made_up(model, **BRANCHES, gm2=gm2), 32, 1e-9)
+    hz = 1 / (2 * math.pi)
+    for current, adjustment in ((0.0, 1.0), (0.03, 0.5)):
+        poles = driver.poles(current)
+        assert poles["a0_db"] == pytest.approx(20 * math.log10(3.2e8), abs=0.01)
+        assert poles["p1_hz"] == pytest.approx(hz / 32, rel=1e-3)
+        assert poles["gbw_hz"] == pytest.approx(1e7 * hz, rel=1e-3)
+        assert poles["p2_hz"] == pytest.approx(adjustment * 1e-3 / 2e-12 * hz, rel=1e-3)
+        assert poles["p3_hz"] == pytest.approx(0.1 / 1e-9 * hz, rel=1e-3)
+
+
+def check_thd_n(model):
+    """THD+N sums harmonic and noise power: RMS squares over the fundamental's."""
+    harmonics = np.zeros(20)
+    harmonics[:3] = (2.0, 0.006, 0.008)
+    # (0.006^2 + 0.008^2) / 2 + 0.005^2 = 7.5e-5 over 2^2 / 2 = 2
+    assert model.thd_n_db(harmonics, 0.005) == pytest.approx(10 * math.log10(3.75e-5))
+    assert model.thd_n_db(harmonics, 0.0) == pytest.approx(model.thd_db(harmonics))
+    alone = np.zeros(20)
+    alone[0] = 1.0
+    assert model.thd_n_db(alone, 1e-3) == pytest.approx(20 * math.log10(1e-3 * math.sqrt(2)))
+
+
+KNOWN_ANSWERS = {
+    **{f"rail_{path}": lambda model, path=path: check_rail_path(model, path)
+       for path in ("out1", "casp", "casn", "gate", "out")},
+    "poles": check_poles,
+    "thd_n": check_thd_n,
+}
+
+
+@pytest.mark.parametrize("name", sorted(KNOWN_ANSWERS))
+def test_known_answer(name):
+    KNOWN_ANSWERS[name](jm)
+
+
+# ===========================================================================
+# Planted model bugs
+# ===========================================================================
+# Each patch in tests/cases/model_bugs is a deliberate test bug: a flipped
+# sign or a factor of 2 in one path of the model. The test applies it to a
+# copy of jabot_model.py and runs the known answer named by its file name
+# (the part before the last underscore), which must fail.
+
+BUGS = ROOT / "tests" / "cases" / "model_bugs"
+
+
+def planted_model(tmp_path, patch):
+    (tmp_path / "model").mkdir()
+    shutil.copy(ROOT / "model" / "jabot_model.py", tmp_path / "model")
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    source = (tmp_path / "model" / "jabot_model.py").read_text()
+    if source == (ROOT / "model" / "jabot_model.py").read_text():
+        raise ValueError(f"{patch.name} changed nothing")
+    spec = importlib.util.spec_from_file_location(f"planted_{patch.stem}",
+                                                  tmp_path / "model" / "jabot_model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_every_known_answer_has_planted_bugs():
+    names = sorted(path.stem.rsplit("_", 1)[0] for path in BUGS.glob("*.patch"))
+    for name in KNOWN_ANSWERS:
+        assert names.count(name) >= 2, f"{name}: needs a flipped sign and a factor of 2"
+    assert set(names) <= set(KNOWN_ANSWERS)
+
+
+@pytest.mark.parametrize("patch", sorted(BUGS.glob("*.patch")), ids=lambda path: path.stem)
+def test_planted_bug_is_caught(tmp_path, patch):
+    model = planted_model(tmp_path, patch)
+    with pytest.raises(AssertionError):
+        KNOWN_ANSWERS[patch.stem.rsplit("_", 1)[0]](model)
