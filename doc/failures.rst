@@ -674,3 +674,82 @@ The sensor is a drawn cell whose function is the technique itself, so no
 change to it is made without a cause that explains every failing case.
 The row stays in signoff/pending with these figures. Nothing in the project
 sets a .nodeset or a solver option to pass it.
+
+40 The model counted the gate-to-OUT capacitance twice
+======================================================
+
+The block run measures each output gate's capacitance with OUT held by a
+source, so that figure already holds the gate's capacitance to OUT; the
+model then added the gate-to-OUT capacitance again at the gate node. At
+typical the gate nodes were 3.50 pF and 1.61 pF against the 2.70 pF and
+1.12 pF that the block run measured, 30 % and 44 % too large (block run of
+the model bench at typical on commit 81e26d0, schematic with the extracted
+second stage and sensor). The block run now takes the gate-to-OUT part out
+of each gate's capacitance, so the gate node holds it once (commit 18dad92).
+At typical the model's phase margin at idle with 1 nF in the +6 dB range
+rose from 60.81 deg to 61.72 deg, and its THD at 0.8 V read -87.029 dB with
+this fix and the drive of note 41 against -86.985 dB before (model bench at
+typical on commit 81e26d0 and on the tree of commit 93f9017).
+
+Two smaller differences of the gate node stay, found by hand runs of the
+held second and output stages at typical, on the block netlists: the gate
+takes less current from OUT (0.33 pF and 0.19 pF) than OUT takes from the
+gate (0.80 pF and 0.49 pF), as the MOS charge model's couplings are not
+reciprocal, and the model uses the second value for both; and the couplings
+between GP and GN add 14 % to the gate charge along the static transfer,
+which the model leaves out. The phase-margin row of note 43 holds the model
+within 1.2 deg with both in place.
+
+41 The model's THD run was driven to another level than the transistors'
+========================================================================
+
+The model bench sized the model's input for exactly 0.8000 V peak at OUT,
+while its transistor run applied the thd bench's source, 0.8 V / (1 + gain)
+behind 100 ohm, which gives 0.7961 V, since the 100 ohm source adds to Rin.
+The model's distortion is mostly second order, so the level alone accounts
+for about 0.04 dB (20 log 0.8 / 0.7961). Both runs are now driven from the
+thd bench's source level, and the bench prints both output peaks: 0.79606 V
+on the model and on the transistors at typical (commit 952b03c).
+
+42 The model's tests passed a flipped sign and an unstable loop
+===============================================================
+
+A flipped sign in the Ahuja branch's rail path or block data with gm1 of the
+wrong sign (a positive-feedback loop, read as a phase margin above 180 deg)
+passed every test and every row: the rail test compared magnitudes of one
+path, and nothing checked the loop's sign or stability. The model now
+refuses, with a message, block data whose gm1 falls as INM rises or whose
+static transfer does not invert, and a loop that is not negative feedback at
+its lowest frequency or has a phase or gain margin at or below zero
+(commit 54a8ece). It does not see an open loop with a pole in the right
+half-plane; the sign checks of each stage stand for that.
+tests/test_model.py holds known answers, as complex phasors, for each of the
+five rail paths on either rail, for poles() and for the THD+N sum, and
+fourteen planted bugs in tests/cases/model_bugs (a flipped sign and a factor
+of 2 in each) that the test applies to a copy of the model; each fails its
+known answer (commit 1a31a04). On the block data of the model bench at
+typical, the planted bug rail_casp_sign takes the model's positive-rail
+rejection at 1 kHz from 73.9 dB to 2.6 dB (by hand, on commit 1a31a04).
+
+43 The model's phase margin at 20 nF read 4.9 deg high
+======================================================
+
+With the model bench holding the model's idle 32 ohm || 20 nF loop against
+the loop bench's deck on the transistors, the model read 62.52 deg and
+61.31 deg against 57.66 deg and 57.78 deg in the 0 dB and +6 dB ranges at
+typical, 4.86 deg high (model bench at typical on the tree of
+commit 93f9017, with note 40's fix; with the capacitance counted twice the
+gap was 3.09 deg, by hand from the same block runs). In the 0 dB range the
+transistors' loop lagged the model's by 3.4 deg near the crossover and by
+23 deg at 1 MHz. Node by node, the cascode nodes disagreed: the model took
+each as driven by the Ahuja branch's current alone, while on the transistors
+CASP, the drain of the input device MI2, follows INM by 0.66 of its swing,
+and CASN follows GN by 0.018 through the cascode MNC, -0.065 of OUT at 1 kHz
+against the model's 0.0005. The block runs now record each cascode node's
+open voltage per volt at the nodes that drive its stage (CASP at INM and
+OUT1, CASN at OUT1, GP and GN), and the model drives the node's open voltage
+from them (commit 31a141b). The model then reads 58.41 deg and 58.23 deg at
+typical; model_pm_error reads 0.75 deg at tt, 0.60 deg at slow, 1.05 deg at
+fast and 1.17 deg at fast_low (model bench at each corner on commit 31a141b,
+schematic with the extracted second stage and sensor). At typical the
+model's THD and supply rejection moved by 0.03 dB or less.

@@ -121,7 +121,7 @@ The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror ou
 
 `model/jabot_model.py` is the driver's model, on numpy and scipy. It holds the technique paper's three-stage equations (Tang et al., "A Low Power Class-AB Audio Power Amplifier With Dynamic Transconductance Compensation in 55 nm CMOS Process", Section III-A, equations 1 to 7) and the adjustment factor of Section III-B, and a nodal model of the driver: SUM, OUT1, the two cascode nodes of the Ahuja branches, OUT, and the gate node of the output stage, whose state is the output-stage current. `model/blocks.py` makes its parameters at each corner from block runs through the sign-off netlists: the static transfer of stages 2 and 3 with the class-AB loop into the load, the input stage's short-circuit figures at OUT1 and CASP, the second and output stages at 17 held output currents (gm2 over frequency with the sensor acting, gate capacitances, CASN, rail currents), the compensation and feedback networks (with the feedback paths' DC curvature), and .noise of the whole driver. Nothing is typed in from an earlier run.
 
-From these the model gives the loop gain and the poles against output current, with A from the sensor; THD by harmonic balance of the nodal equations with the output stage's static transfer and gate charge and the feedback switches' curvature; output noise integrated flat and A-weighted; and PSRR from either rail against frequency. The command bench `model` (`model/bench.py`) runs all of it and the transistors' own 1 kHz THD at each corner. At 0.8 V peak into 32 ohm || 1 nF in the +6 dB range the two agree within 0.15 dB at every corner (0.147 dB at fast_low, 0.035 dB at best; sign-off run on commit 978af18), and within 0.07 dB over five levels at typical in both ranges; the model's PSRR at 1 kHz is within 0.5 dB of the psrr bench's. The model's phase margin is 2 to 3 degrees above the loop bench's at 1 nF. The THD is set by the CMOS range switches' second-order term; the amplifier's own distortion is near -112 dB at typical (doc/failures.rst, note 28).
+From these the model gives the loop gain and the poles against output current, with A from the sensor; THD by harmonic balance of the nodal equations with the output stage's static transfer and gate charge and the feedback switches' curvature; output noise integrated flat and A-weighted; and PSRR from either rail against frequency. The command bench `model` (`model/bench.py`) runs all of it at each corner, and on the transistors the 1 kHz THD, the psrr bench's deck and the loop bench's deck at idle with 20 nF in both ranges, so that three rows hold the model against the transistors: model_thd, model_psrr_error (at most 1 dB) and model_pm_error (at most 3 deg). Both THD runs are driven from the thd bench's source level. In the model bench's runs at each corner on commit 31a141b (`signoff sim signoff/jabot.toml model --corner X`; the model from block runs of the schematic with the extracted second stage and sensor) the THD error is 0.011 dB at tt, 0.001 dB at slow, 0.106 dB at fast and 0.199 dB at fast_low; the supply-rejection error 0.72, 0.63, 0.84 and 0.79 dB; and the phase-margin error 0.75, 0.60, 1.05 and 1.17 deg. model_psrr_error and model_pm_error came after the sign-off run on commit 978af18, so the table above does not hold them, and its model_thd figure is that run's, from before notes 40, 41 and 43. The model refuses block data whose gm1 or static transfer has the wrong sign, and a loop that is not stable negative feedback; `tests/test_model.py` holds known answers for each rail path, for the poles and for THD+N, with planted bugs in `tests/cases/model_bugs` that they must catch (doc/failures.rst, notes 40 to 43). The THD is set by the CMOS range switches' second-order term; the amplifier's own distortion is near -112 dB at typical (doc/failures.rst, note 28).
 
 `make sweeps` runs the bench `sweeps` at typical: THD+N against level from -60 dBV to clipping for 16 and 32 ohm with 5 pF, 1 nF and 20 nF in both ranges, the transistors' THD at five levels, A and the poles against output current, the loop at each load, PSRR and noise density against frequency. It writes `doc/sweeps.rst`, the records in `doc/sweeps/` and the plots in `doc/figures/`; the sweep that it records ran on commit 89831bd. THD+N at -4 dBV (0.89 V peak) and 1 kHz into 32 ohm || 1 nF is -85.1 dB in the +6 dB range and -83.3 dB in the 0 dB range, and the output clips between +0.5 and +1 dBV into 32 ohm and between -0.5 and 0 dBV into 16 ohm (doc/sweeps.rst). `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run.
 
