@@ -198,6 +198,8 @@ class InputStage:
     rail_vss:    np.ndarray   # current into OUT1 per volt on VSS, S
     casp_vdd:    np.ndarray   # open CASP per volt on VDD
     casp_vss:    np.ndarray   # open CASP per volt on VSS
+    casp_inm:    np.ndarray   # open CASP per volt at INM
+    casp_out1:   np.ndarray   # open CASP per volt at OUT1
 
 
 def input_stage(corner, out1_v):
@@ -217,11 +219,11 @@ save i(vhold) v(casp)
 op
 alter vinm ac = 1
 ac {AC_SWEEP}
-wrdata stage1_gm.dat i(vhold)
+wrdata stage1_gm.dat i(vhold) v(casp)
 alter vinm ac = 0
 alter vhold ac = 1
 ac {AC_SWEEP}
-wrdata stage1_y.dat i(vhold)
+wrdata stage1_y.dat i(vhold) v(casp)
 alter vhold ac = 0
 alter icasp ac = 1
 ac {AC_SWEEP}
@@ -237,12 +239,13 @@ wrdata stage1_vss.dat i(vhold) v(casp)
 .endc
 """
     folder = simulate(corner, "stage1", "JABOT input stage, short-circuit figures", body)
-    freq, (gm,) = read_complex(folder, "stage1_gm.dat", 1)
-    _, (hold,) = read_complex(folder, "stage1_y.dat", 1)
+    freq, (gm, casp_inm) = read_complex(folder, "stage1_gm.dat", 2)
+    _, (hold, casp_out1) = read_complex(folder, "stage1_y.dat", 2)
     _, (gain, casp) = read_complex(folder, "stage1_casp.dat", 2)
     _, (vdd, casp_vdd) = read_complex(folder, "stage1_vdd.dat", 2)
     _, (vss, casp_vss) = read_complex(folder, "stage1_vss.dat", 2)
-    return InputStage(freq, gm, -hold, casp, gain, vdd, vss, casp_vdd, casp_vss)
+    return InputStage(freq, gm, -hold, casp, gain, vdd, vss, casp_vdd, casp_vss, casp_inm,
+                      casp_out1)
 
 
 # ===========================================================================
@@ -255,8 +258,8 @@ class DriverStage:
     freq:        np.ndarray   # Hz
     gm2:         np.ndarray   # [state, freq] current into GP and GN per volt at OUT1, S
     y_in:        np.ndarray   # admittance at OUT1 of stage 2 at idle, S
-    c_gp:        np.ndarray   # [state] GP to AC ground at 1 kHz, F
-    c_gn:        np.ndarray   # [state] GN to AC ground at 1 kHz, F
+    c_gp:        np.ndarray   # [state] GP at 1 kHz with OUT held, less c_gp_out, F
+    c_gn:        np.ndarray   # [state] GN at 1 kHz with OUT held, less c_gn_out, F
     c_gp_out:    float        # GP to OUT at idle, F
     c_gn_out:    float        # GN to OUT at idle, F
     c_out:       float        # OUT to AC ground from the output devices at idle, F
@@ -264,6 +267,9 @@ class DriverStage:
     cascode_gain: np.ndarray  # current into GP and GN per current into CASN at idle
     rail_vdd:    tuple        # (into GP and GN, into OUT, open CASN) per volt on VDD, GP moved with it
     rail_vss:    tuple        # the same for VSS, GN moved with it
+    casn_out1:   np.ndarray   # open CASN per volt at OUT1 at idle
+    casn_gp:     np.ndarray   # open CASN per volt at GP at idle
+    casn_gn:     np.ndarray   # open CASN per volt at GN at idle
 
 
 def driver_stage(corner, transfer):
@@ -284,7 +290,7 @@ alter vout dc = {s_out:.9f}
 op
 alter vhold ac = 1
 ac {AC_SWEEP}
-wrdata stage2_gm_{index}.dat i(vgp) i(vgn) i(vhold)
+wrdata stage2_gm_{index}.dat i(vgp) i(vgn) i(vhold) v(casn)
 alter vhold ac = 0
 alter vgp ac = 1
 ac lin 1 1k 1k
@@ -327,6 +333,14 @@ alter vout ac = 1
 ac lin 1 1k 1k
 wrdata stage2_out.dat i(vout) i(vgp) i(vgn)
 alter vout ac = 0
+alter vgp ac = 1
+ac {AC_SWEEP}
+wrdata stage2_gp_casn.dat v(casn)
+alter vgp ac = 0
+alter vgn ac = 1
+ac {AC_SWEEP}
+wrdata stage2_gn_casn.dat v(casn)
+alter vgn ac = 0
 alter icasn ac = 1
 ac {AC_SWEEP}
 wrdata stage2_casn.dat i(vgp) i(vgn) v(casn)
@@ -350,10 +364,11 @@ wrdata stage2_vss.dat i(vgp) i(vgn) i(vout) v(casn)
     gm2, c_gp, c_gn = [], [], []
     idle = STATE_CURRENTS.index(0.0)
     for index in range(len(states)):
-        freq, (into_gp, into_gn, hold) = read_complex(folder, f"stage2_gm_{index}.dat", 3)
+        freq, (into_gp, into_gn, hold, casn_out1) = read_complex(
+            folder, f"stage2_gm_{index}.dat", 4)
         gm2.append(into_gp + into_gn)
         if index == idle:
-            y_in = -hold
+            y_in, idle_casn_out1 = -hold, casn_out1
         _, (hold_gp,) = read_complex(folder, f"stage2_cgp_{index}.dat", 1)
         _, (hold_gn,) = read_complex(folder, f"stage2_cgn_{index}.dat", 1)
         c_gp.append(float(np.imag(-hold_gp[0])) / omega)
@@ -363,15 +378,23 @@ wrdata stage2_vss.dat i(vgp) i(vgn) i(vout) v(casn)
     _, (out_hold, out_gp, out_gn) = read_complex(folder, "stage2_out.dat", 3)
     c_gp_out = float(np.imag(gp_out[0])) / omega
     c_gn_out = float(np.imag(gn_out[0])) / omega
+    # each gate's capacitance was taken with OUT held, so it holds the part
+    # to OUT, which the model carries on its own: leave it out here, so the
+    # gate node counts it once
+    c_gp = np.array(c_gp) - c_gp_out
+    c_gn = np.array(c_gn) - c_gn_out
     c_out = float(np.imag(-out_hold[0])) / omega - c_gp_out - c_gn_out
     cfreq, (casn_gp, casn_gn, casn) = read_complex(folder, "stage2_casn.dat", 3)
+    _, (gp_casn,) = read_complex(folder, "stage2_gp_casn.dat", 1)
+    _, (gn_casn,) = read_complex(folder, "stage2_gn_casn.dat", 1)
     _, (vdd_gp, vdd_gn, vdd_out, vdd_casn) = read_complex(folder, "stage2_vdd.dat", 4)
     _, (vss_gp, vss_gn, vss_out, vss_casn) = read_complex(folder, "stage2_vss.dat", 4)
     if not np.array_equal(cfreq, freq):
         raise ValueError("stage2: frequency grids differ")
-    return DriverStage(np.array(STATE_CURRENTS), freq, np.array(gm2), y_in, np.array(c_gp),
-                       np.array(c_gn), c_gp_out, c_gn_out, c_out, casn, casn_gp + casn_gn,
-                       (vdd_gp + vdd_gn, vdd_out, vdd_casn), (vss_gp + vss_gn, vss_out, vss_casn))
+    return DriverStage(np.array(STATE_CURRENTS), freq, np.array(gm2), y_in, c_gp,
+                       c_gn, c_gp_out, c_gn_out, c_out, casn, casn_gp + casn_gn,
+                       (vdd_gp + vdd_gn, vdd_out, vdd_casn), (vss_gp + vss_gn, vss_out, vss_casn),
+                       idle_casn_out1, gp_casn, gn_casn)
 
 
 # ===========================================================================
@@ -505,13 +528,17 @@ wrdata noise.dat onoise_spectrum
     return freq, density
 
 
-def transistor_thd(corner, gain, peak_v, load_ohm, load_f, f0=1e3):
-    """THD of the whole transistor driver, 1 kHz sine through 100 ohm, steady state."""
-    closed_loop = 2.0 if gain else 1.0
+def source_peak(gain, peak_out):
+    """The source's peak for a rated output peak, as the thd bench sets it: peak / (1 + gain)."""
+    return peak_out / (1.0 + gain)
+
+
+def transistor_thd(corner, gain, peak_source, load_ohm, load_f, f0=1e3):
+    """THD of the whole transistor driver, 1 kHz sine of peak_source through 100 ohm, steady state."""
     period = 1 / f0
     body = f"""
 {supplies(corner, gain)}
-vsrc  src  0  sin(0 {peak_v / closed_loop:.6g} {f0:.6g})
+vsrc  src  0  sin(0 {peak_source:.9g} {f0:.6g})
 rsrc  src  in 100
 xdut  in out gain_pin 0 vdd vss 0 jabot
 rload out 0 {load_ohm:.6g}
@@ -528,6 +555,61 @@ wrdata thd.dat v(out)
     if len(vectors) != 1:
         raise ValueError(f"thd.dat: expected one vector, found {len(vectors)}")
     return thd_db(time, vectors[0], f0, cycles=2)
+
+
+# ===========================================================================
+# Transistor runs of the sign-off benches, to hold the model against
+# ===========================================================================
+
+def bench_deck(name, params):
+    """The body of benches/NAME.sp with the row's conditions as parameters.
+
+    simulate() includes the top cell, so the deck's own include of it and
+    its .end are dropped; a deck without them is refused.
+    """
+    path = ROOT / "benches" / f"{name}.sp"
+    lines = path.read_text().splitlines()
+    include = [line for line in lines if line.split()[:2] == [".include", "../spice/jabot.spice"]]
+    end = [line for line in lines if line.strip().lower() == ".end"]
+    if len(include) != 1 or len(end) != 1:
+        raise ValueError(f"{path}: expected one include of ../spice/jabot.spice and one .end")
+    kept = [line for line in lines[1:] if line not in include + end]
+    values = " ".join(f"{key}={value}" for key, value in params.items())
+    return (f".param {values}\n" if params else "") + "\n".join(kept)
+
+
+def echoed(folder, name, figures):
+    """Figures that a deck printed as 'name = number' into its log."""
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    values = {}
+    for figure in figures:
+        found = re.findall(rf"^\s*{figure}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{name}.log: {figure} printed {len(found)} times, not once")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{name}.log: {figure} = {found[0]} is not a number")
+        values[figure] = value
+    return values
+
+
+def transistor_psrr(corner):
+    """The psrr bench on the transistors: rejection from each rail at 1 kHz, 0 dB range, dB."""
+    folder = simulate(corner, "psrr", "JABOT supply rejection on transistors",
+                      bench_deck("psrr", {}))
+    figures = echoed(folder, "psrr", ("positive_db", "negative_db"))
+    return {"vdd": figures["positive_db"], "vss": figures["negative_db"]}
+
+
+def transistor_loop(corner, gain, cload, iload=0.0):
+    """The loop bench on the transistors: the loop gain T against frequency."""
+    name = f"loop_{gain}"
+    folder = simulate(corner, name, "JABOT main loop gain on transistors",
+                      bench_deck("loop", {"gain": gain, "cload": f"{cload:.6g}",
+                                          "iload": f"{iload:.6g}"}))
+    freq, (loop,) = read_complex(folder, "loop.dat", 1)
+    (folder / "loop.dat").rename(folder / f"{name}.dat")
+    return freq, loop
 
 
 # ===========================================================================
@@ -568,6 +650,8 @@ def model_blocks(measured, network):
         freq=stage1.freq, gm1=stage1.gm, y_out1=stage1.admittance + driver.y_in,
         z_casp=stage1.cascode_in, alpha_casp=stage1.cascode_gain,
         z_casn=driver.cascode_in, alpha_casn=driver.cascode_gain,
+        casp_sum=stage1.casp_inm, casp_out1=stage1.casp_out1,
+        casn_out1=driver.casn_out1, casn_gp=driver.casn_gp, casn_gn=driver.casn_gn,
         z_miller=comp.miller, z_ahuja1=comp.ahuja1, z_ahuja2=comp.ahuja2,
         z_shunt=network.shunt, rin=network.rin, rf=network.rf,
         feedback_in_v=network.in_v, feedback_in_i=network.in_i,
