@@ -252,8 +252,11 @@ def document(record, command, failures):
                            "p2 (Hz)", "p3 (Hz)"), rows, right=tuple(range(7))) + [""]
 
     lines += heading("Failures", "=") + [""]
-    lines += paragraph(f"{len(failures)} runs of this sweep failed, as the bench recorded "
-                       "them:" if failures else
+    count = f"{len(failures)} run of this sweep" + (" failed, as the bench recorded it:"
+                                                      if len(failures) == 1 else "")
+    if len(failures) > 1:
+        count = f"{len(failures)} runs of this sweep failed, as the bench recorded them:"
+    lines += paragraph(count if failures else
                        "No transistor run or model level of this sweep failed.") + [""]
     lines += [f"* {failure}" for failure in failures] + ([""] if failures else [])
 
