@@ -762,3 +762,23 @@ typical; model_pm_error reads 0.75 deg at tt, 0.60 deg at slow, 1.05 deg at
 fast and 1.17 deg at fast_low (model bench at each corner on commit 31a141b,
 schematic with the extracted second stage and sensor). At typical the
 model's THD and supply rejection moved by 0.03 dB or less.
+
+44 The clamp's knee distorts above full scale, and the model leaves it out
+==========================================================================
+
+The sweeps bench at tt on commit 4e7eba3 (make sweeps) reads the
+transistors' 1 kHz THD at 1.0 V peak into 32 ohm || 1 nF, 1.9 dB above full
+scale, as -77.9 dB in the 0 dB range and -74.7 dB in the +6 dB range, where
+the sweep on commit 89831bd, before the clipping clamp of note 34, read
+-82.6 dB and -85.1 dB. At 0.8 V peak and below the two sweeps agree within
+0.1 dB. The clamp's knee is soft: its current grows exponentially below
+1.15 V, and at 1.0 V peak it already draws enough on each peak to bend the
+output. The model has no clamp, so it reads -82.6 dB and -85.1 dB there,
+and the sweep's largest THD error between model and transistors is 10.4 dB
+at that level.
+
+The thd row (0.8 V peak) and the specification's THD limit are met as
+before. A sharper knee (a longer clamp device or a larger reference
+divider) or a model of the clamp's static current would close the gap; the
+clamp's rail-level limits of note 34 make a sharper knee a stability
+question, so it is left for now.
