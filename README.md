@@ -123,7 +123,7 @@ The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror ou
 
 From these the model gives the loop gain and the poles against output current, with A from the sensor; THD by harmonic balance of the nodal equations with the output stage's static transfer and gate charge and the feedback switches' curvature; output noise integrated flat and A-weighted; and PSRR from either rail against frequency. The command bench `model` (`model/bench.py`) runs all of it at each corner, and on the transistors the 1 kHz THD, the psrr bench's deck and the loop bench's deck at idle with 20 nF in both ranges, so that three rows hold the model against the transistors: model_thd, model_psrr_error (at most 1 dB) and model_pm_error (at most 3 deg). Both THD runs are driven from the thd bench's source level. In the model bench's runs at each corner on commit 31a141b (`signoff sim signoff/jabot.toml model --corner X`; the model from block runs of the schematic with the extracted second stage and sensor) the THD error is 0.011 dB at tt, 0.001 dB at slow, 0.106 dB at fast and 0.199 dB at fast_low; the supply-rejection error 0.72, 0.63, 0.84 and 0.79 dB; and the phase-margin error 0.75, 0.60, 1.05 and 1.17 deg. model_psrr_error and model_pm_error came after the sign-off run on commit 978af18, so the table above does not hold them, and its model_thd figure is that run's, from before notes 40, 41 and 43. The model refuses block data whose gm1 or static transfer has the wrong sign, and a loop that is not stable negative feedback; `tests/test_model.py` holds known answers for each rail path, for the poles and for THD+N, with planted bugs in `tests/cases/model_bugs` that they must catch (doc/failures.rst, notes 40 to 43). The THD is set by the CMOS range switches' second-order term; the amplifier's own distortion is near -112 dB at typical (doc/failures.rst, note 28).
 
-`make sweeps` runs the bench `sweeps` at typical: THD+N against level from -60 dBV to clipping for 16 and 32 ohm with 5 pF, 1 nF and 20 nF in both ranges, the transistors' THD at five levels, A and the poles against output current, the loop at each load, PSRR and noise density against frequency. It writes `doc/sweeps.rst`, the records in `doc/sweeps/` and the plots in `doc/figures/`; the sweep that it records ran on commit 89831bd. THD+N at -4 dBV (0.89 V peak) and 1 kHz into 32 ohm || 1 nF is -85.1 dB in the +6 dB range and -83.3 dB in the 0 dB range, and the output clips between +0.5 and +1 dBV into 32 ohm and between -0.5 and 0 dBV into 16 ohm (doc/sweeps.rst). `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run.
+`make sweeps` runs the bench `sweeps` at typical: THD+N against level from -60 dBV to clipping for 16 and 32 ohm with 5 pF, 1 nF and 20 nF in both ranges, the transistors' THD at five levels, A and the poles against output current, the loop at each load, PSRR and noise density against frequency. It writes `doc/sweeps.rst`, the records in `doc/sweeps/` and the plots in `doc/figures/`; the sweep that it records ran on commit 4e7eba3. The model's THD+N at -4 dBV (0.89 V peak) and 1 kHz into 32 ohm || 1 nF is -85.1 dB in the +6 dB range and -83.3 dB in the 0 dB range, and the model's output clips between +0.5 and +1 dBV into 32 ohm and between -0.5 and 0 dBV into 16 ohm (doc/sweeps.rst). The model leaves the clipping clamp out: at 1.0 V peak the transistors read -77.9 dB and -74.7 dB, where the clamp's knee already bends the output, against the model's -82.6 dB and -85.1 dB (doc/failures.rst, note 44); at 0.8 V peak and below the two agree within 0.1 dB. `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run.
 
 ## 5 Use
 
