@@ -425,43 +425,66 @@ proc end_cell {name} {
 # ============================================================================
 
 begin_cell jabot_sense
-set spines      {VSS SN P1 GN AGND SUB S2 SP GP VBP TH VRES1 VDD}
+set spines      {VSS SN P1 RN QN GN AGND SUB S2 SP GP VBP TH VRES1 VDD}
 
-# NMOS: replica mirror common-centroid (A B B A), then the replica and its
-# cascode; dummies at both ends of each row. Every gate runs vertically, as
-# the fingers of the output devices will, so the replicas see the same
-# orientation.
+# NMOS: the replica mirror common-centroid, MM2's two units in the middle of
+# MM1's eight and each half drawn the other way round; then the NMOS replica
+# and the cascodes. Dummies at both ends of each row. Every gate runs
+# vertically, as the fingers of the output devices will, so the replicas see
+# the same orientation.
 set y [draw_row 0 0 {
-    {MMD1  nmos 2   1   1 VSS VSS VSS}
-    {MM1A  nmos 2   1   1 P1  P1  VSS}
-    {MM2A  nmos 2   1   1 P1  SN  VSS}
-    {MM2B  nmos 2   1   1 P1  VSS SN}
-    {MM1B  nmos 2   1   1 P1  VSS P1}
-    {MMD2  nmos 2   1   1 VSS VSS VSS}
+    {MMD1  nmos 2   1   1  VSS VSS VSS}
+    {MM1A  nmos 2   1   1  P1  P1  VSS}
+    {MM1B  nmos 2   1   1  P1  P1  VSS}
+    {MM1C  nmos 2   1   1  P1  P1  VSS}
+    {MM1D  nmos 2   1   1  P1  P1  VSS}
+    {MM2A  nmos 2   1   1  P1  SN  VSS}
+    {MM2B  nmos 2   1   1  P1  VSS SN}
+    {MM1E  nmos 2   1   1  P1  VSS P1}
+    {MM1F  nmos 2   1   1  P1  VSS P1}
+    {MM1G  nmos 2   1   1  P1  VSS P1}
+    {MM1H  nmos 2   1   1  P1  VSS P1}
+    {MMD2  nmos 2   1   1  VSS VSS VSS}
 } {VSS SN P1} {P1 VSS}]
 set y [draw_row 0 $y {
-    {MND1  nmos 0.7 0.5 1 VSS VSS VSS}
-    {MSN   nmos 0.7 0.5 1 GN  SN  VSS}
-    {MCN   nmos 2   0.5 1 AGND SN VRES1}
-    {MND2  nmos 2   0.5 1 VSS VSS VSS}
-} {VSS SN VRES1} {GN AGND VSS}]
+    {MND1  nmos 8   0.5 1  VSS VSS VSS}
+    {MSN   nmos 8   0.5 1  GN  RN  VSS}
+    {MCS   nmos 10  0.5 12 AGND RN QN}
+    {MCN   nmos 2   0.5 1  AGND SN VRES1}
+    {MND2  nmos 2   0.5 1  VSS VSS VSS}
+} {VSS RN QN SN VRES1} {GN AGND VSS}]
 set boundary [expr {$y + 1.5}]
 
-# PMOS: replica and its cascode, threshold source and its cascode, the two
-# diodes
+# PMOS: replica and its cascode, threshold source and its cascode
 set y [draw_row 0 [expr {$boundary + 1.5}] {
-    {MPD1  pmos 2   0.5 1 VDD VDD VDD}
-    {MSP   pmos 2   0.5 1 GP  VDD SP}
-    {MCP   pmos 10  0.5 2 AGND SP P1}
-    {MTH   pmos 3   4   1 VBP TH  VDD}
-    {MTC   pmos 3   1   1 AGND TH VRES1}
-    {MPD2  pmos 3   1   1 VDD VDD VDD}
+    {MPD1  pmos 8.7 0.5 1  VDD VDD VDD}
+    {MSP   pmos 8.7 0.5 1  GP  VDD SP}
+    {MCP   pmos 10  0.5 12 AGND SP P1}
+    {MTH   pmos 3   4   1  VBP TH  VDD}
+    {MTC   pmos 3   1   1  AGND TH VRES1}
+    {MPD2  pmos 3   1   1  VDD VDD VDD}
 } {VDD SP P1 TH VRES1} {GP AGND VBP VDD}]
+
+# NMOS replica's mirror 5:2 common-centroid (A A B A B A A); each unit has
+# its drain between two sources, so it conducts both ways
 set y [draw_row 0 $y {
-    {MPD3  pmos 1   1   1 VDD VDD VDD}
-    {MD1   pmos 1   1   1 S2  S2  VDD}
-    {MD2   pmos 1   1   1 VRES1 S2 VRES1}
-    {MPD4  pmos 1   1   1 VDD VDD VDD}
+    {MPD5  pmos 4   1   2  VDD VDD VDD}
+    {MP1A  pmos 4   1   2  QN  VDD QN}
+    {MP1B  pmos 4   1   2  QN  VDD QN}
+    {MP2A  pmos 4   1   2  QN  VDD P1}
+    {MP1C  pmos 4   1   2  QN  VDD QN}
+    {MP2B  pmos 4   1   2  QN  VDD P1}
+    {MP1D  pmos 4   1   2  QN  VDD QN}
+    {MP1E  pmos 4   1   2  QN  VDD QN}
+    {MPD6  pmos 4   1   2  VDD VDD VDD}
+} {VDD QN P1} {QN VDD}]
+
+# the two diodes
+set y [draw_row 0 $y {
+    {MPD3  pmos 1   1   1  VDD VDD VDD}
+    {MD1   pmos 1   1   1  S2  S2  VDD}
+    {MD2   pmos 1   1   1  VRES1 S2 VRES1}
+    {MPD4  pmos 1   1   1  VDD VDD VDD}
 } {VDD S2 VRES1} {S2 VRES1 VDD}]
 
 set frame [finish_rows {GP GN VRES1 VBP VDD VSS AGND SUB} {VDD VRES1} $y $boundary]
