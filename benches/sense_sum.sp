@@ -1,6 +1,6 @@
-* JABOT current sensor alone: summed replica currents at 25 mA
+* JABOT current sensor alone: summed replica currents and threshold
 * ============================================================================
-* sense_sum.sp   sensor sum, 25 mA sourced against sunk
+* sense_sum.sp   sensor sum at 25 mA, threshold and idle level
 * ============================================================================
 
 * The class-AB loop leaves 20 uA to 55 uA in the idle device at 25 mA over
@@ -10,9 +10,13 @@
 .param vload_peak = {iload_peak * 32}
 .param sourced    = 1
 
-.param ip_drive   = {sourced * iload_peak + iload_idle}
-.param in_drive   = {(1 - sourced) * iload_peak + iload_idle}
-.param vout_held  = {(2 * sourced - 1) * vload_peak}
+* At rest the class-AB loop holds 185 uA in both output devices at typical.
+.param iload_rest = 185u
+.param rest       = 0
+
+.param ip_drive   = {rest ? iload_rest : sourced * iload_peak + iload_idle}
+.param in_drive   = {rest ? iload_rest : (1 - sourced) * iload_peak + iload_idle}
+.param vout_held  = {rest ? 0 : (2 * sourced - 1) * vload_peak}
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -53,7 +57,9 @@ rgate_n   gate_n gn  1k
 
 * The servo loops need a start near their solution; the operating point
 * fails without one.
-.nodeset v(gate_p)={vdd - 0.51 - 0.74 * sourced} v(gate_n)={vneg + 1.16 - 0.62 * sourced}
+.param gate_p_start = {rest ? vdd - 0.6 : vdd - 0.51 - 0.74 * sourced}
+.param gate_n_start = {rest ? vneg + 0.63 : vneg + 1.16 - 0.62 * sourced}
+.nodeset v(gate_p)={gate_p_start} v(gate_n)={gate_n_start}
 .nodeset v(drain_p)={vout_held} v(drain_n)={vout_held}
 
 * ----------------------------------------------------------------------------
@@ -62,15 +68,21 @@ rgate_n   gate_n gn  1k
 
 * VRES1 is held at VDD: MTH then has no drain-source voltage and the diodes
 * MD1 and MD2 no bias, so the current into vres1_hold is the summed replica
-* current alone (MM2's copy of MSP plus MSN), with no threshold taken off.
+* current alone (MM2's copy of both replicas), with no threshold taken off.
 * The cascode MCN stays saturated, its drain far above its gate at AGND; a
-* summing node SN at least 0.3 V above VSS keeps MM2 and MSN saturated.
-vres1_hold  vres1 0  {vdd}
+* summing node SN at least 0.3 V above VSS keeps MM2 saturated.
+* Held 0.5 V below VDD, MTH delivers its threshold current while the diodes
+* stay off. Through 1 Tohm VRES1 is left free, as M21's gate leaves it in
+* the driver.
+.param vres1_drop = 0
+.param vres1_free = 0
+vres1_hold  vres1_source 0      {vdd - vres1_drop}
+rhold       vres1_source vres1  {vres1_free ? 1e12 : 1}
 
 xsense  gp gn vres1 vbp vdd vss 0 vss  jabot_sense
 
 .control
-save i(vres1_hold) v(vss) v(drain_p) v(drain_n) v(target) v(xsense.sn)
+save i(vres1_hold) v(vdd) v(vss) v(vres1) v(drain_p) v(drain_n) v(target) v(xsense.sn)
 
 * Failing defaults: a value that an operating point leaves unset reads these.
 let servo_error_mv = 1e9
@@ -114,6 +126,52 @@ let sourced_ua = op1.sourced_ua
 
 let asymmetry_pct = abs(sourced_ua - sunk_ua) / ((sourced_ua + sunk_ua) / 2) * 100
 print sourced_ua sunk_ua asymmetry_pct
+
+* At rest, VRES1 held at VDD: the idle replica sum
+let servo_error_mv = 1e9
+let rest_ua        = -1
+alterparam rest = 1
+reset
+op
+let servo_error_mv = max(abs(v(drain_p) - v(target)), abs(v(drain_n) - v(target))) * 1000
+let rest_ua        = -i(vres1_hold) * 1e6
+if servo_error_mv > 1 or rest_ua <= 0
+  echo "sense_sum: no valid operating point at rest"
+  quit 1
+end
+let idle_sum_ua = rest_ua
+print idle_sum_ua
+
+* At rest, VRES1 0.5 V below VDD: the threshold less the idle sum
+let servo_error_mv = 1e9
+let rest_ua        = -1
+alterparam vres1_drop = 0.5
+reset
+op
+let servo_error_mv = max(abs(v(drain_p) - v(target)), abs(v(drain_n) - v(target))) * 1000
+let rest_ua        = i(vres1_hold) * 1e6
+if servo_error_mv > 1 or rest_ua <= 0
+  echo "sense_sum: the threshold does not exceed the idle sum"
+  quit 1
+end
+let threshold_ua    = rest_ua + op3.idle_sum_ua
+let threshold_ratio = threshold_ua / op3.idle_sum_ua
+print threshold_ua threshold_ratio
+
+* At rest, VRES1 free: its level, which holds M21 off
+let servo_error_mv = 1e9
+let vres1_idle_drop_mv = 1e9
+alterparam vres1_drop = 0
+alterparam vres1_free = 1
+reset
+op
+let servo_error_mv = max(abs(v(drain_p) - v(target)), abs(v(drain_n) - v(target))) * 1000
+if servo_error_mv > 1
+  echo "sense_sum: no valid operating point at rest with VRES1 free"
+  quit 1
+end
+let vres1_idle_drop_mv = (v(vdd) - v(vres1)) * 1000
+print vres1_idle_drop_mv
 .endc
 
 .end
