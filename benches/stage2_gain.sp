@@ -8,7 +8,10 @@
 .csparam rail_low    = {vneg}
 
 * supplies
+* The cell has a VDD source of its own, whose current is the mirror's input
+* and output together.
 vdd   vdd        0          {vdd}
+vddc  vdd_cell   0          {vdd}
 vss   vss        0          {vneg}
 
 * Every corner gets the typical bias and idle currents of the driver; the
@@ -45,10 +48,10 @@ egn   gn_hold    0          gn_ref  0  1
 vgn   gn_hold    gn         0
 
 * cell under test, SUB at the lowest rail
-xdut  out1 gp gn casn vres1 vbn vcn vdd vss vss    jabot_stage2
+xdut  out1 gp gn casn vres1 vbn vcn vdd_cell vss vss    jabot_stage2
 
 .control
-save v(out1) v(gp) v(gn) v(vres1) i(vgp) i(vgn)
+save v(out1) v(gp) v(gn) v(vres1) i(vgp) i(vgn) i(vddc)
 
 * resistor off
 op
@@ -63,6 +66,7 @@ let gn_v = v(gn)
 let out1_v = v(out1)
 let gp_ua = -i(vgp) * 1e6
 let gn_ua = i(vgn) * 1e6
+let cell_ua = -i(vddc) * 1e6
 ac lin 1 10 10
 strcmp wrong $curplot ac1
 if $wrong ne 0
@@ -110,13 +114,14 @@ let gn_v = op1.gn_v
 let out1_v = op1.out1_v
 let gp_ua = op1.gp_ua
 let gn_ua = op1.gn_ua
+let cell_ua = op1.cell_ua
 let gate_off_v = op1.gate_v
 let gate_on_v = op2.gate_v
 let gm_off_us = ac1.gm * 1e6
 let gm_on_us = ac3.gm * 1e6
 let gm_1meg_off_us = ac2.gm * 1e6
 let gm_1meg_on_us = ac4.gm * 1e6
-print gp_v gn_v out1_v gp_ua gn_ua gate_off_v gate_on_v
+print gp_v gn_v out1_v gp_ua gn_ua cell_ua gate_off_v gate_on_v
 print gm_off_us gm_on_us gm_1meg_off_us gm_1meg_on_us
 
 * operating point checks
@@ -128,6 +133,15 @@ if gp_ua < 20 or gp_ua > 60 or gn_ua < 20 or gn_ua > 60
   echo "stage2: the held outputs do not carry the mirror and sink currents"
   quit 1
 end
+
+* MPM's current over MPD's, with the resistor off: VDD feeds the mirror alone
+if cell_ua > gp_ua
+  let mirror_ratio = gp_ua / (cell_ua - gp_ua)
+else
+  echo "stage2: no current in the mirror's diode"
+  quit 1
+end
+print mirror_ratio
 
 * A resistor that never turned on would leave the figure at zero, so the
 * 1 MHz run must show the drop that the DC-blocking path gives.

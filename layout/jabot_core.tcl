@@ -533,19 +533,20 @@ set y [draw_row 0 [expr {$boundary + 1.5}] {
     {MBL   pmos 0.3 40  1  VSS Y   D}
 } {VDD D Y} {VRES1 VSS VDD}]
 
-# mirror 1:8 common-centroid, the diode in the middle
+# mirror 1:8 common-centroid from one 2/1 finger, the diode in the middle;
+# every unit has its drain between two sources, so it conducts both ways
 set y [draw_row 0 $y {
-    {MPMD1 pmos 4   1   1  VDD VDD VDD}
-    {MPM1  pmos 4   1   1  D   VDD GP}
-    {MPM2  pmos 4   1   1  D   GP  VDD}
-    {MPM3  pmos 4   1   1  D   VDD GP}
-    {MPM4  pmos 4   1   1  D   GP  VDD}
-    {MPD   pmos 4   1   1  D   VDD D}
-    {MPM5  pmos 4   1   1  D   VDD GP}
-    {MPM6  pmos 4   1   1  D   GP  VDD}
-    {MPM7  pmos 4   1   1  D   VDD GP}
-    {MPM8  pmos 4   1   1  D   GP  VDD}
-    {MPMD2 pmos 4   1   1  VDD VDD VDD}
+    {MPMD1 pmos 2   1   2  VDD VDD VDD}
+    {MPM1  pmos 2   1   2  D   VDD GP}
+    {MPM2  pmos 2   1   2  D   VDD GP}
+    {MPM3  pmos 2   1   2  D   VDD GP}
+    {MPM4  pmos 2   1   2  D   VDD GP}
+    {MPD   pmos 2   1   2  D   VDD D}
+    {MPM5  pmos 2   1   2  D   VDD GP}
+    {MPM6  pmos 2   1   2  D   VDD GP}
+    {MPM7  pmos 2   1   2  D   VDD GP}
+    {MPM8  pmos 2   1   2  D   VDD GP}
+    {MPMD2 pmos 2   1   2  VDD VDD VDD}
 } {VDD GP D} {D VDD}]
 
 set frame [finish_rows {OUT1 GP GN CASN VRES1 VBN VCN VDD VSS SUB} {} $y $boundary]

@@ -9,7 +9,7 @@
 .subckt jabot_amp_wells VDD VSS SUB
 xwell_bias    VSS VDD SUB    isolbox  l=32u     w=32u
 xwell_input   VSS VDD SUB    isolbox  l=44u     w=44u
-xwell_stage2  VSS VDD SUB    isolbox  l=101.2u  w=77.9u
+xwell_stage2  VSS VDD SUB    isolbox  l=99.2u   w=77.9u
 xwell_output  VSS VDD SUB    isolbox  l=48u     w=48u
 xwell_sense   VSS VDD SUB    isolbox  l=66.8u   w=66.5u
 .ends jabot_amp_wells

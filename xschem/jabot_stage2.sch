@@ -45,18 +45,18 @@ C {devices/lab_pin.sym} 1940 90 3 0 {name=l67 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1940 60 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {MBL  0.3/40: 1 to 1.5 MOhm, gate at VSS for a firm DC level on Y while M21 is off} 2040 45 0 0 0.25 0.25 {}
 T {Current mirror} -60 180 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPD l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 1 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 20 330 3 0 {name=l27 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {MPD  4/1: diode, 4.4 uA at VSG 0.9 V} 120 285 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MPM l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MPD  4/1 in two 2/1 fingers: diode, 4.4 uA at VSG 0.9 V; one finger each way, as MPM's units are drawn} 120 285 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MPM l=1u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 270 1 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l30 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 660 330 3 0 {name=l31 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {MPM  32/1: eight times MPD, 35 uA into GP} 760 285 0 0 0.25 0.25 {}
+T {MPM  32/1 in sixteen 2/1 fingers: eight times MPD, 35 uA into GP} 760 285 0 0 0.25 0.25 {}
 T {Cascoded sink} -60 420 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MNC l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 1 0 {name=l33 sig_type=std_logic lab=GN}
