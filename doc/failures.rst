@@ -674,3 +674,111 @@ The sensor is a drawn cell whose function is the technique itself, so no
 change to it is made without a cause that explains every failing case.
 The row stays in signoff/pending with these figures. Nothing in the project
 sets a .nodeset or a solver option to pass it.
+
+37 Sensor sum under mismatch
+============================
+
+The sensor's own row sums_both_devices had never been run with mismatch.
+Twenty fixed-seed samples at the fast corner read 2.4 % to 22.0 % (sigma
+5.2 %) on the extracted cell of commit 81e26d0, against its 20 %. The
+replicas held 0.35 um2 (MSN, 0.7/0.5) and 1.0 um2 (MSP, 2/0.5) of gate, and
+over the corners the two halves drifted apart by up to 11.5 % before any
+mismatch.
+
+Both replicas now have at least 4 um2 at the output devices' 0.5 um length:
+MSP is 8.7/0.5 and MSN 8/0.5. MSP's current reaches MM1 through its cascode
+MCP as before. MSN carries 1/100 of MON, so it no longer sinks from the
+summing node. Its own cascode MCS (gate at AGND) feeds a PMOS diode MP1
+(40/1), and MP2 (16/1) copies 2/5 of that current into MM1 beside MSP's.
+MM1 (16/1) and MM2 (4/1) then take both halves into the summing node at 4:1,
+so the threshold MTH, the diodes MD1 and MD2 and the filter capacitor CF
+keep their sizes and currents. A mismatch of MM1 and MM2 scales both halves
+alike and leaves the row alone.
+
+Two failures came on the way, each on the schematic:
+
+* With the cascodes MCP and MCS at 40/0.5, MCP carried MSP's 100 uA at
+  25 mA with 1.12 V from gate to source at slow, which left MSP 0.38 V from
+  source to drain against the 0.7 V of MOP; the sourced half read 21.8 uA
+  against 25.2 uA sunk (14.4 %). Both cascodes are now 120/0.5 in twelve
+  fingers, which also holds MSN's drain within 0.15 V of MON's. The NMOS
+  gains about 7 % of current from 1.0 V to 1.8 V of drain voltage at this
+  length, so a replica without its cascode would not match.
+* An 8 um NMOS finger carries 1.08 to 1.14 times MON's current density at
+  MON's gate voltage (1.14 at slow), the PMOS finger 1.02 times MOP's, so
+  the sunk half read 5 % to 13 % high. MSP is 8.7 um wide, not 8 um, to
+  centre the two halves over the corners.
+
+In ``signoff run signoff/jabot_sense.toml`` on commit 4855e97 (extracted
+cell) sums_both_devices reads 0.18 % at typical, 4.20 % at slow and 2.96 %
+at fast. Over twenty fixed-seed samples (the row
+sums_both_devices_mismatch) it reads 0.05 % to 4.02 % at typical (sigma
+1.01 %), 1.48 % to 8.17 % at slow (sigma 1.59 %) and 0.03 % to 5.32 % at
+fast (sigma 1.62 %). In the driver, with both drawn cells of commit
+bedf3d1 extracted, A reads 1.000 at idle, 0.54 to 0.75 at +-2.5 mA and 0.50
+to 0.52 at +-25 mA at the four corners (afactor bench); the 1 nF loop at
+fast_low reads 55.5 deg to 61.2 deg in both ranges at 0, +-2.5 mA and
++-8 mA, and every held step at slow stays below 0.002 mV. The larger
+replicas cost 3.2 uA of quiescent current (315.7 uA at typical, idle bench)
+and the cell grew from 5374 um2 to 8849 um2. MP2's drain sits on MM1's
+diode, so in the overload run at fast it holds 3.09 V from source to drain
+(devvolt bench), the largest of that run and under the 3.3 V rating; the
+output pair held 3.05 V there before.
+
+One intermediate schematic netlist (cascodes at 40/0.5, MSP at 8 um) failed
+the operating point of the sensor bench at slow in fixed-seed sample 17:
+gmin and source stepping failed and the transient fallback stopped on a
+time step too small. Removing any device, or 1 Mohm from GP to ground, made
+it converge, so it rested on the order of the mismatch draws; the 63 runs
+of the extracted cell in the sign-off run above need no fallback.
+
+38 The replica fault at idle in the driver
+==========================================
+
+The planted fault sensor_replica_wide draws MSN ten times too wide (80 um
+for 8 um), so the idle replica sum (about 2 uA) exceeds the 1.4 uA
+threshold. In the sensor cell this pulls VRES1 from 38 mV to 51 mV below
+VDD down to 0.2 V to 1.6 V below it (sensor rest bench), which the row
+idle_level catches at every corner. In the driver, however, M21 stays almost
+off until VRES1 lies about 1.3 V below VDD, so A at idle reads 1.000 at
+typical, slow and fast_low and 0.963 at fast (one afactor run a corner on
+a patched copy of commit 4855e97), and adjustment_idle (at least 0.9) no
+longer catches it. Before the redesign the same slip read 0.940 at
+typical, 0.998 at slow, 0.857 at fast and 0.981 at fast_low, so the row
+caught it at the fast corner alone. The fault is also planted in
+signoff/jabot_sense.toml against idle_level, where it is caught. Its entry
+in signoff/jabot.toml, against adjustment_idle, is not caught and stays
+open.
+
+39 Operating point at slow in the +6 dB range after the sensor redesign
+=======================================================================
+
+The fault of note 36 remains with the new sensor. ``signoff sim
+signoff/jabot.toml loop --corner slow --samples 10 --at gain=0,1 --at
+cload=20n --at iload=0`` with both drawn cells of commit bedf3d1 extracted
+needs ngspice's transient fallback in samples 2, 4 and 6 of the +6 dB range,
+which end 168 mV, 171 mV and 184 mV off the held output and give no value,
+and in sample 4 of the 0 dB range, which lands 29 mV off and reads. The
+other 16 runs read 56.5 deg or more. The held step at slow, +6 dB, 1 nF,
+0.5 mA sourced also falls back and starts 39.9 mV peak to peak before its
+step. Sample 6 is new, because the mismatch draws follow the netlist's
+device order, which the new sensor changed.
+
+Runs on copies of the extracted netlists of these five cases, with no
+device removed:
+
+* MSN's or MCN's gate tied to VSS: all five converge at once, on the
+  operating point that the held output expects (1.3 mV to 2.3 mV off);
+* MSP's gate tied to VDD: three converge, +6 dB sample 4 and the held
+  step do not;
+* the gates of both M21 fingers in the second stage tied to VDD: all five
+  converge on the same operating point;
+* MBL four times shorter (0.3/10): three converge, +6 dB sample 4 and the
+  held step do not.
+
+At the solution M21 is off and node Y sits at the level of D, so M21
+carries no current there. While ngspice steps gmin, the shunt on Y pulls it
+away from D and M21, driven by VRES1, closes a DC path from the sensor into
+the mirror node D that the solved circuit does not have. Which change
+removes that path without a cost to the technique is not settled, and no
+.nodeset or solver option is set to pass it.
