@@ -118,7 +118,7 @@ Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.
 | | | | threshold_over_idle (own) | 2 to 5 | 3.20 (fast) to 3.67 (slow) |
 | | | | idle_level (own), VDD less VRES1 at rest | <= 100 mV | 51.0 mV (fast) |
 
-The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 198bd8b; the drawing is unchanged since commit 2fec50e).
+The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 6dd8959).
 
 ![Layout](doc/figures/layout.png)
 
