@@ -14,63 +14,22 @@
 .param in_drive   = {(1 - sourced) * iload_peak + iload_idle}
 .param vout_held  = {(2 * sourced - 1) * vload_peak}
 
-* ----------------------------------------------------------------------------
-* Supplies and bias
-* ----------------------------------------------------------------------------
-
-vdd   vdd  0  {vdd}
-vss   vss  0  {vneg}
-
-* VBP from a unit PMOS diode at the bias cell's 4.6 uA
-xbias_diode  vbp vbp vdd vdd  sg13_hv_pmos  w=10u l=4u ng=1
-ibias        vbp vss          4.6u
-
-* ----------------------------------------------------------------------------
-* Gate voltages of the output devices
-* ----------------------------------------------------------------------------
-
-* Test fixture, not part of the sensor: each kit device of an output device's
-* size carries its current with its drain at the receiver's voltage, held
-* there by a DC servo on its gate, as the driver's output node holds MOP and
-* MON. The servo's error is under 1 mV of drain voltage. Its output stays
-* within the rails: unbounded, it found a false solution at the slow corner,
-* the idle PMOS off with its gate at kilovolts and its drain near VDD.
-.param rail_mid  = {(vdd + vneg) / 2}
-.param rail_half = {(vdd - vneg) / 2}
-
-vtarget   target 0  {vout_held}
-
-xgen_p    drain_p gate_p vdd vdd  sg13_hv_pmos  w=2000u l=0.5u ng=40
-igen_p    drain_p vss             {ip_drive}
-bservo_p  gate_p  0  v = {rail_mid} + {rail_half} * tanh(1e4 * (v(drain_p) - v(target)) / {rail_half})
-
-xgen_n    drain_n gate_n vss vss  sg13_hv_nmos  w=800u l=0.5u ng=16
-igen_n    vdd drain_n             {in_drive}
-bservo_n  gate_n  0  v = {rail_mid} + {rail_half} * tanh(1e4 * (v(drain_n) - v(target)) / {rail_half})
-
-rgate_p   gate_p gp  1k
-rgate_n   gate_n gn  1k
-
-* The servo loops need a start near their solution; the operating point
-* fails without one.
-.nodeset v(gate_p)={vdd - 0.51 - 0.74 * sourced} v(gate_n)={vneg + 1.16 - 0.62 * sourced}
-.nodeset v(drain_p)={vout_held} v(drain_n)={vout_held}
-
-* ----------------------------------------------------------------------------
-* Sensor under test
-* ----------------------------------------------------------------------------
+* servo start
+.param gate_p_start = {vdd - 0.51 - 0.74 * sourced}
+.param gate_n_start = {vneg + 1.16 - 0.62 * sourced}
 
 * VRES1 is held at VDD: MTH then has no drain-source voltage and the diodes
 * MD1 and MD2 no bias, so the current into vres1_hold is the summed replica
-* current alone (MM2's copy of MSP plus MSN), with no threshold taken off.
+* current alone (MM2's copy of both replicas), with no threshold taken off.
 * The cascode MCN stays saturated, its drain far above its gate at AGND; a
-* summing node SN at least 0.3 V above VSS keeps MM2 and MSN saturated.
-vres1_hold  vres1 0  {vdd}
+* summing node SN at least 0.3 V above VSS keeps MM2 saturated.
+.param vres1_drop = 0
+.param vres1_free = 0
 
-xsense  gp gn vres1 vbp vdd vss 0 vss  jabot_sense
+.include sense_fixture.spice
 
 .control
-save i(vres1_hold) v(vss) v(drain_p) v(drain_n) v(target) v(xsense.sn)
+save i(vres1_hold) v(vdd) v(vss) v(vres1) v(drain_p) v(drain_n) v(target) v(xsense.sn)
 
 * Failing defaults: a value that an operating point leaves unset reads these.
 let servo_error_mv = 1e9
