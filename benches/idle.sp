@@ -21,12 +21,17 @@ rload out 0 32
 cload out 0 1n
 
 .control
-save i(vdd) i(vss)
+save i(vdd) i(vss) v(vdd) v(xdut.xamp.vres1)
 tran 1u 300u
 meas tran positive_a avg i(vdd) from=200u to=300u
 meas tran negative_a avg i(vss) from=200u to=300u
 let supply_ua = max(abs(positive_a), abs(negative_a)) * 1e6
 print supply_ua
+* the sensor's output at rest: the threshold holds the MOS resistors' gate near VDD
+meas tran vres1_v avg v(xdut.xamp.vres1) from=200u to=300u
+meas tran vdd_v avg v(vdd) from=200u to=300u
+let vres1_drop_mv = (vdd_v - vres1_v) * 1000
+print vres1_drop_mv
 .endc
 
 .end
