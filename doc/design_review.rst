@@ -5,8 +5,9 @@ JABOT design review table
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Nine faults were found and fixed in the plan. A
 second reading found one more case, later reviews added rows 11 to 18,
-a reading of the layout plan rows 19 to 21, and a review that tried the
-driver outside its benches' conditions rows 22 to 27. The
+a reading of the layout plan rows 19 to 21, a review that tried the
+driver outside its benches' conditions rows 22 to 27, and a review of the
+drawn cells' checks, the model's guards and the records rows 28 to 32. The
 table below gives each failing case, its severity, the fix or the reason for
 none, and the run or test that covers it. "Pending" means the covering run
 does not exist yet, and the case stands in signoff/pending.
@@ -138,7 +139,8 @@ given in the table below.
    * - 13
      - Gain margin 7.9 dB at slow, 20 nF, 25 mA sunk.
      - medium
-     - Damping RC at OUT1 and the new Cm1 branches: 10.3 dB.
+     - Damping RC at OUT1 and the new Cm1 branches: 10.3 dB then, on
+       schematic netlists; 10.03 dB in the sign-off run on commit 28625bd.
      - gain_margin
    * - 14
      - The 25 mA loop ran with OUT near AGND, not at the receiver's 0.8 V.
@@ -214,10 +216,10 @@ given in the table below.
        crossover no longer sits at the lag-lead's greatest phase lag; the
        fourth corner fast_low runs every row without a corner list
        (doc/failures.rst, notes 33 and 35). 53.6 deg there, and 50.4 deg
-       at worst in the 0 dB range (sign-off run on commit 978af18).
+       at worst in the 0 dB range (sign-off run on commit 28625bd).
      - phase_margin and phase_margin_aim at four corners, mismatch_loop
-       in both ranges at slow and fast_low (2 of 40 runs pending, note
-       36), held_step rows in both ranges, make crossings and make
+       in both ranges at slow and fast_low (3 of 40 runs pending, notes
+       36 and 39), held_step rows in both ranges, make crossings and make
        stability in both ranges
    * - 24
      - GAIN at 1.0 V read as low at the fast corner (gain error 50 %), and
@@ -234,8 +236,8 @@ given in the table below.
      - high
      - The clipping clamp jabot_clamp feeds the noise-gain node RCC
        through 2 kohm once OUT passes about 1.15 V (doc/failures.rst,
-       note 34): 0.50 V of headroom, 3.05 V on the off device, recovery in
-       0.41 us (sign-off run on commit 978af18).
+       note 34): 0.50 V of headroom, 3.09 V at worst in overload, recovery
+       in 0.41 us (sign-off run on commit 28625bd).
      - clip_headroom, device_vds_clip, device_vgd_clip, device_vgs_clip,
        recovery, recovery_ringing, clamp_leakage, clamp_hard_limit,
        clamp_hard_limit_negative; thd and the margins with the clamp in
@@ -245,7 +247,7 @@ given in the table below.
      - medium
      - 2 ns steps through the first 20 us on raw points, and an overload
        run of its own (doc/failures.rst, note 32). device_vds and
-       device_vgd now miss at power-up, 3.38 V and 3.33 V at fast, until
+       device_vgd now miss at power-up, 3.37 V and 3.33 V at fast, until
        the power-sequencing mode holds the output quiet.
      - device_vds and device_vgd (pending), the _clip rows,
        tests/test_devvolt.py
@@ -253,6 +255,54 @@ given in the table below.
      - The README, the datasheet and this table gave the figures of the
        three-corner driver.
      - low
-     - Refreshed from the sign-off run on commit 978af18; each figure
+     - Refreshed from the sign-off run on commit 28625bd; each figure
        names its run.
      - reading the README, doc/datasheet.rst and this table
+   * - 28
+     - The sensor's sums_both_devices was never run with mismatch: 2.4 % to
+       22.0 % over twenty samples at fast, with replicas of 0.35 um2 and
+       1.0 um2 of gate.
+     - high
+     - Replicas of 4 um2 and 4.35 um2 at the output devices' length; the
+       NMOS replica gets its own cascode and a 5:2 mirror into MM1
+       (doc/failures.rst, note 37). 8.17 % at worst over twenty samples.
+     - sums_both_devices_mismatch at every corner of the sensor's
+       configuration; sensor_replica_wide remade, caught by idle_level and
+       sensor_idle_level (note 38)
+   * - 29
+     - The drawn cells' rows could hardly fail: the stage-2 row reads
+       1.5e-7 dB by construction, and the sensor bench never let the
+       threshold conduct.
+     - medium
+     - Own rows that a changed cell fails; the 1:8 mirror built from one
+       2/1 finger with the diode drawn both ways.
+     - diversion_1meg, mirror_ratio, threshold_over_idle, idle_level;
+       known limit: diversion_1meg barely sees M21's width (note 37)
+   * - 30
+     - The model passed a flipped Ahuja sign and a flipped gm1, counted the
+       gate-to-OUT capacitance twice, and drove its THD run to another
+       level than the transistors'.
+     - high
+     - Known-answer tests with fourteen planted bugs, refusal of a wrong
+       gm1 sign or an unstable loop, the capacitance counted once, one
+       source level for both THD runs, and the cascode nodes driven from
+       their stages (doc/failures.rst, notes 40 to 43).
+     - tests/test_model.py, model_psrr_error, model_pm_error, model_thd
+   * - 31
+     - Records disagreed with the runs they named, claimed pending rows
+       that were not pending, and the datasheet hid the verdict.
+     - medium
+     - Figures refreshed from the runs they name; failure notes say where a
+       later note mended a pending item; the datasheet prints each verdict,
+       the open rows with their reasons, mismatch statistics and operating
+       notes, and counts sunk current positive; sweeps count every failed
+       run with project paths and draw only loads that differ; the layout
+       plot carries cell names and a scale.
+     - reading the README, doc/datasheet.rst, doc/sweeps.rst and this table
+   * - 32
+     - The clipping clamp's soft knee bends the output at 1.0 V peak, 1.9 dB
+       above full scale (-74.7 dB in the +6 dB range), where the model has
+       no clamp.
+     - low
+     - Recorded (doc/failures.rst, note 44); thd at full scale is as before.
+     - make sweeps

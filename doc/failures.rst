@@ -278,6 +278,11 @@ rejection from VSS is 63.96 dB at slow and 65.4 dB at typical, the rejection
 from VDD 72.6 dB at slow, the worst phase margin 47.7 degrees (fast, 20 nF,
 +6 dB range, idle) and the worst gain margin 10.3 dB (slow, 20 nF, 25 mA
 sunk), against 7.9 dB before.
+These figures come from the schematic runs of that time, before the drawn
+core and the +6 dB change of note 33. The sign-off run on commit 28625bd
+reads 63.99 dB and 72.76 dB of rejection at slow, 50.44 degrees of phase
+margin (fast_low, 20 nF, 0 dB, idle) and 10.03 dB of gain margin (slow,
+20 nF, 0 dB, 25 mA sunk).
 
 21 Device voltages not revisited
 ================================

@@ -36,7 +36,7 @@ The top cell has the following ports.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other six cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors), fast (ff, 1.8 V, 85 C, bcs) and fast_low (ff, 1.5 V, 85 C, bcs) corners unless the row names its own corners or is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` on commit 978af18 (its values are in `build/signoff/jabot/spec/values.csv`); the commits after it change no cell, bench or limit, and `.ci/run` runs the same command on a fresh clone. The rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because six of the eight cells have no layout yet; its notes name those six, and the netlists in its run folders hold the extracted second stage and sensor.
+The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other six cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors), fast (ff, 1.8 V, 85 C, bcs) and fast_low (ff, 1.5 V, 85 C, bcs) corners unless the row names its own corners or is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` on commit 28625bd (its values are in `build/signoff/jabot/spec/values.csv`); `.ci/run` runs the same command on a fresh clone. The rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because six of the eight cells have no layout yet; its notes name those six, and the netlists in its run folders hold the extracted second stage and sensor.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -47,30 +47,33 @@ The table below gives every row of the specification and the project's own rows.
 | psrr_positive, 1 kHz | >= 60 dB | 72.8 dB | slow | extracted core | met |
 | psrr_negative, 1 kHz | >= 60 dB | 64.0 dB | slow | extracted core | met |
 | noise, 20 Hz to 20 kHz | <= 14 uVrms | 11.0 uVrms | fast | extracted core (.noise) | met |
-| offset, +6 dB, 30 mismatch samples | <= 10 mV | 3.41 mV | tt | extracted core | met |
-| quiescent_current, GAIN low | <= 450 uA | 312.5 uA | tt | extracted core | met |
-| model_thd, model THD less transistor THD, +6 dB, 0.8 V peak | <= 3 dB | 0.147 dB | fast_low | model against extracted core | met |
+| offset, +6 dB, 30 mismatch samples | <= 10 mV | 3.40 mV (mean 1.16 mV) | tt | extracted core | met |
+| quiescent_current, GAIN low | <= 450 uA | 315.7 uA | tt | extracted core | met |
+| model_thd, model THD less transistor THD, +6 dB, 0.8 V peak | <= 3 dB | 0.201 dB | fast_low | model against extracted core | met |
 | startup, reference within 10 % | <= 100 us | 1.57 us | slow, 1 us ramp | extracted core | met |
-| gain_margin (own) | >= 10 dB | 10.08 dB | slow, 20 nF, 0 dB, 25 mA sunk | extracted core | met |
+| gain_margin (own) | >= 10 dB | 10.03 dB | slow, 20 nF, 0 dB, 25 mA sunk | extracted core | met |
 | phase_margin_aim, the phase_margin conditions (stretch) | >= 50 deg | 50.4 deg | fast_low, 20 nF, 0 dB, idle | extracted core | met |
 | phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 55.5 deg | fast_low, 0 dB, idle | extracted core | met |
-| mismatch_loop, idle 20 nF, 10 samples, both ranges, slow and fast_low (own) | >= 45 deg | 48.75 deg over 38 of 40 runs; 2 runs give no value | fast_low, 0 dB | extracted core | not measured in 2 runs, pending |
+| mismatch_loop, idle 20 nF, 10 samples, both ranges, slow and fast_low (own) | >= 45 deg | 49.1 deg over 37 of 40 runs; 3 runs give no value | fast_low, 0 dB | extracted core | not measured in 2 runs, pending |
 | held_step_1n_before / after, 10 mV step, 2.5 and 8 mA held both ways, both ranges (own) | <= 1 mV | 0.0010 mV | slow, +6 dB | extracted core | met |
 | held_step_20n_before / after, idle and 25 mA held both ways, both ranges (own) | <= 1 mV | 0.0012 mV | slow, +6 dB | extracted core | met |
 | gain_error (own) | <= 0.1 % | 0.0043 % | slow, +6 dB | extracted core | met |
 | gain_error_pin_high, GAIN at 1.0 V, +6 dB (own) | <= 0.1 % | 0.0043 % | slow | extracted core | met |
 | gain_error_pin_low, GAIN at 0.3 V, 0 dB (own) | <= 0.1 % | 0.0013 % | slow | extracted core | met |
-| quiescent_current_gain_high, GAIN at 1.2 V (own) | <= 450 uA | 312.5 uA | tt | extracted core | met |
+| quiescent_current_gain_high, GAIN at 1.2 V (own) | <= 450 uA | 315.8 uA | tt |
+| sensor_idle_level, VDD less VRES1 at rest (own) | <= 100 mV | 62.5 mV | fast | extracted core | met |
+| model_psrr_error, model less transistor PSRR at 1 kHz, worse rail (own) | <= 1 dB | 0.84 dB | fast | model against extracted core | met |
+| model_pm_error, model less transistor phase margin, idle 20 nF, both ranges (own) | <= 3 deg | 1.12 deg | fast_low | model against extracted core | met | extracted core | met |
 | step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 19.2 % | fast_low, 0 dB | extracted core | met |
 | step_20n_ringing (own) | <= 2 mV | 0.00065 mV | slow, +6 dB | extracted core | met |
 | startup_quiet, output after power-up (own) | <= 1 mV | 8e-7 mV | slow | extracted core | met |
-| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.58 us | slow, 1 us ramp | extracted core | met |
-| startup_skew_quiet (own) | <= 1 mV | 3e-7 mV | slow | extracted core | met |
-| device_vgs, power-up (2 ns steps) and overload (own) | <= 3.3 V | 3.10 V | fast | extracted core | met |
-| device_vds, power-up and overload (own) | <= 3.3 V | 3.38 V, at power-up | fast | extracted core | missed, pending |
+| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.57 us | slow, 1 us ramp | extracted core | met |
+| startup_skew_quiet (own) | <= 1 mV | 4e-7 mV | slow | extracted core | met |
+| device_vgs, power-up (2 ns steps) and overload (own) | <= 3.3 V | 3.11 V | fast | extracted core | met |
+| device_vds, power-up and overload (own) | <= 3.3 V | 3.37 V, at power-up | fast | extracted core | missed, pending |
 | device_vgd, power-up and overload (own) | <= 3.3 V | 3.33 V, at power-up | fast | extracted core | missed, pending |
-| device_vgs_clip / vds_clip / vgd_clip, overload run alone (own) | <= 3.3 V | 2.75 / 3.05 / 2.75 V | fast | extracted core | met |
-| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.051 uA | fast | extracted core | met |
+| device_vgs_clip / vds_clip / vgd_clip, overload run alone (own) | <= 3.3 V | 2.76 / 3.09 / 2.76 V | fast | extracted core | met |
+| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.047 uA | fast | extracted core | met |
 | clamp_leakage, within the 0.8 V peak (own) | <= 1 nA | 0.45 nA | fast_low | schematic clamp | met |
 | clamp_hard_limit / negative, OUT at 40 uA of clamp current (own) | <= 1.4 V | 1.384 / 1.335 V | fast | schematic clamp | met |
 | clip_headroom, input twice full scale held (own) | >= 0.4 V | 0.50 V | fast, 20 nF, 0 dB | extracted core | met |
@@ -79,12 +82,12 @@ The table below gives every row of the specification and the project's own rows.
 | adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | extracted core | met |
 | adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.51 | tt | extracted core | met |
 | offset_bias_state (own) | 0.03 V to 0.1 V | 0.060 V to 0.066 V | tt, 30 samples | extracted core | met |
-| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -4.8 dB | fast_low | extracted core | missed, listed in signoff/pending |
-| phase_margin_fixed_a, A held at 1 (comparison, stretch) | >= 45 deg | -5.2 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | missed, listed in signoff/pending |
+| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -5.0 dB | fast_low | extracted core | missed, listed in signoff/pending |
+| phase_margin_fixed_a, A held at 1 (comparison, stretch) | >= 45 deg | -4.8 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | missed, listed in signoff/pending |
 | dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | missed, listed in signoff/pending |
 | psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | missed, listed in signoff/pending |
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (3.5 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Three rows are open. device_vds and device_vgd miss at power-up only: the devvolt bench steps 2 ns through the first 20 us after the rails start, and at the fast corner MON sees 3.38 V from drain to source 4.5 us in and MOP 3.33 V from gate to drain 1.6 us in, because the output is not held quiet while the bias starts (doc/failures.rst, note 32); in overload the clipping clamp holds the output pair to 3.05 V. mismatch_loop has no value in 2 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (note 36); the 38 others read 48.75 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (4.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Three rows are open. device_vds and device_vgd miss at power-up only: the devvolt bench steps 2 ns through the first 20 us after the rails start, and at the fast corner MON sees 3.37 V from drain to source 4.4 us in and MOP 3.33 V from gate to drain 1.6 us in, because the output is not held quiet while the bias starts (doc/failures.rst, note 32); in overload the clipping clamp holds the output pair to 3.09 V. mismatch_loop has no value in 3 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (notes 36 and 39); the 37 others read 49.1 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the four corners and in both ranges, 544 cases with the extracted core, on commit 198bd8b (doc/stability.rst). 540 cases settle with at most 0.0015 mV peak to peak before and after the step. At slow in the +6 dB range with 0.5 mA sourced, every load needed ngspice's transient fallback for its operating point: three of these runs start from an unsettled state (up to 40.6 mV before the step, 0.0014 mV after it), and the one with 1 nF gave no figures. This is the operating-point fault of doc/failures.rst note 36, listed with mismatch_loop in signoff/pending. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
@@ -118,7 +121,7 @@ Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.
 | | | | threshold_over_idle (own) | 2 to 5 | 3.20 (fast) to 3.67 (slow) |
 | | | | idle_level (own), VDD less VRES1 at rest | <= 100 mV | 51.0 mV (fast) |
 
-The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 6dd8959).
+The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell and by sensor_idle_level in the whole driver. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 28625bd, with cell names and a 20 um scale bar).
 
 ![Layout](doc/figures/layout.png)
 
