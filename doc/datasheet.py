@@ -105,7 +105,7 @@ def meets(row, value):
 def source_of(config, row):
     if config != "jabot":
         return "extracted layout"
-    if row["name"] == "model_thd":
+    if row["name"] in ("model_thd", "model_psrr_error", "model_pm_error"):
         return "model against extracted core"
     if row["figure"].startswith("model."):
         return "model"

@@ -93,11 +93,11 @@ The substrate current row starts 5 us after the rails begin their 1 us ramp, bec
 
 `make crossings` ran idle and the idle 20 nF loop in both ranges, and psrr in the 0 dB range, once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) with the extracted core, on commit 198bd8b (doc/crossings.rst). Every figure meets its limit. The lowest are 63.1 dB of rejection from VSS (ss at 85 C), 50.4 degrees of phase margin in the 0 dB range and 53.6 degrees in the +6 dB range (both ff at 85 C and +-1.5 V, the fast_low corner's conditions) and 10.18 dB of gain margin (ss transistors with bcs passives, 0 dB), and the highest supply current is 385 uA (ff at 85 C and +-1.5 V, either GAIN level).
 
-The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 198bd8b with the extracted core).
+The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit ddcfa48 with the extracted core).
 
 ![1 kHz transient](doc/figures/tran.png)
 
-The loop gain and phase of the +6 dB range at typical with 5 pF, 1 nF and 20 nF, idle and with 25 mA sunk, are shown below (`make plots`, run on commit 198bd8b with the extracted core).
+The loop gain and phase of the +6 dB range at typical with 5 pF, 1 nF and 20 nF, idle and with 25 mA sunk, are shown below (`make plots`, run on commit ddcfa48 with the extracted core).
 
 ![Loop gain](doc/figures/loop.png)
 
@@ -121,7 +121,7 @@ Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.
 | | | | threshold_over_idle (own) | 2 to 5 | 3.20 (fast) to 3.67 (slow) |
 | | | | idle_level (own), VDD less VRES1 at rest | <= 100 mV | 51.0 mV (fast) |
 
-The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell and by sensor_idle_level in the whole driver. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 28625bd, with cell names and a 20 um scale bar).
+The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell and by sensor_idle_level in the whole driver. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit ddcfa48, with cell names and a 20 um scale bar).
 
 ![Layout](doc/figures/layout.png)
 
