@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 * power-up run (overload=0) and overload run (overload=1)
 .param overload=0
@@ -20,7 +21,7 @@ rsrc  src  in 100
 * substrate at AGND through a current probe
 vsub  sub 0 0
 
-xdut  in out gain_pin 0 vdd vss sub jabot
+xdut  in out gain_pin en 0 vdd vss sub vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 * OUT settles at -iload x 32 ohm, so a positive iload is sunk by the NMOS
 .param vin_hold = {iload * 32 / (1 + gain)}
@@ -19,7 +20,7 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  pwl(0 {vin_hold} 10u {vin_hold} 10.02u {vin_step})
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

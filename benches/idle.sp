@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 * supplies and GAIN pin, by default low
 .param gain_pin_v = 0
@@ -14,7 +15,7 @@ vgain gain_pin 0 {gain_pin_v}
 * input at AGND through 100 ohm
 rsrc  in 0 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 * supplies and GAIN pin
 vdd   vdd  0  {vdd}
@@ -14,7 +15,7 @@ vgain gain_pin 0 0
 vsrc  src  0  dc 0 ac 1
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

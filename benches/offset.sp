@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 * supplies and GAIN pin
 vdd   vdd  0  {vdd}
@@ -13,7 +14,7 @@ vgain gain_pin 0 {vdd}
 * input at AGND through 100 ohm
 rsrc  in 0 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

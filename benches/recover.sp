@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 * input ramped to twice full scale in 10 us, held, and ramped back to AGND;
 * 10 us is the slope of a 16 kHz full-scale sine, the fastest edge of audio
@@ -20,7 +21,7 @@ vsrc  src  0  pwl(0 0 2u 0 12u {-vover} 40u {-vover} 50u 0
 +                 80u 0 90u {vover} 118u {vover} 128u 0)
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

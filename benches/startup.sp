@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 .csparam tstop = {ramp + 300u}
 .csparam vdd_rail = {vdd}
@@ -16,7 +17,7 @@ vgain gain_pin 0 0
 * input at AGND through 100 ohm
 rsrc  in 0 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

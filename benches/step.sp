@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 .param vin_step = {-0.2 / (1 + gain)}
 
@@ -16,7 +17,7 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  pulse(0 {vin_step} 5u 50n 50n 40u 80u)
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 .param vin_peak = {0.8 / (1 + gain)}
 
@@ -16,7 +17,7 @@ vgain gain_pin 0 {gain * vdd}
 vsrc  src  0  sin(0 {vin_peak} 1k)
 rsrc  src  in 100
 
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32

@@ -46,7 +46,9 @@ def earlier_tree():
 
     # bench of this tree, registered in the earlier configuration
     bench = (ROOT / "benches" / "heldstep.sp").read_text()
-    bench = re.sub(r"^(xdut  in out gain_pin 0 vdd vss) 0 jabot$", r"\1 jabot", bench, flags=re.M)
+    bench = re.sub(r"^(xdut  in out gain_pin) en (0 vdd vss) 0 vddd enr bgood biasen relg relo jabot$",
+                   r"\1 \2 jabot", bench, flags=re.M)
+    bench = bench.replace(".include sequenced.spice\n", "")
     (tree / "benches" / "heldstep.sp").write_text(bench)
     config = tree / "signoff" / "jabot.toml"
     config.write_text(config.read_text()

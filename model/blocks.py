@@ -501,8 +501,9 @@ wrdata feedback_out_dc.dat i(vsum)
 # ===========================================================================
 
 def supplies(corner, gain):
-    """Rails and the GAIN pin of a whole-driver run (gain 0: 0 dB, 1: +6 dB)."""
-    return ("vdd   vdd  0  {vdd}\n"
+    """Rails, the GAIN pin and the sequencer's final state of a whole-driver run (gain 0: 0 dB, 1: +6 dB)."""
+    return (f".include {ROOT / 'benches/sequenced.spice'}\n"
+            "vdd   vdd  0  {vdd}\n"
             "vss   vss  0  {vneg}\n"
             f"vgain gain_pin 0 {gain * corner.vdd:.4f}\n")
 
@@ -513,7 +514,7 @@ def output_noise(corner, gain, load_ohm=32, load_f=1e-9):
 {supplies(corner, gain)}
 vsrc  src  0  dc 0 ac 1
 rsrc  src  in 100
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 rload out 0 {load_ohm:.6g}
 cload out 0 {load_f:.6g}
 
@@ -540,7 +541,7 @@ def transistor_thd(corner, gain, peak_source, load_ohm, load_f, f0=1e3):
 {supplies(corner, gain)}
 vsrc  src  0  sin(0 {peak_source:.9g} {f0:.6g})
 rsrc  src  in 100
-xdut  in out gain_pin 0 vdd vss 0 jabot
+xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 rload out 0 {load_ohm:.6g}
 cload out 0 {load_f:.6g}
 
@@ -574,6 +575,8 @@ def bench_deck(name, params):
     if len(include) != 1 or len(end) != 1:
         raise ValueError(f"{path}: expected one include of ../spice/jabot.spice and one .end")
     kept = [line for line in lines[1:] if line not in include + end]
+    kept = [f".include {ROOT / 'benches/sequenced.spice'}" if line == ".include sequenced.spice" else line
+            for line in kept]
     values = " ".join(f"{key}={value}" for key, value in params.items())
     return (f".param {values}\n" if params else "") + "\n".join(kept)
 

@@ -17,7 +17,7 @@ xwell_receiver  AGND  VDD SUB  isolbox  l=10u w=10u
 xwell  VSS VDD SUB  isolbox  l=20u w=20u
 .ends jabot_clamp_well
 
-.subckt jabot IN OUT GAIN AGND VDD VSS SUB
+.subckt jabot IN OUT GAIN EN AGND VDD VSS SUB VDDD ENR BGOOD BIASEN RELG RELO
 
 xamp            SUM AGND OUT AGND VDD VSS SUB VBP VBN         jabot_amp
 xfeedback       IN SUM OUT GAIN VDD VSS AGND SUB VBP VBN RCC  jabot_feedback
