@@ -17,7 +17,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings sweeps datasheet heldstep-plot clean
+.PHONY: all setup netlist layout layout-plot logic demo check test signoff plots afactor local stability crossings sweeps datasheet heldstep-plot clean
 
 all: netlist layout
 
@@ -61,6 +61,14 @@ $(LAYOUTS) &: layout/jabot_core.tcl
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout doc/figures/layout.png
+
+# ----------------------------------------------------------------------------
+# power sequencer: Icarus benches and yosys synthesis, in build/
+# ----------------------------------------------------------------------------
+
+logic:
+	$(PYTHON) benches/sequencer.py
+	$(PYTHON) benches/sequencer_synth.py
 
 # ----------------------------------------------------------------------------
 # demo: 1 kHz transient at typical in both ranges
