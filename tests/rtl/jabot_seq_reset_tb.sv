@@ -56,13 +56,15 @@ module jabot_seq_reset_tb;
         bias_good = $random(seed);
     endtask
 
-    task automatic run_checked(input int n, input int want, input string when);
+    // inputs left as they are, or random at each falling edge
+    task automatic run_checked(input int n, input int want, input bit randomise,
+                               input string when);
         repeat (n) begin
             @(posedge clk);
             #1 check(want, when);
             @(negedge clk);
             check(want, when);
-            random_inputs();
+            if (randomise) random_inputs();
         end
     endtask
 
@@ -77,13 +79,14 @@ module jabot_seq_reset_tb;
 
         // clock in reset with unknown then random inputs
         clock_on = 1;
-        run_checked(4, 0, "in reset with unknown inputs");
-        run_checked(20, 0, "in reset with random inputs");
+        run_checked(4, 0, 0, "in reset with unknown inputs");
+        run_checked(20, 0, 1, "in reset with random inputs");
 
-        // release between edges, then random inputs
+        // known inputs, release between edges
+        random_inputs();
         #250 rst_n = 1'b1;
         #1 check(-1, "just after reset");
-        run_checked(AFTER_CYCLES, -1, "after reset");
+        run_checked(AFTER_CYCLES, -1, 1, "after reset");
 
         // held high long enough to reach ready
         en        = 1'b1;
@@ -101,9 +104,10 @@ module jabot_seq_reset_tb;
         bias_good = 1'bx;
         #1000 check(0, "in reset with the clock stopped");
         clock_on = 1;
-        run_checked(5, 0, "in reset with unknown inputs");
+        run_checked(5, 0, 0, "in reset with unknown inputs");
+        random_inputs();
         #250 rst_n = 1'b1;
-        run_checked(AFTER_CYCLES, -1, "after the second reset");
+        run_checked(AFTER_CYCLES, -1, 1, "after the second reset");
 
         $display("failures = %0d", failures);
         $display("xz_outputs = %0d", xz);
