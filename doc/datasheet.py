@@ -111,6 +111,8 @@ def source_of(config, row):
         return "model"
     if row["figure"].startswith("clamp."):
         return "schematic clamp and bias"
+    if row["figure"].startswith("sequencer"):
+        return "sequencer RTL"
     return "extracted core"
 
 
@@ -300,7 +302,9 @@ def main():
         "and the sensor extracted from their layout (devices and wiring capacitance) and "
         "the other six cells as schematics with estimated wire loads; extracted layout "
         "is a drawn cell alone; model is the Python model, built at each corner from "
-        "block runs of the same netlists. Stretch rows gate nothing. A row in "
+        "block runs of the same netlists; sequencer RTL is the power sequencer's "
+        "SystemVerilog, run in Icarus or synthesised by yosys, at no corner. Stretch "
+        "rows gate nothing. A row in "
         "signoff/pending is open: its figure and reason stand there.") + [""]
     lines += heading("Verdict", "-") + [""]
     lines += paragraph(
