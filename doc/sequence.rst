@@ -34,7 +34,10 @@ Every output is a flip-flop loaded from the next state on the clock edge
 that enters that state, so no decode of the state reaches a level shifter
 and an output moves once, on a clock or reset edge. A reset clears every
 output at once, with or without a clock, which leaves the driver held with
-its bias off, its gates held and OUT held.
+its bias off, its gates held and OUT held. The release of RST_N must come away
+from a rising clock edge, as from a reset synchroniser on the chip, or the
+flip-flops may leave reset on different edges; the benches release it a
+quarter cycle before an edge.
 
 2 States
 ========
