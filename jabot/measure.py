@@ -102,6 +102,132 @@ def _window(time, start, stop):
 
 
 # ===========================================================================
+# A-weighting in the time domain
+# ===========================================================================
+# IEC 61672-1 analogue A-weighting,
+#   H(s) = k s^4 / ((s + w1)^2 (s + w2) (s + w3) (s + w4)^2),
+# as parallel modes: one first-order mode for each pole and a second state
+# for each double pole. Between two points the input is taken as the straight
+# line that joins them, and each mode is integrated exactly over the step.
+
+A_WEIGHTING_POLES_HZ = (20.6, 107.7, 737.9, 12194.0)
+A_WEIGHTING_REFERENCE_HZ = 1e3
+
+
+def _a_weighting_rational(s):
+    w1, w2, w3, w4 = (2 * math.pi * f for f in A_WEIGHTING_POLES_HZ)
+    return s ** 4 / ((s + w1) ** 2 * (s + w2) * (s + w3) * (s + w4) ** 2)
+
+
+def a_weighting_gain(freq):
+    """|H(j 2 pi f)| of the A-weighting filter, 1 at 1 kHz."""
+    freq = np.asarray(freq, dtype=float)
+    reference = abs(_a_weighting_rational(2j * math.pi * A_WEIGHTING_REFERENCE_HZ))
+    return np.abs(_a_weighting_rational(2j * math.pi * freq)) / reference
+
+
+def _a_weighting_modes():
+    """Residues of H: (pole rate, residue of 1/(s+p), residue of 1/(s+p)^2 or None)."""
+    w1, w2, w3, w4 = (2 * math.pi * f for f in A_WEIGHTING_POLES_HZ)
+    k = 1 / abs(_a_weighting_rational(2j * math.pi * A_WEIGHTING_REFERENCE_HZ))
+    factors = ((w1, 2), (w2, 1), (w3, 1), (w4, 2))
+    modes = []
+    for pole, order in factors:
+        others = [(p, n) for p, n in factors if p != pole]
+
+        def rest(s):
+            value = k * s ** 4
+            for p, n in others:
+                value /= (s + p) ** n
+            return value
+
+        s = -pole
+        if order == 1:
+            modes.append((pole, rest(s), None))
+        else:
+            # d/ds of (s + p)^2 H from its logarithmic derivative
+            slope = rest(s) * (4 / s - sum(n / (s + p) for p, n in others))
+            modes.append((pole, slope, rest(s)))
+    return modes
+
+
+def _moments(z):
+    """m_n(z) = integral over w from 0 to 1 of w^n exp(-z w), n = 0, 1, 2."""
+    z = np.asarray(z, dtype=float)
+    small = z < 0.5
+    zs = np.where(small, z, 0.0)
+    zl = np.where(small, 1.0, z)
+    decay = np.exp(-zl)
+    large = ((1 - decay) / zl,
+             (1 - decay * (1 + zl)) / zl ** 2,
+             (2 - decay * (zl ** 2 + 2 * zl + 2)) / zl ** 3)
+    moments = []
+    for n in range(3):
+        series = np.zeros_like(zs)
+        term = np.ones_like(zs)
+        for k in range(20):
+            series += term / (k + n + 1)
+            term = term * (-zs) / (k + 1)
+        moments.append(np.where(small, series, large[n]))
+    return moments
+
+
+def a_weighted(time, v):
+    """The A-weighted waveform of v at the same time points.
+
+    The filter starts at rest at the first point with the input held at its
+    first value before it, so a constant input gives zero throughout.
+    """
+    time, v = _waveform(time, v)
+    step = np.diff(time)
+    start = v[:-1]
+    rise = np.diff(v)
+    out = np.zeros_like(v)
+    for pole, residue, double_residue in _a_weighting_modes():
+        z = pole * step
+        decay = np.exp(-z)
+        m0, m1, m2 = _moments(z)
+        drive = (step * (start * m0 + rise * (m0 - m1))).tolist()
+        gain = decay.tolist()
+        # at rest with the first value held before the first point
+        x = v[0] / pole
+        first = [x] * v.size
+        for i, (a, b) in enumerate(zip(gain, drive)):
+            x = a * x + b
+            first[i + 1] = x
+        first = np.array(first)
+        out += residue * first
+        if double_residue is not None:
+            drive2 = (step * decay * first[:-1]
+                      + step ** 2 * (start * m1 + rise * (m1 - m2))).tolist()
+            x = v[0] / pole ** 2
+            second = [x] * v.size
+            for i, (a, b) in enumerate(zip(gain, drive2)):
+                x = a * x + b
+                second[i + 1] = x
+            out += double_residue * np.array(second)
+    return out
+
+
+def a_weighted_peak(time, v, start, stop):
+    """Largest |A-weighted v| at the time points from start to stop, with its time.
+
+    The filter runs over the whole waveform from its first point, so the
+    window sees what came before it.
+    """
+    time, v = _waveform(time, v)
+    if start is None or stop is None:
+        raise ValueError("the window needs a start and a stop")
+    start, stop = _window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no time point between {start:g} s and {stop:g} s")
+    weighted = a_weighted(time, v)[inside]
+    index = int(np.argmax(np.abs(weighted)))
+    return float(abs(weighted[index])), float(time[inside][index])
+
+
+# ===========================================================================
 # Harmonic distortion
 # ===========================================================================
 

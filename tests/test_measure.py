@@ -14,8 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jabot.measure import (afactor, loop_margins, power_mw, read_wrdata,  # noqa: E402
-                           rms, thd_db)
+from jabot.measure import (a_weighted, a_weighted_peak, a_weighting_gain,  # noqa: E402
+                           afactor, loop_margins, power_mw, read_wrdata, rms, thd_db)
 
 CASES = ROOT / "tests" / "cases"
 P     = np.polynomial.Polynomial
@@ -417,6 +417,129 @@ def test_afactor_ratio_and_order():
         afactor(1e-3, 0.0)
     with pytest.raises(ValueError, match="NaN"):
         afactor(complex("nan"), 1.0)
+
+
+# ===========================================================================
+# A-weighting in the time domain
+# ===========================================================================
+
+def uneven_grid(stop, step, seed=3):
+    """Time points from 0 to stop with steps drawn between 0.3 and 1.7 times step."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+@pytest.mark.parametrize("freq, step, table_db", [
+    (1e3,  5e-6,   0.0),
+    (100,  20e-6, -19.1),
+    (10e3, 0.5e-6, -2.5),
+])
+def test_a_weighting_of_steady_sines(freq, step, table_db):
+    # IEC 61672-1 table values, to their printed 0.1 dB; the last 5 periods
+    # follow 150 ms for the 20.6 Hz poles to settle
+    time = uneven_grid(0.2, step)
+    weighted = a_weighted(time, 0.5 * np.sin(2 * np.pi * freq * time + 0.4))
+    late = time > time[-1] - 5 / freq
+    gain_db = 20 * math.log10(np.max(np.abs(weighted[late])) / 0.5)
+    assert gain_db == pytest.approx(table_db, abs=0.06)
+    assert 20 * math.log10(a_weighting_gain(freq)) == pytest.approx(table_db, abs=0.06)
+
+
+def test_a_weighting_gain_at_1khz_is_one():
+    assert a_weighting_gain(1e3) == pytest.approx(1.0, abs=1e-12)
+
+
+def reference_step(time):
+    """Unit step response of the A-weighting poles and zeros, by scipy on a 50 ns grid."""
+    from scipy import signal
+    zeros = [0.0] * 4
+    poles = [-2 * math.pi * f for f in (20.6, 20.6, 107.7, 737.9, 12194.0, 12194.0)]
+    s = 2j * math.pi * 1e3
+    gain = 1 / abs(s ** 4 / np.prod([s - p for p in poles]))
+    grid = np.linspace(0, time[-1], int(time[-1] / 50e-9) + 1)
+    _, response = signal.step(signal.ZerosPolesGain(zeros, poles, gain), T=grid)
+    return np.interp(time, grid, response)
+
+
+def test_a_weighted_step_response():
+    # 10 mV step at 2 ms on an uneven grid, fine around the step
+    time = np.unique(np.concatenate((uneven_grid(12e-3, 2e-6),
+                                     2e-3 - 1e-6 + uneven_grid(51e-6, 50e-9))))
+    v = np.where(time >= 2e-3, 10e-3, 0.0)
+    weighted = a_weighted(time, v)
+    after = time >= 2e-3
+    expected = 10e-3 * reference_step(time[after] - 2e-3)
+    assert np.max(np.abs(weighted[after] - expected)) < 2e-3 * 10e-3
+    assert np.all(weighted[~after] == pytest.approx(0.0, abs=1e-15))
+
+    # positive peak of 0.969 of the step at 56 us, undershoot of 0.131 at 0.91 ms
+    peak = int(np.argmax(weighted))
+    assert weighted[peak] == pytest.approx(9.69e-3, rel=5e-3)
+    assert time[peak] - 2e-3 == pytest.approx(56e-6, abs=3e-6)
+    dip = int(np.argmin(weighted))
+    assert weighted[dip] == pytest.approx(-1.31e-3, rel=5e-3)
+    assert time[dip] - 2e-3 == pytest.approx(0.91e-3, abs=0.03e-3)
+
+
+def test_a_weighting_holds_the_first_value():
+    time = uneven_grid(20e-3, 10e-6)
+    assert np.max(np.abs(a_weighted(time, np.full_like(time, 0.7)))) < 1e-12
+
+
+def test_a_weighting_keeps_a_short_peak():
+    # a 2 us pulse: 20 us steps away from it and 20 ns steps across it give
+    # the peak of a uniform 20 ns grid
+    pulse = lambda t: np.where((t >= 1e-3) & (t < 1.002e-3), 0.1, 0.0)  # noqa: E731
+    fine = np.arange(0, 3e-3, 20e-9)
+    mixed = np.unique(np.concatenate((np.arange(0, 3e-3, 20e-6),
+                                      np.arange(0.99e-3, 1.05e-3, 20e-9))))
+    reference = a_weighted_peak(fine, pulse(fine), 0, 2.9e-3)
+    value, when = a_weighted_peak(mixed, pulse(mixed), 0, 2.9e-3)
+    assert value == pytest.approx(reference[0], rel=1e-3)
+    assert when == pytest.approx(reference[1], abs=40e-9)
+    assert value > 5e-3
+
+
+def test_a_weighted_peak_windows_in_either_order():
+    time = uneven_grid(12e-3, 2e-6)
+    v = np.where(time >= 2e-3, 10e-3, 0.0)
+    before = (0.0, 1.9e-3)
+    after = (2e-3, 3e-3)
+    first = [a_weighted_peak(time, v, *window) for window in (before, after)]
+    second = [a_weighted_peak(time, v, *window) for window in (after, before)][::-1]
+    assert first == second
+    assert first[0][0] < 1e-15
+    assert first[1][0] == pytest.approx(9.69e-3, rel=5e-3)
+    assert first[1][1] == pytest.approx(2.056e-3, abs=4e-6)
+    with pytest.raises(ValueError, match="not before"):
+        a_weighted_peak(time, v, 3e-3, 2e-3)
+    with pytest.raises(ValueError, match="outside"):
+        a_weighted_peak(time, v, 2e-3, 13e-3)
+
+
+@pytest.mark.parametrize("time, v, message", [
+    (None,                     [0.0, 1.0],           "arrays"),
+    ([],                       [],                   "at least 2"),
+    ([0.0, 2e-6, 1e-6, 3e-6],  [0.0, 1.0, 0.0, 1.0], "increasing"),
+    ([0.0, 1e-6, 1e-6, 3e-6],  [0.0, 1.0, 0.0, 1.0], "increasing"),
+    ([0.0, 1e-6, 2e-6, 3e-6],  [0.0, math.nan, 0.0, 1.0], "NaN"),
+    ([0.0, 1e-6, math.nan, 3e-6], [0.0, 1.0, 0.0, 1.0], "NaN"),
+])
+def test_a_weighting_rejects_bad_input(time, v, message):
+    with pytest.raises(ValueError, match=message):
+        a_weighted(time, v)
+    with pytest.raises(ValueError, match=message):
+        a_weighted_peak(time, v, 0.0, 3e-6)
+
+
+def test_a_weighted_peak_needs_a_window():
+    time = uneven_grid(1e-3, 2e-6)
+    with pytest.raises(ValueError, match="start and a stop"):
+        a_weighted_peak(time, np.zeros_like(time), None, 1e-3)
+    with pytest.raises(ValueError, match="no time point"):
+        a_weighted_peak(np.array([0.0, 1e-3]), np.zeros(2), 0.2e-3, 0.3e-3)
 
 
 # ===========================================================================
