@@ -72,6 +72,62 @@ def read_wrdata(path, complex_values=False):
     return scale, vectors
 
 
+def read_raw(path):
+    """Vectors by name from a real ngspice raw file written with filetype=binary.
+
+    Node voltages are keyed by the node's name in lower case, v(out) as out;
+    other vectors by their name as written. A missing, short or complex file,
+    a value that is not finite or a scale that does not rise strictly raises
+    ValueError.
+    """
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read: {error.strerror or error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields, names, listing = {}, [], False
+    for line in header:
+        if listing:
+            words = line.split()
+            if len(words) >= 3 and words[0].isdigit():
+                names.append(words[1].lower())
+                continue
+            listing = False
+        if line.startswith("Variables:"):
+            listing = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", "").lower():
+        raise ValueError(f"{path}: complex data, a transient was expected")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count in the header") from None
+    if len(names) != count or count < 2:
+        raise ValueError(f"{path}: {len(names)} variables listed where {count} were declared")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise ValueError(f"{path}: {len(body)} bytes of data for {points} points "
+                         f"of {count} variables")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not finite")
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise ValueError(f"{path}: scale is not strictly rising")
+    vectors = {}
+    for column, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = table[:, column]
+    return vectors
+
+
 # ===========================================================================
 # Input checks
 # ===========================================================================
@@ -209,20 +265,24 @@ def a_weighted(time, v):
     return out
 
 
-def a_weighted_peak(time, v, start, stop):
+def a_weighted_peak(time, v, start, stop, restart=False):
     """Largest |A-weighted v| at the time points from start to stop, with its time.
 
     The filter runs over the whole waveform from its first point, so the
-    window sees what came before it.
+    window sees the tail of what came before it; with restart it starts at
+    rest at the window's start, with v held there before it.
     """
     time, v = _waveform(time, v)
     if start is None or stop is None:
         raise ValueError("the window needs a start and a stop")
     start, stop = _window(time, start, stop)
     inside = (time >= start) & (time <= stop)
-    if not np.any(inside):
-        raise ValueError(f"no time point between {start:g} s and {stop:g} s")
-    weighted = a_weighted(time, v)[inside]
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 time points between {start:g} s and {stop:g} s")
+    if restart:
+        weighted = a_weighted(time[inside], v[inside])
+    else:
+        weighted = a_weighted(time, v)[inside]
     index = int(np.argmax(np.abs(weighted)))
     return float(abs(weighted[index])), float(time[inside][index])
 

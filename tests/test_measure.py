@@ -519,6 +519,24 @@ def test_a_weighted_peak_windows_in_either_order():
         a_weighted_peak(time, v, 2e-3, 13e-3)
 
 
+def test_restarted_window_drops_the_tail_of_a_tone():
+    # one period of 0.8 V at 1 kHz from 0.45 ms leaves a 4.09 mV A-weighted
+    # tail 1 ms after its end; a filter restarted there sees a flat input
+    time = np.unique(np.concatenate((uneven_grid(2.8e-3, 200e-9), [2.45e-3])))
+    v = np.where((time >= 0.45e-3) & (time < 1.45e-3),
+                 -0.8 * np.sin(2 * np.pi * 1e3 * (time - 0.45e-3)), 0.0)
+    tail, _ = a_weighted_peak(time, v, 2.45e-3, 2.74e-3)
+    assert tail == pytest.approx(4.09e-3, rel=0.01)
+    fresh, _ = a_weighted_peak(time, v, 2.45e-3, 2.74e-3, restart=True)
+    assert fresh < 1e-12
+
+    # a 10 mV step after the restart reads as the step alone
+    v = v + np.where(time >= 2.5e-3, 10e-3, 0.0)
+    value, when = a_weighted_peak(time, v, 2.45e-3, 2.74e-3, restart=True)
+    assert value == pytest.approx(9.69e-3, rel=0.01)
+    assert when == pytest.approx(2.556e-3, abs=2e-6)
+
+
 @pytest.mark.parametrize("time, v, message", [
     (None,                     [0.0, 1.0],           "arrays"),
     ([],                       [],                   "at least 2"),
@@ -538,7 +556,7 @@ def test_a_weighted_peak_needs_a_window():
     time = uneven_grid(1e-3, 2e-6)
     with pytest.raises(ValueError, match="start and a stop"):
         a_weighted_peak(time, np.zeros_like(time), None, 1e-3)
-    with pytest.raises(ValueError, match="no time point"):
+    with pytest.raises(ValueError, match="fewer than 2"):
         a_weighted_peak(np.array([0.0, 1e-3]), np.zeros(2), 0.2e-3, 0.3e-3)
 
 
