@@ -17,7 +17,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings sweeps datasheet heldstep-plot clean
+.PHONY: all setup netlist layout layout-plot demo check test signoff plots afactor local stability crossings sweeps datasheet heldstep-plot cosim clean
 
 all: netlist layout
 
@@ -82,6 +82,10 @@ heldstep-plot: netlist layout
 afactor: netlist layout
 	signoff sim signoff/jabot.toml afactor_sweep --corner tt,slow,fast
 	cat build/signoff/jabot.sim.afactor_sweep/spec/afactor_sweep/*/afactor.dat
+
+# power sequence with the sequencer's RTL, at typical
+cosim: netlist layout
+	signoff sim signoff/jabot.toml seqsim --corner tt
 
 # ----------------------------------------------------------------------------
 # sweeps outside CI: local loops, held-current steps, crossings, model sweeps
