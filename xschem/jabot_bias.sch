@@ -17,6 +17,12 @@ C {devices/opin.sym} -360 -680 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -360 -640 0 0 {name=p6 lab=VCP}
 C {devices/opin.sym} -360 -600 0 0 {name=p7 lab=VCN}
 C {devices/iopin.sym} -360 -560 0 0 {name=p8 lab=SUB}
+C {devices/ipin.sym} -360 -520 0 0 {name=p9 lab=BEH}
+C {devices/ipin.sym} -360 -480 0 0 {name=p10 lab=BEL}
+C {devices/ipin.sym} -360 -440 0 0 {name=p11 lab=BNH}
+C {devices/ipin.sym} -360 -400 0 0 {name=p12 lab=BNL}
+C {devices/iopin.sym} -360 -360 0 0 {name=p13 lab=VDDD}
+C {devices/opin.sym} -360 -320 0 0 {name=p14 lab=BGOOD}
 T {Beta multiplier core} 0 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -780 0 0 {name=MB3 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -810 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -73,7 +79,7 @@ C {devices/lab_pin.sym} 1820 -620 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {copy of MB1 draws 4.6 uA through MB8} 1900 -628 0 0 0.2 0.2 {}
 T {Start-up circuit} 0 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MS1A l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -290 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -290 0 1 {name=l35 sig_type=std_logic lab=SK0}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l36 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l37 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l38 sig_type=std_logic lab=VDD}
@@ -190,3 +196,77 @@ C {devices/lab_pin.sym} 580 960 0 0 {name=l206 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 990 0 1 {name=l207 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 620 960 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {same for MB5} 700 952 0 0 0.2 0.2 {}
+T {Bias enable} 0 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1220 0 0 {name=MEP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1190 0 1 {name=l301 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1220 0 0 {name=l302 sig_type=std_logic lab=BEH}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l303 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1220 0 1 {name=l304 sig_type=std_logic lab=VDD}
+T {holds VBP at VDD, every PMOS bias off} 100 1212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1220 0 0 {name=MES l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1190 0 1 {name=l305 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 1220 0 0 {name=l306 sig_type=std_logic lab=BEL}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l307 sig_type=std_logic lab=SK0}
+C {devices/lab_pin.sym} 620 1220 0 1 {name=l308 sig_type=std_logic lab=VDD}
+T {cuts the start-up chain while the bias is off} 700 1212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1220 0 0 {name=MENB l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1190 0 1 {name=l309 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1180 1220 0 0 {name=l310 sig_type=std_logic lab=BNL}
+C {devices/lab_pin.sym} 1220 1250 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1220 0 1 {name=l312 sig_type=std_logic lab=VSS}
+T {holds VBN at VSS, every NMOS bias off} 1300 1212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1220 0 0 {name=MENC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1190 0 1 {name=l313 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1780 1220 0 0 {name=l314 sig_type=std_logic lab=BNL}
+C {devices/lab_pin.sym} 1820 1250 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 1220 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {holds VCN at VSS} 1900 1212 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1360 0 0 {name=MENX l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l317 sig_type=std_logic lab=SX}
+C {devices/lab_pin.sym} -20 1360 0 0 {name=l318 sig_type=std_logic lab=BNL}
+C {devices/lab_pin.sym} 20 1390 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1360 0 1 {name=l320 sig_type=std_logic lab=VSS}
+T {holds SX low, so MS3 leaves VBP at VDD} 100 1352 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1360 0 0 {name=MECP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l321 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 580 1360 0 0 {name=l322 sig_type=std_logic lab=BNH}
+C {devices/lab_pin.sym} 620 1390 0 1 {name=l323 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 620 1360 0 1 {name=l324 sig_type=std_logic lab=AGND}
+T {pulls VCP to AGND, the input cascodes off} 700 1352 0 0 0.2 0.2 {}
+T {Bias good} 0 1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1620 0 0 {name=MGC l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l325 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1620 0 0 {name=l326 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l327 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 20 1620 0 1 {name=l328 sig_type=std_logic lab=VDD}
+T {copy of MB3, the bias current} 100 1612 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1620 0 0 {name=MGR l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1590 0 1 {name=l329 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 580 1620 0 0 {name=l330 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 620 1650 0 1 {name=l331 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 620 1620 0 1 {name=l332 sig_type=std_logic lab=AGND}
+T {0.5/10 at 1.2 V sinks about half the bias current, in the AGND well} 700 1612 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1620 0 0 {name=MGIP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1590 0 1 {name=l333 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 1180 1620 0 0 {name=l334 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 1220 1650 0 1 {name=l335 sig_type=std_logic lab=BGB}
+C {devices/lab_pin.sym} 1220 1620 0 1 {name=l336 sig_type=std_logic lab=VDDD}
+T {inverter on VDDD} 1300 1612 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1620 0 0 {name=MGIN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1590 0 1 {name=l337 sig_type=std_logic lab=BGB}
+C {devices/lab_pin.sym} 1780 1620 0 0 {name=l338 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 1820 1650 0 1 {name=l339 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1820 1620 0 1 {name=l340 sig_type=std_logic lab=AGND}
+T {in the AGND well} 1900 1612 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=MGOP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l341 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l342 sig_type=std_logic lab=BGB}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l343 sig_type=std_logic lab=BGOOD}
+C {devices/lab_pin.sym} 20 1760 0 1 {name=l344 sig_type=std_logic lab=VDDD}
+T {final inverter on VDDD} 100 1752 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1760 0 0 {name=MGON l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1730 0 1 {name=l345 sig_type=std_logic lab=BGOOD}
+C {devices/lab_pin.sym} 580 1760 0 0 {name=l346 sig_type=std_logic lab=BGB}
+C {devices/lab_pin.sym} 620 1790 0 1 {name=l347 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 620 1760 0 1 {name=l348 sig_type=std_logic lab=AGND}
+T {in the AGND well} 700 1752 0 0 0.2 0.2 {}
