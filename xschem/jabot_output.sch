@@ -15,6 +15,8 @@ C {devices/ipin.sym} -640 -260 0 0 {name=p4 lab=VBP}
 C {devices/ipin.sym} -640 -220 0 0 {name=p5 lab=VBN}
 C {devices/iopin.sym} -640 -180 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -640 -140 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} -640 -100 0 0 {name=p8 lab=ABP}
+C {devices/iopin.sym} -640 -60 0 0 {name=p9 lab=ABN}
 T {Output devices} -60 -300 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MOP l=0.5u w=2000u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=VDD}

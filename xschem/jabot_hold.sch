@@ -1,0 +1,201 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {jabot_hold.sch
+Gate and output holds with slow ramps} -700 -610 0 0 0.50 0.50 {}
+L 4 -700 -530 1700 -530 {}
+T {Ports} -700 -460 0 0 0.40 0.40 {}
+C {devices/iopin.sym} -640 -380 0 0 {name=p1 lab=GP}
+C {devices/iopin.sym} -640 -340 0 0 {name=p2 lab=GN}
+C {devices/iopin.sym} -640 -300 0 0 {name=p3 lab=ABP}
+C {devices/iopin.sym} -640 -260 0 0 {name=p4 lab=ABN}
+C {devices/iopin.sym} -640 -220 0 0 {name=p5 lab=OUT}
+C {devices/ipin.sym} -640 -180 0 0 {name=p6 lab=GUL}
+C {devices/ipin.sym} -640 -140 0 0 {name=p7 lab=GDH}
+C {devices/ipin.sym} -640 -100 0 0 {name=p8 lab=OUH}
+C {devices/ipin.sym} -640 -60 0 0 {name=p9 lab=ODH}
+C {devices/iopin.sym} -640 -20 0 0 {name=p10 lab=OUT1}
+C {devices/ipin.sym} -640 20 0 0 {name=p11 lab=BNL}
+C {devices/iopin.sym} -640 60 0 0 {name=p12 lab=AGND}
+C {devices/iopin.sym} -640 100 0 0 {name=p13 lab=VDD}
+C {devices/iopin.sym} -640 140 0 0 {name=p14 lab=VSS}
+T {Gate ramp for the PMOS holds} -60 -300 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MRPU l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l2 sig_type=std_logic lab=GUL}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l3 sig_type=std_logic lab=RP1}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {MRPU  0.5/10: starved switch, ramps RP up to release} 120 -195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -180 0 0 {name=MRPS l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -210 0 1 {name=l5 sig_type=std_logic lab=RP1}
+C {devices/lab_pin.sym} 1080 -180 0 0 {name=l6 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 -150 0 1 {name=l7 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 1120 -180 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {MRPS  0.5/10: gate at AGND, starves the ramp further} 1220 -195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -180 0 0 {name=MRPT l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -210 0 1 {name=l9 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 2180 -180 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l11 sig_type=std_logic lab=RP3}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {MRPT  0.5/10: gate at VDD, starves the fall} 2320 -195 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MRPT2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l13 sig_type=std_logic lab=RP3}
+C {devices/lab_pin.sym} -20 -40 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l15 sig_type=std_logic lab=RP4}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {MRPT2  0.5/10: NMOS carry three times the PMOS current} 120 -55 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -40 0 0 {name=MRPT3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l17 sig_type=std_logic lab=RP4}
+C {devices/lab_pin.sym} 1080 -40 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -10 0 1 {name=l19 sig_type=std_logic lab=RP2}
+C {devices/lab_pin.sym} 1120 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {MRPT3  0.5/10: so three make the fall as slow as the rise} 1220 -55 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -40 0 0 {name=MRPD l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -70 0 1 {name=l21 sig_type=std_logic lab=RP2}
+C {devices/lab_pin.sym} 2180 -40 0 0 {name=l22 sig_type=std_logic lab=GUL}
+C {devices/lab_pin.sym} 2220 -10 0 1 {name=l23 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2220 -40 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {MRPD  0.5/10: starved switch, ramps RP down to hold} 2320 -55 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 20 100 0 0 {name=CRP model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l25 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l26 sig_type=std_logic lab=AGND}
+T {CRP  4 pF: with about 0.3 uA, a ramp of some 20 us} 120 85 0 0 0.25 0.25 {}
+T {Gate ramp for the NMOS holds} -60 280 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MRNU l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l28 sig_type=std_logic lab=GDH}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l29 sig_type=std_logic lab=RN1}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l30 sig_type=std_logic lab=AGND}
+T {MRNU  0.5/10: starved switch, ramps RN up to hold} 120 385 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 400 0 0 {name=MRNS l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l31 sig_type=std_logic lab=RN1}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l33 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l34 sig_type=std_logic lab=AGND}
+T {MRNS  0.5/10: gate at VSS, starves the rise} 1220 385 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MRNT l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 370 0 1 {name=l35 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=l36 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=l37 sig_type=std_logic lab=RN3}
+C {devices/lab_pin.sym} 2220 400 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {MRNT  0.5/10: gate at AGND, starves the fall} 2320 385 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MRNT2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l39 sig_type=std_logic lab=RN3}
+C {devices/lab_pin.sym} -20 540 0 0 {name=l40 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l41 sig_type=std_logic lab=RN4}
+C {devices/lab_pin.sym} 20 540 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {MRNT2  0.5/10: NMOS carry three times the PMOS current} 120 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 540 0 0 {name=MRNT3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 510 0 1 {name=l43 sig_type=std_logic lab=RN4}
+C {devices/lab_pin.sym} 1080 540 0 0 {name=l44 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l45 sig_type=std_logic lab=RN2}
+C {devices/lab_pin.sym} 1120 540 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {MRNT3  0.5/10: so three make the fall as slow as the rise} 1220 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 540 0 0 {name=MRND l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 510 0 1 {name=l47 sig_type=std_logic lab=RN2}
+C {devices/lab_pin.sym} 2180 540 0 0 {name=l48 sig_type=std_logic lab=GDH}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 540 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {MRND  0.5/10: starved switch, ramps RN down to release} 2320 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 20 680 0 0 {name=CRN model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l51 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 20 710 0 0 {name=l52 sig_type=std_logic lab=AGND}
+T {CRN  4 pF: as CRP} 120 665 0 0 0.25 0.25 {}
+T {Output hold ramp, full swing through a stack} -60 860 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MROU l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 980 0 0 {name=l54 sig_type=std_logic lab=OUH}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l55 sig_type=std_logic lab=RO1}
+C {devices/lab_pin.sym} 20 980 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {MROU  0.5/10: starved switch, ramps RO up to hold} 120 965 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 980 0 0 {name=MROS l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 950 0 1 {name=l57 sig_type=std_logic lab=RO1}
+C {devices/lab_pin.sym} 1080 980 0 0 {name=l58 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 1010 0 1 {name=l59 sig_type=std_logic lab=RO}
+C {devices/lab_pin.sym} 1120 980 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {MROS  0.5/10: gate at AGND keeps 3.6 V off MROU} 1220 965 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 980 0 0 {name=MROT l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 950 0 1 {name=l61 sig_type=std_logic lab=RO}
+C {devices/lab_pin.sym} 2180 980 0 0 {name=l62 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2220 1010 0 1 {name=l63 sig_type=std_logic lab=RO3}
+C {devices/lab_pin.sym} 2220 980 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {MROT  0.5/10: gate at AGND keeps 3.6 V off MROD} 2320 965 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MROT2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=l65 sig_type=std_logic lab=RO3}
+C {devices/lab_pin.sym} -20 1120 0 0 {name=l66 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l67 sig_type=std_logic lab=RO4}
+C {devices/lab_pin.sym} 20 1120 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {MROT2  0.5/10: slows the release to the PMOS rate} 120 1105 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1120 0 0 {name=MROT3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1090 0 1 {name=l69 sig_type=std_logic lab=RO4}
+C {devices/lab_pin.sym} 1080 1120 0 0 {name=l70 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 1150 0 1 {name=l71 sig_type=std_logic lab=RO2}
+C {devices/lab_pin.sym} 1120 1120 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {MROT3  0.5/10: third of the stack} 1220 1105 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1120 0 0 {name=MROD l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1090 0 1 {name=l73 sig_type=std_logic lab=RO2}
+C {devices/lab_pin.sym} 2180 1120 0 0 {name=l74 sig_type=std_logic lab=ODH}
+C {devices/lab_pin.sym} 2220 1150 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1120 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {MROD  0.5/10: starved switch, ramps RO down to release} 2320 1105 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 20 1260 0 0 {name=CRO model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l77 sig_type=std_logic lab=RO}
+C {devices/lab_pin.sym} 20 1290 0 0 {name=l78 sig_type=std_logic lab=VDD}
+T {CRO  4 pF: RO follows VDD up as the rails ramp} 120 1245 0 0 0.25 0.25 {}
+T {Holds} -60 1440 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MHGP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l80 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l81 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l82 sig_type=std_logic lab=VDD}
+T {MHGP  4/0.5: holds GP at VDD, MOP off} 120 1545 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1560 0 0 {name=MHAP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1530 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 1560 0 0 {name=l84 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 1120 1590 0 1 {name=l85 sig_type=std_logic lab=ABP}
+C {devices/lab_pin.sym} 1120 1560 0 1 {name=l86 sig_type=std_logic lab=VDD}
+T {MHAP  2/0.5: outdrives MRPS, ABP at VDD, MFP off} 1220 1545 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1560 0 0 {name=MHGN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1530 0 1 {name=l87 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 2180 1560 0 0 {name=l88 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 2220 1590 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1560 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {MHGN  2/0.5: holds GN at VSS, MON off} 2320 1545 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1700 0 0 {name=MHAN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1670 0 1 {name=l91 sig_type=std_logic lab=ABN}
+C {devices/lab_pin.sym} -20 1700 0 0 {name=l92 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1700 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {MHAN  2/0.5: outdrives MRNS, ABN at VSS, MFN off} 120 1685 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1700 0 0 {name=MHO l=0.45u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1670 0 1 {name=l95 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1080 1700 0 0 {name=l96 sig_type=std_logic lab=RO}
+C {devices/lab_pin.sym} 1120 1730 0 1 {name=l97 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 1700 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {MHO  200/0.45: tens of ohm from OUT to AGND at every corner} 1220 1685 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1700 0 0 {name=MHI l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1670 0 1 {name=l99 sig_type=std_logic lab=OUT1}
+C {devices/lab_pin.sym} 2180 1700 0 0 {name=l100 sig_type=std_logic lab=BNL}
+C {devices/lab_pin.sym} 2220 1730 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1700 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {MHI  1/1: OUT1 at VSS while the bias is off, so M2 and its mirror draw nothing} 2320 1685 0 0 0.25 0.25 {}
+T {Wire loads} -60 1880 0 0 0.40 0.40 {}
+C {sg13g2_pr/cap_cpara.sym} 20 2000 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l103 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l104 sig_type=std_logic lab=AGND}
+T {Cw1  10f: ramp line} 200 1985 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 2000 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 440 1970 0 0 {name=l105 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 440 2030 0 0 {name=l106 sig_type=std_logic lab=AGND}
+T {Cw2  10f: ramp line} 620 1985 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 2000 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 860 1970 0 0 {name=l107 sig_type=std_logic lab=RO}
+C {devices/lab_pin.sym} 860 2030 0 0 {name=l108 sig_type=std_logic lab=VDD}
+T {Cw3  20f: ramp line} 1040 1985 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 2000 0 0 {name=Cw4 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1970 0 0 {name=l109 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1280 2030 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {Cw4  50f: output bus tap} 1460 1985 0 0 0.25 0.25 {}
