@@ -6,6 +6,7 @@
 .include ../spice/jabot.spice
 
 .include amp_fixed.spice
+.include sequenced.spice
 
 * OUT settles at -iload x 32 ohm, so a positive iload is sunk by the NMOS
 .param vin_hold = {iload * 32}
@@ -19,7 +20,8 @@ vgain gain_pin 0 0
 * driver under test and its reference with A held at 1, from one source
 vsrc       src  0  dc {vin_hold} ac 1
 rsrc       src  in 100
-xamp       sum 0 out 0 vdd vss 0 vbp vbn                jabot_amp
+* sequencer's final state: bias on, gates and OUT released, as in the benches on the top cell
+xamp       sum 0 out 0 vdd vss 0 vbp vbn vddd bgood biasen relg relo  jabot_amp
 xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn rcc      jabot_feedback
 xwell      vdd vss 0 0                                  jabot_feedback_well
 rload      out 0 32

@@ -6,6 +6,7 @@
 .include ../spice/jabot.spice
 
 .include amp_fixed.spice
+.include sequenced.spice
 
 * supplies, 0 dB range
 vdd   vdd  0  {vdd}
@@ -16,7 +17,8 @@ vgain gain_pin 0 0
 * OUT settles at -iload x 32 ohm, so a positive iload is sunk by the NMOS
 vsrc       src  0  dc 0 ac 1
 rsrc       src  in 100
-xamp       sum 0 out 0 vdd vss 0 vbp vbn                jabot_amp
+* sequencer's final state: bias on, gates and OUT released, as in the benches on the top cell
+xamp       sum 0 out 0 vdd vss 0 vbp vbn vddd bgood biasen relg relo  jabot_amp
 xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn rcc      jabot_feedback
 xwell      vdd vss 0 0                                  jabot_feedback_well
 rload      out 0 32

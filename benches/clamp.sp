@@ -8,7 +8,10 @@ vdd   vdd  0  {vdd}
 vss   vss  0  {vneg}
 
 * bias generator and clamp, RCC held at AGND through a current probe
-xbias   vdd vss 0 vbp vbn vcp vcn 0         jabot_bias
+* bias enabled: the enable inputs at the levels the level shifter gives with
+* BIASEN high, VDDD at 1.2 V
+xbias   vdd vss 0 vbp vbn vcp vcn 0 vdd 0 vddd vss vddd bgood  jabot_bias
+vvddd   vddd 0 1.2
 xclamp  out rcc vbp vbn vdd vss 0 0         jabot_clamp
 vout    out 0 0
 vrcc    rcc 0 0

@@ -4,10 +4,27 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
-.include sequenced.spice
 
 * power-up run (overload=0) and overload run (overload=1)
 .param overload=0
+
+* The power-up run plays the sequencer: rails and VDDD from 0 V in 1 us with
+* every control low, BIASEN at 3 us, the gates released 64 cycles after bias
+* good, OUT 128 cycles later. The overload run starts in the final state.
+.param t_bias = 3u
+.param t_gate = 70u
+.param t_out  = 198u
+.param edge   = 5n
+.param on = {1.2*overload}
+vvddd    vddd       0 pwl(0 {on} 1u 1.2)
+ven      en_src     0 pwl(0 {on} {t_bias - 1u} {on} {t_bias - 1u + edge} 1.2)
+vbiasen  biasen_src 0 pwl(0 {on} {t_bias} {on} {t_bias + edge} 1.2)
+vrelg    relg_src   0 pwl(0 {on} {t_gate} {on} {t_gate + edge} 1.2)
+vrelo    relo_src   0 pwl(0 {on} {t_out} {on} {t_out + edge} 1.2)
+ren      en_src     en     100
+rbiasen  biasen_src biasen 100
+rrelg    relg_src   relg   100
+rrelo    relo_src   relo   100
 
 * rails ramped from 0 V in 1 us; held at their values in the overload run
 vdd   vdd  0  pwl(0 {vdd*overload} 1u {vdd})
@@ -40,8 +57,7 @@ cload out 0 1n
 .save v(xdut.xamp.xinput.tail) v(xdut.xamp.xinput.casd) v(xdut.xamp.xinput.d1)
 .save v(xdut.xamp.xinput.n1) v(xdut.xamp.xinput.n2)
 .save v(xdut.xamp.xstage2.d) v(xdut.xamp.xstage2.y)
-.save v(xdut.xamp.xoutput.a1) v(xdut.xamp.xoutput.abp) v(xdut.xamp.xoutput.b1)
-.save v(xdut.xamp.xoutput.abn)
+.save v(xdut.xamp.xoutput.a1) v(xdut.xamp.xoutput.b1)
 .save v(xdut.xamp.xsense.sp) v(xdut.xamp.xsense.sn) v(xdut.xamp.xsense.p1)
 .save v(xdut.xamp.xsense.s2) v(xdut.xamp.xsense.th) v(xdut.xamp.xsense.rn)
 .save v(xdut.xamp.xsense.qn)
@@ -52,13 +68,28 @@ cload out 0 1n
 .save v(xdut.xfeedback.m1) v(xdut.xfeedback.m2) v(xdut.xfeedback.m4) v(xdut.xfeedback.a2)
 .save v(xdut.xfeedback.a3) v(xdut.xfeedback.b2) v(xdut.xfeedback.b3)
 .save v(xdut.rcc) v(xdut.xclamp.refp) v(xdut.xclamp.refn) v(xdut.xclamp.cs)
+.save v(bgood) v(biasen) v(en) v(enr) v(relg) v(relo) v(vddd) v(xdut.xenrx.enb)
+.save v(xdut.xamp.abp) v(xdut.xamp.abn) v(xdut.xamp.xbias.bg) v(xdut.xamp.xbias.bgb)
+.save v(xdut.xamp.xbias.sk0)
+.save v(xdut.xamp.beh) v(xdut.xamp.bel) v(xdut.xamp.bnh) v(xdut.xamp.bnl)
+.save v(xdut.xamp.guh) v(xdut.xamp.gul) v(xdut.xamp.gdh) v(xdut.xamp.gdl)
+.save v(xdut.xamp.ouh) v(xdut.xamp.oul) v(xdut.xamp.odh) v(xdut.xamp.odl)
+.save v(xdut.xamp.xshift_bias.inb) v(xdut.xamp.xshift_bias.dm)
+.save v(xdut.xamp.xshift_gate.inb) v(xdut.xamp.xshift_gate.dm)
+.save v(xdut.xamp.xshift_out.inb) v(xdut.xamp.xshift_out.dm)
+.save v(xdut.xamp.xhold.rp) v(xdut.xamp.xhold.rp1) v(xdut.xamp.xhold.rp2)
+.save v(xdut.xamp.xhold.rp3) v(xdut.xamp.xhold.rp4)
+.save v(xdut.xamp.xhold.rn) v(xdut.xamp.xhold.rn1) v(xdut.xamp.xhold.rn2)
+.save v(xdut.xamp.xhold.rn3) v(xdut.xamp.xhold.rn4)
+.save v(xdut.xamp.xhold.ro) v(xdut.xamp.xhold.ro1) v(xdut.xamp.xhold.ro2)
+.save v(xdut.xamp.xhold.ro3) v(xdut.xamp.xhold.ro4)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* power-up from zero rails
-tran 2n 20u 0 2n uic
+* power-up from zero rails through the sequence
+tran 2n 230u 0 2n uic
 wrdata devvolt_up.dat all
 
 * overload from the operating point with the rails up

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../spice/jabot.spice
+.include sequenced.spice
 
 
 * supplies and GAIN pin
@@ -20,7 +21,8 @@ rsrc  src  in 100
 
 * amplifier and feedback network, opened at OUT; the clipping clamp is left
 * out, since below its knee it carries under 1 nA (row clamp_leakage)
-xamp       sum 0 out 0 vdd vss 0 vbp vbn             jabot_amp
+* sequencer's final state: bias on, gates and OUT released, as in the benches on the top cell
+xamp       sum 0 out 0 vdd vss 0 vbp vbn vddd bgood biasen relg relo  jabot_amp
 xfeedback  in sum fbk gain_pin vdd vss 0 0 vbp vbn rcc   jabot_feedback
 xwell      vdd vss 0 0                                jabot_feedback_well
 vinj       fbk out dc 0 ac 1

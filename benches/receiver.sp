@@ -17,7 +17,10 @@ vssr   vssr  0  {vneg}
 vagnd  agnd  0  0
 vgain  gain_pin 0 0
 
-xbias      vdd vss 0 vbp vbn vcp vcn 0                        jabot_bias
+* bias enabled: the enable inputs at the levels the level shifter gives with
+* BIASEN high, VDDD at 1.2 V
+xbias      vdd vss 0 vbp vbn vcp vcn 0 vdd 0 vddd vss vddd bgood  jabot_bias
+vvddd      vddd 0 1.2
 xfeedback  agnd agnd agnd gain_pin vddr vssr agnd 0 vbp vbn rcc   jabot_feedback
 xwell      vddr vssr 0 agnd                                   jabot_feedback_well
 

@@ -114,9 +114,12 @@ def read_complex(folder, name, count):
 # ===========================================================================
 
 DRIVER_CORE = """
-xbias    vdd vss 0 vbp vbn vcp vcn 0                jabot_bias
+* bias enabled: the enable inputs at the levels the level shifter gives with
+* BIASEN high, VDDD at 1.2 V
+xbias    vdd vss 0 vbp vbn vcp vcn 0 vdd 0 vddd vss vddd bgood  jabot_bias
+vvddd    vddd 0 1.2
 xstage2  out1 gp gn casn vres1 vbn vcn vdd vss 0    jabot_stage2
-xoutput  gp gn out vbp vbn vdd vss                  jabot_output
+xoutput  gp gn out vbp vbn vdd vss abp abn          jabot_output
 xsense   gp gn vres1 vbp vdd vss 0 0               jabot_sense
 """
 
@@ -205,7 +208,10 @@ class InputStage:
 def input_stage(corner, out1_v):
     """Short-circuit figures of jabot_input with OUT1 held at its working point."""
     body = f"""
-xbias   vdd vss 0 vbp vbn vcp vcn 0                 jabot_bias
+* bias enabled: the enable inputs at the levels the level shifter gives with
+* BIASEN high, VDDD at 1.2 V
+xbias   vdd vss 0 vbp vbn vcp vcn 0 vdd 0 vddd vss vddd bgood  jabot_bias
+vvddd   vddd 0 1.2
 xinput  inm 0 out1 casp vbp vcp vcn vdd vss 0       jabot_input
 
 vdd   vdd  0  dc {{vdd}}  ac 0
@@ -449,7 +455,10 @@ def feedback(corner, gain, span_v=2.5):
     resistor current, so they run with a tighter relative tolerance.
     """
     body = f"""
-xbias      vdd vss 0 vbp vbn vcp vcn 0               jabot_bias
+* bias enabled: the enable inputs at the levels the level shifter gives with
+* BIASEN high, VDDD at 1.2 V
+xbias      vdd vss 0 vbp vbn vcp vcn 0 vdd 0 vddd vss vddd bgood  jabot_bias
+vvddd      vddd 0 1.2
 xfeedback  in sum out gain_pin vdd vss 0 0 vbp vbn rcc   jabot_feedback
 xwell      vdd vss 0 0                               jabot_feedback_well
 
