@@ -270,3 +270,44 @@ C {devices/lab_pin.sym} 580 1760 0 0 {name=l346 sig_type=std_logic lab=BGB}
 C {devices/lab_pin.sym} 620 1790 0 1 {name=l347 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 620 1760 0 1 {name=l348 sig_type=std_logic lab=AGND}
 T {in the AGND well} 700 1752 0 0 0.2 0.2 {}
+T {Estimated wire loads of the start-up chain} 0 1840 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 40 1900 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 40 1870 0 0 {name=l400 sig_type=std_logic lab=SK0}
+C {devices/lab_pin.sym} 40 1930 0 0 {name=l401 sig_type=std_logic lab=VSS}
+T {start-up chain node} 130 1892 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 1900 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 460 1870 0 0 {name=l402 sig_type=std_logic lab=SK1}
+C {devices/lab_pin.sym} 460 1930 0 0 {name=l403 sig_type=std_logic lab=VSS}
+T {start-up chain node} 550 1892 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1900 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 880 1870 0 0 {name=l404 sig_type=std_logic lab=SK2}
+C {devices/lab_pin.sym} 880 1930 0 0 {name=l405 sig_type=std_logic lab=VSS}
+T {start-up chain node} 970 1892 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1900 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1870 0 0 {name=l406 sig_type=std_logic lab=SK3}
+C {devices/lab_pin.sym} 1300 1930 0 0 {name=l407 sig_type=std_logic lab=VSS}
+T {start-up chain node} 1390 1892 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 1900 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1870 0 0 {name=l408 sig_type=std_logic lab=SK4}
+C {devices/lab_pin.sym} 1720 1930 0 0 {name=l409 sig_type=std_logic lab=VSS}
+T {start-up chain node} 1810 1892 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 40 2060 0 0 {name=Cw14 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 40 2030 0 0 {name=l410 sig_type=std_logic lab=SK5}
+C {devices/lab_pin.sym} 40 2090 0 0 {name=l411 sig_type=std_logic lab=VSS}
+T {start-up chain node} 130 2052 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 2060 0 0 {name=Cw15 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 460 2030 0 0 {name=l412 sig_type=std_logic lab=SK6}
+C {devices/lab_pin.sym} 460 2090 0 0 {name=l413 sig_type=std_logic lab=VSS}
+T {start-up chain node} 550 2052 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 2060 0 0 {name=Cw16 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 880 2030 0 0 {name=l414 sig_type=std_logic lab=SK7}
+C {devices/lab_pin.sym} 880 2090 0 0 {name=l415 sig_type=std_logic lab=VSS}
+T {start-up chain node} 970 2052 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 2060 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2030 0 0 {name=l416 sig_type=std_logic lab=SK8}
+C {devices/lab_pin.sym} 1300 2090 0 0 {name=l417 sig_type=std_logic lab=VSS}
+T {start-up chain node} 1390 2052 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 2060 0 0 {name=Cw18 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2030 0 0 {name=l418 sig_type=std_logic lab=SK9}
+C {devices/lab_pin.sym} 1720 2090 0 0 {name=l419 sig_type=std_logic lab=VSS}
+T {start-up chain node} 1810 2052 0 0 0.2 0.2 {}

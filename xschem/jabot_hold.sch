@@ -199,3 +199,51 @@ C {sg13g2_pr/cap_cpara.sym} 1280 2000 0 0 {name=Cw4 model=cparasitic C=50f spice
 C {devices/lab_pin.sym} 1280 1970 0 0 {name=l109 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1280 2030 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {Cw4  50f: output bus tap} 1460 1985 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 20 2140 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 20 2110 0 0 {name=l111 sig_type=std_logic lab=RP1}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {Cw5  5f: stack node} 200 2125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 2140 0 0 {name=Cw6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 440 2110 0 0 {name=l113 sig_type=std_logic lab=RP2}
+C {devices/lab_pin.sym} 440 2170 0 0 {name=l114 sig_type=std_logic lab=VSS}
+T {Cw6  5f: stack node} 620 2125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 2140 0 0 {name=Cw7 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 860 2110 0 0 {name=l115 sig_type=std_logic lab=RP3}
+C {devices/lab_pin.sym} 860 2170 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {Cw7  5f: stack node} 1040 2125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 2140 0 0 {name=Cw8 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2110 0 0 {name=l117 sig_type=std_logic lab=RP4}
+C {devices/lab_pin.sym} 1280 2170 0 0 {name=l118 sig_type=std_logic lab=VSS}
+T {Cw8  5f: stack node} 1460 2125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 20 2280 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 20 2250 0 0 {name=l119 sig_type=std_logic lab=RN1}
+C {devices/lab_pin.sym} 20 2310 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {Cw9  5f: stack node} 200 2265 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 2280 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 440 2250 0 0 {name=l121 sig_type=std_logic lab=RN2}
+C {devices/lab_pin.sym} 440 2310 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {Cw10  5f: stack node} 620 2265 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 2280 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 860 2250 0 0 {name=l123 sig_type=std_logic lab=RN3}
+C {devices/lab_pin.sym} 860 2310 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {Cw11  5f: stack node} 1040 2265 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 2280 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2250 0 0 {name=l125 sig_type=std_logic lab=RN4}
+C {devices/lab_pin.sym} 1280 2310 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {Cw12  5f: stack node} 1460 2265 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 20 2420 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 20 2390 0 0 {name=l127 sig_type=std_logic lab=RO1}
+C {devices/lab_pin.sym} 20 2450 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {Cw13  5f: stack node} 200 2405 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 2420 0 0 {name=Cw14 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 440 2390 0 0 {name=l129 sig_type=std_logic lab=RO2}
+C {devices/lab_pin.sym} 440 2450 0 0 {name=l130 sig_type=std_logic lab=VSS}
+T {Cw14  5f: stack node} 620 2405 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 2420 0 0 {name=Cw15 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 860 2390 0 0 {name=l131 sig_type=std_logic lab=RO3}
+C {devices/lab_pin.sym} 860 2450 0 0 {name=l132 sig_type=std_logic lab=VSS}
+T {Cw15  5f: stack node} 1040 2405 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 2420 0 0 {name=Cw16 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2390 0 0 {name=l133 sig_type=std_logic lab=RO4}
+C {devices/lab_pin.sym} 1280 2450 0 0 {name=l134 sig_type=std_logic lab=VSS}
+T {Cw16  5f: stack node} 1460 2405 0 0 0.25 0.25 {}

@@ -123,3 +123,7 @@ C {sg13g2_pr/cap_cpara.sym} 20 1280 0 0 {name=Cw5 model=cparasitic C=10f spicepr
 C {devices/lab_pin.sym} 20 1250 0 0 {name=l61 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l62 sig_type=std_logic lab=AGND}
 T {Cw5  10f: port route} 200 1265 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 1280 0 0 {name=Cw6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 440 1250 0 0 {name=l63 sig_type=std_logic lab=DM}
+C {devices/lab_pin.sym} 440 1310 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {Cw6  5f: stack node} 620 1265 0 0 0.25 0.25 {}

@@ -22,6 +22,16 @@ The core is a three-stage amplifier with nested Miller compensation and dynamic 
 
 The leaf cells are xschem schematics in `xschem/`; the amplifier (`spice/jabot_amp.spice`) and the top cell (`spice/jabot.spice`) are SPICE netlists that hold instances only. The drawn cells jabot_stage2 and jabot_sense come from one Magic script, `layout/jabot_core.tcl`.
 
+The power sequence adds five cells, listed in the following table. The sequencer in the 1.2 V digital domain drives BIASEN, RELG and RELO; with all three low, or VDDD at 0 V, the driver is held with its bias off.
+
+| Cell | Contents |
+|---|---|
+| jabot_shift | bias-free level shifter, one for each control: an inverter on VDDD, a latch from AGND to VDD switched by NMOS from AGND, and a latch from VSS to VDDD switched by PMOS from VDDD; no static current in either state, and skewed sizes with capacitors to the held side settle both latches in the held state while the rails ramp, also with VDDD at 0 V |
+| jabot_bias (enable) | BIASEN low holds VBP at VDD, VBN and VCN at VSS, VCP at AGND and the start-up node SX at VSS, and cuts the start-up chain at VDD |
+| jabot_bias (bias good) | a copy of the bias current against a 0.5/10 NMOS with its gate at VDDD; two inverters on VDDD give BGOOD |
+| jabot_hold | RELG low holds GP and ABP at VDD and GN and ABN at VSS, so the output pair and the floating class-AB pair are off; RELO low holds OUT at AGND through a 200/0.45 NMOS; while the bias is off it also holds OUT1 at VSS, so the second stage's mirror draws nothing; starved inverters with 4 pF ramp the hold gates over some tens of us both ways |
+| jabot_enrx | EN receiver: two inverters on VDDD with the NMOS in a p-well at AGND, off below 0.3 V and above 1.0 V for the NMOS and PMOS of the first inverter, so neither level draws crowbar current |
+
 The top cell has the following ports.
 
 | Port | Direction | Function |
@@ -33,6 +43,13 @@ The top cell has the following ports.
 | VDD | supply | positive rail, 1.5 V to 1.8 V |
 | VSS | supply | negative rail, -1.5 V to -1.8 V |
 | SUB | supply | the chip's p-substrate, at the DSP's ground (AGND in every testbench); no current flows into it but junction leakage |
+| EN | input | enable referred to AGND: low below 0.3 V, high from 1.0 V up to VDD |
+| VDDD | supply | the 1.2 V digital supply; powers the EN receiver and the bias-good output |
+| ENR | output | EN received, VDDD logic level, to the sequencer |
+| BGOOD | output | bias good, VDDD logic level, to the sequencer |
+| BIASEN | input | from the sequencer, VDDD level: high turns the bias on |
+| RELG | input | from the sequencer, VDDD level: high releases the gates of the output pair and the floating class-AB pair |
+| RELO | input | from the sequencer, VDDD level: high releases OUT from its hold at AGND |
 
 ## 2 Results
 
@@ -163,10 +180,10 @@ The project needs these tools on the machine: ngspice, xschem, Magic, the IHP SG
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: jabot_bias, jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback (with the GAIN receiver), jabot_clamp |
+| `xschem/` | leaf cells: jabot_bias (with its enable and bias-good), jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback (with the GAIN receiver), jabot_clamp, jabot_shift, jabot_hold, jabot_enrx |
 | `spice/` | amplifier with its well junctions, and top cell, instances only |
 | `layout/` | Magic script that draws jabot_stage2 and jabot_sense |
-| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, local, devvolt, outstage, afactor, afactor_sweep, receiver, clamp, recover, stage2_gain, sense_sum), their post scripts and the bench copies of the amplifier |
+| `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, hold, local, devvolt, outstage, afactor, afactor_sweep, receiver, clamp, recover, stage2_gain, sense_sum), their post scripts and the bench copies of the amplifier |
 | `model/` | the driver's model (`jabot_model.py`), its block runs (`blocks.py`), the model bench (`bench.py`) and the sweeps bench (`sweeps.py`) |
 | `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer, and the runner of the sweeps outside CI; `benches/devvolt.py` flattens the netlist for device voltages |
 | `signoff/` | sign-off configurations (the driver and the two drawn cells), the locked limits and the pending list |
