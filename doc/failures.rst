@@ -895,3 +895,83 @@ before. A sharper knee (a longer clamp device or a larger reference
 divider) or a model of the clamp's static current would close the gap; the
 clamp's rail-level limits of note 34 make a sharper knee a stability
 question, so it is left for now.
+
+45 Power-down current through the second stage's mirror
+=======================================================
+
+The first hold bench at typical read 3.57 uA from VDD into VSS over the last
+100 us of the sequence, with every control and EN low. OUT1 floated to
+0.65 V above VSS with the input stage off, so M2 stayed on and drew the
+mirror diode MPD's current. The hold cell now holds OUT1 at VSS while the
+bias is off (MHI, gated by the bias shifter's low-side output). The row
+powerdown_current reads 0.021 uA from VDD and 0.008 uA from VSS at fast,
+with the GAIN pin at 0 V and at 1.2 V alike (hold bench at fast, schematic
+with the extracted second stage and sensor).
+
+46 Bare stack nodes left the transient far outside the rails
+============================================================
+
+The device-voltage bench, now playing the sequence, read 10.07 V from gate
+to source on the start-up device MS1B at fast, 3.005 us in, where BIASEN
+turns the enable switch MES on within a few ns; after a mend of the chain
+it read 8.72 V on the hold cell's ramp stack MRPU and MRPS as RELG rose.
+The nodes between long devices in series carried no capacitance but the
+devices' own, and the solver put them several volts outside the rails
+(SK1 at -9.9 V). A lone chain of the same devices with 5 fF on each node
+stays between 0.1 V and 1.8 V (hand run at ff, 85 C). Each such node now
+carries an estimated wire load of 5 fF: SK0 to SK9 in the bias cell, the
+ramp stacks' nodes in the hold cell and the shifter's NMOS stack node.
+
+47 The gate release moves OUT by some tens of mV
+================================================
+
+With OUT held through MHO, releasing the gates lifts OUT by 29 mV at
+typical and by 23 mV (GAIN at 0 V) and 31 mV (GAIN at 1.2 V) at fast, for
+about 3 us, some 7 us after RELG rises (hold bench, schematic). While the
+gates are held the loop is open and OUT1 sits 0.1 V below its working
+point; when MHGP lets GP go, MOP turns on before the loop, whose gain is
+cut by the low hold resistance, has moved OUT1 back. The ramp of the
+NMOS holds (RN) was also six times faster than the PMOS ramp (RP) in the
+first cut; three starving NMOS in series now slow it. OUT's release step
+itself is small: 0.008 mV at typical and 0.025 mV at fast. A slower
+release of the gates where the hold devices pass their threshold, or a
+hold that keeps OUT1 near its working point, is still to be tried; the
+click limit of 1 mV is not met.
+
+48 The held gates put the whole rail span across the floating pair
+==================================================================
+
+Holding GP at VDD and GN at VSS, as the sequence's interface asks, puts
+VDD - VSS from drain to source on MFP and MFN, 3.6 V at the fast corner,
+whatever their gates do, because the pair joins GP to GN. With the pair
+off, the second stage's own currents drive GP and GN to the same rails
+while the bias is on. Either rail can only move in by its output device's
+leakage: at ff and 85 C, 0.1 V on MOP's gate draws 0.11 uA and 0.2 V on
+MON's gate 0.19 uA, and the pair needs 0.3 V in all to stay at 3.3 V, so
+the power-down limit of 1 uA leaves room only for a split set by ratios,
+which needs a bias-free current of a few nA (hand runs of MOP and MON
+alone). This is open.
+
+49 The bias-off state holds gates and drains at opposite rails
+==============================================================
+
+The device-voltage bench, playing the sequence at fast, read 3.64 V from
+gate to drain on the start-up kick device MS3 4.2 us in: with the bias off,
+its gate SX is held at VSS and its drain VBP at VDD. The same state puts
+VDD - VSS from gate to drain on MB2 (VBN at VSS, VBP at VDD), on MRPS
+(VBN at VSS, ABP held at VDD) and on MRNS (VBP at VDD, ABN held at VSS),
+3.6 V at fast and 3.3 V at typical. The bench also read 4.66 V from drain
+to source on MS1A at fast and 3.40 V at slow as BIASEN turns MES on: the
+channel charge of the chain's long devices, some 14 fC each, pulls the
+5 fF nodes of note 46 out of the rails. Open: the bias-off levels need a
+middle level (AGND) for the gates or drains that face the opposite rail,
+and the chain's enable a slower edge or larger nodes.
+
+50 M21 sees the rail span at the end of the rail ramp
+=====================================================
+
+At fast the second stage's M21 read 3.49 V from gate to source at 1.0 us,
+the end of the 1 us rail ramp, with the bias off: its gate VRES1 follows
+VDD through the sensor's CF, while its source Y, held by the 7 pF MCAP,
+follows only through the 1 MOhm MBL. With the bias on from the start, as
+before the sequence, the sensor held VRES1. 2.94 V at slow. Open.
