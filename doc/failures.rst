@@ -925,18 +925,21 @@ ramp stacks' nodes in the hold cell and the shifter's NMOS stack node.
 47 The gate release moves OUT by some tens of mV
 ================================================
 
-With OUT held through MHO, releasing the gates lifts OUT by 29 mV at
-typical and by 23 mV (GAIN at 0 V) and 31 mV (GAIN at 1.2 V) at fast, for
-about 3 us, some 7 us after RELG rises (hold bench, schematic). While the
-gates are held the loop is open and OUT1 sits 0.1 V below its working
-point; when MHGP lets GP go, MOP turns on before the loop, whose gain is
-cut by the low hold resistance, has moved OUT1 back. The ramp of the
-NMOS holds (RN) was also six times faster than the PMOS ramp (RP) in the
-first cut; three starving NMOS in series now slow it. OUT's release step
-itself is small: 0.008 mV at typical and 0.025 mV at fast. A slower
-release of the gates where the hold devices pass their threshold, or a
-hold that keeps OUT1 near its working point, is still to be tried; the
-click limit of 1 mV is not met.
+With OUT held through MHO, releasing the gates lifted OUT by 29 mV at
+typical, some 7 us after RELG rose, in the first cut, whose ramp of the
+NMOS holds (RN) ran six times faster than the PMOS ramp (RP). While the
+gates are held the loop is open and OUT1 sits 0.1 V to 0.3 V below its
+working point; when the holds let go, MOP turns on before the loop, whose
+gain is cut by the low hold resistance, has moved OUT1 back. With three
+starving NMOS in series, RN now ramps at RP's rate, and the excursion
+grew: 137 mV at typical, 4.7 us after RELG rises, when ABN's hold lets
+MFN conduct while MHGP still holds GP and GN's hold is half off, so MFN
+pulls GP down through the weakening hold; 23 mV (GAIN at 0 V) and 31 mV
+(GAIN at 1.2 V) at fast (hold bench, schematic with the extracted second
+stage and sensor). OUT's release step itself is small: 0.008 mV at
+typical and 0.025 mV at fast. Open: the order in which the four gate holds
+let go, a slower pass through their thresholds, or a hold that keeps OUT1
+near its working point; the click budget of 1 mV is not met.
 
 48 The held gates put the whole rail span across the floating pair
 ==================================================================
