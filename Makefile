@@ -17,7 +17,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist layout layout-plot logic demo check test signoff plots afactor local stability crossings sweeps datasheet heldstep-plot cosim clean
+.PHONY: all setup netlist layout layout-plot logic demo check test signoff plots afactor local stability crossings sweeps datasheet heldstep-plot cosim sequence-plot clean
 
 all: netlist layout
 
@@ -94,6 +94,10 @@ afactor: netlist layout
 # power sequence with the sequencer's RTL, at typical
 cosim: netlist layout
 	signoff sim signoff/jabot.toml seqsim --corner tt
+
+sequence-plot: cosim
+	$(PYTHON) doc/plot_sequence.py build/signoff/jabot.sim.seqsim/spec/seqsim/tt/seqsim.raw \
+	    doc/figures/sequence.png $$(git rev-parse --short HEAD)
 
 # ----------------------------------------------------------------------------
 # sweeps outside CI: local loops, held-current steps, crossings, model sweeps
