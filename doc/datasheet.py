@@ -25,7 +25,25 @@ PINS = (
     ("VDD", "supply", "positive rail, 1.5 V to 1.8 V"),
     ("VSS", "supply", "negative rail, -1.5 V to -1.8 V"),
     ("SUB", "supply", "the chip's p-substrate, at the DSP's ground; junction leakage only"),
+    ("EN", "input", "enable referred to AGND: low below 0.3 V, high from 1.0 V up to VDD; "
+            "no crowbar current at either level"),
+    ("VDDD", "supply", "the chip's 1.2 V digital supply, for the EN receiver and BGOOD"),
+    ("ENR", "output", "EN received, VDDD level, to the sequencer"),
+    ("BGOOD", "output", "bias good, VDDD level, to the sequencer"),
+    ("BIASEN", "input", "from the sequencer, VDDD level: high turns the bias on"),
+    ("RELG", "input", "from the sequencer, VDDD level: high releases the output devices' gates"),
+    ("RELO", "input", "from the sequencer, VDDD level: high releases OUT from its hold at AGND"),
 )
+SEQUENCE = (
+    "The sequencer (rtl/jabot_seq.sv) runs in the chip's 1.2 V digital domain from a 1 MHz "
+    "clock and drives BIASEN, RELG and RELO through the driver's sg13_hv level shifters. "
+    "EN high starts the bias with the output devices' gates and OUT held; 64 cycles after "
+    "bias-good the gates are released, and 128 cycles later OUT, and ready rises 128 cycles "
+    "after that. EN low holds OUT, then the gates, 128 cycles each, and then cuts the bias. "
+    "With EN low the driver draws the power-down current of the table above from its rails. "
+    "The figure below is the mixed-signal run at tt: the sequencer's RTL in Icarus with the "
+    "transistor driver in ngspice, rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low "
+    "and EN high again. doc/sequence.rst gives the states, the waits and the benches.")
 CONDITIONS = (
     ("Rails", "+-1.5 V to +-1.8 V (VDD and VSS about AGND)"),
     ("Temperature", "-20 C to 85 C"),
@@ -56,6 +74,8 @@ FIGURES = (
      "sweeps"),
     ("layout", "the drawn second stage and current sensor (make layout-plot)",
      "layout", "plots"),
+    ("sequence", "power sequence at tt: rails, the sequencer's signals, OUT and its A-weighted "
+                 "click with the input at AGND (make sequence-plot)", "extracted core", "plots"),
 )
 
 
@@ -317,6 +337,9 @@ def main():
         "a negative one is sourced by the PMOS.") + [""]
     lines += figure_table(options.runs, options.commit)
     lines += operating_notes()
+
+    lines += heading("Power sequence", "=") + [""]
+    lines += paragraph(SEQUENCE) + [""]
 
     lines += heading("Model against transistors", "=") + [""]
     lines += paragraph(
