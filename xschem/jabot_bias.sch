@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 620 -750 0 1 {name=l7 sig_type=std_logic lab=N4}
 C {devices/lab_pin.sym} 620 -780 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {matches MB3 so both branches carry 4.6 uA} 700 -788 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -620 0 0 {name=MB2 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -650 0 1 {name=l9 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 -650 0 1 {name=l9 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} -20 -620 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 -590 0 1 {name=l11 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 20 -620 0 1 {name=l12 sig_type=std_logic lab=VSS}
@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 1820 -620 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {copy of MB1 draws 4.6 uA through MB8} 1900 -628 0 0 0.2 0.2 {}
 T {Start-up circuit} 0 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MS1A l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -290 0 1 {name=l35 sig_type=std_logic lab=SK0}
+C {devices/lab_pin.sym} 20 -290 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l36 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l37 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {ten 10u steps make L=100u; gates at AGND keep VGS at 1.8 V or less} 100 -268 0 0 0.2 0.2 {}
+T {ten 10u steps make L=100u; gates at AGND keep VGS at 1.8 V or less; always on, so no node floats} 100 -268 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 0 {name=MS1B l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l39 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l40 sig_type=std_logic lab=AGND}
@@ -135,7 +135,7 @@ T {one of ten, 10u is the longest kit device} 700 92 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 220 0 0 {name=MS1J l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 190 0 1 {name=l71 sig_type=std_logic lab=SK9}
 C {devices/lab_pin.sym} 580 220 0 0 {name=l72 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l73 sig_type=std_logic lab=SX}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l73 sig_type=std_logic lab=SK10}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {one of ten, 10u is the longest kit device} 700 212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -260 0 0 {name=MS2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -145,11 +145,11 @@ C {devices/lab_pin.sym} 1220 -230 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -260 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {copy of MB1 outpulls the stack once the core runs} 1300 -268 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l79 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=l79 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l80 sig_type=std_logic lab=SX}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {small kick device, off once SX reaches VSS} 1300 -108 0 0 0.2 0.2 {}
+T {small kick device, off once SX reaches VSS; pulls VBP through MB2C} 1300 -108 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 500 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 40 470 0 0 {name=l83 sig_type=std_logic lab=VDD}
@@ -204,11 +204,11 @@ C {devices/lab_pin.sym} 20 1250 0 1 {name=l303 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 1220 0 1 {name=l304 sig_type=std_logic lab=VDD}
 T {holds VBP at VDD, every PMOS bias off} 100 1212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1220 0 0 {name=MES l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 1190 0 1 {name=l305 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1190 0 1 {name=l305 sig_type=std_logic lab=SK10}
 C {devices/lab_pin.sym} 580 1220 0 0 {name=l306 sig_type=std_logic lab=BEL}
-C {devices/lab_pin.sym} 620 1250 0 1 {name=l307 sig_type=std_logic lab=SK0}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l307 sig_type=std_logic lab=SW}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l308 sig_type=std_logic lab=VDD}
-T {cuts the start-up chain while the bias is off} 700 1212 0 0 0.2 0.2 {}
+T {cuts the start-up chain at its foot while the bias is off; the chain's nodes rest at VDD} 700 1212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1220 0 0 {name=MENB l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1190 0 1 {name=l309 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1180 1220 0 0 {name=l310 sig_type=std_logic lab=BNL}
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 620 1760 0 1 {name=l348 sig_type=std_logic lab=AGND}
 T {in the AGND well} 700 1752 0 0 0.2 0.2 {}
 T {Estimated wire loads of the start-up chain} 0 1840 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 1900 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 40 1870 0 0 {name=l400 sig_type=std_logic lab=SK0}
+C {devices/lab_pin.sym} 40 1870 0 0 {name=l400 sig_type=std_logic lab=SK10}
 C {devices/lab_pin.sym} 40 1930 0 0 {name=l401 sig_type=std_logic lab=VSS}
 T {start-up chain node} 130 1892 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 1900 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
@@ -311,3 +311,32 @@ C {sg13g2_pr/cap_cpara.sym} 1720 2060 0 0 {name=Cw18 model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 1720 2030 0 0 {name=l418 sig_type=std_logic lab=SK9}
 C {devices/lab_pin.sym} 1720 2090 0 0 {name=l419 sig_type=std_logic lab=VSS}
 T {start-up chain node} 1810 2052 0 0 0.2 0.2 {}
+T {Cascode of the core} 0 2200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2320 0 0 {name=MB2C l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2290 0 1 {name=l420 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -20 2320 0 0 {name=l421 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 2350 0 1 {name=l422 sig_type=std_logic lab=NB2}
+C {devices/lab_pin.sym} 20 2320 0 1 {name=l423 sig_type=std_logic lab=VSS}
+T {gate at AGND splits VDD - VSS with MB2 and MS3 while the bias is off} 100 2312 0 0 0.2 0.2 {}
+T {Foot of the start-up chain} 0 2440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=MESC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=l424 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} -20 2560 0 0 {name=l425 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 2590 0 1 {name=l426 sig_type=std_logic lab=SX}
+C {devices/lab_pin.sym} 20 2560 0 1 {name=l427 sig_type=std_logic lab=VDD}
+T {gate at AGND: MES and MESC share VDD - VSS while the bias is off} 100 2552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2560 0 0 {name=MESH l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2530 0 1 {name=l428 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 580 2560 0 0 {name=l429 sig_type=std_logic lab=BNH}
+C {devices/lab_pin.sym} 620 2590 0 1 {name=l430 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 620 2560 0 1 {name=l431 sig_type=std_logic lab=VDD}
+T {holds SW at AGND while the bias is off, so no node floats} 700 2552 0 0 0.2 0.2 {}
+T {Estimated wire loads of the new nodes} 0 2680 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 40 2780 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 40 2750 0 0 {name=l432 sig_type=std_logic lab=NB2}
+C {devices/lab_pin.sym} 40 2810 0 0 {name=l433 sig_type=std_logic lab=VSS}
+T {internal node} 130 2772 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 2780 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 460 2750 0 0 {name=l434 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 460 2810 0 0 {name=l435 sig_type=std_logic lab=VSS}
+T {start-up chain node} 550 2772 0 0 0.2 0.2 {}
