@@ -953,7 +953,7 @@ leakage: at ff and 85 C, 0.1 V on MOP's gate draws 0.11 uA and 0.2 V on
 MON's gate 0.19 uA, and the pair needs 0.3 V in all to stay at 3.3 V, so
 the power-down limit of 1 uA leaves room only for a split set by ratios,
 which needs a bias-free current of a few nA (hand runs of MOP and MON
-alone). This is open.
+alone). Mended by series devices, note 51.
 
 49 The bias-off state holds gates and drains at opposite rails
 ==============================================================
@@ -968,7 +968,8 @@ to source on MS1A at fast and 3.40 V at slow as BIASEN turns MES on: the
 channel charge of the chain's long devices, some 14 fC each, pulls the
 5 fF nodes of note 46 out of the rails. Open: the bias-off levels need a
 middle level (AGND) for the gates or drains that face the opposite rail,
-and the chain's enable a slower edge or larger nodes.
+and the chain's enable a slower edge or larger nodes. Mended in notes 51
+and 52.
 
 50 M21 sees the rail span at the end of the rail ramp
 =====================================================
@@ -978,3 +979,59 @@ the end of the 1 us rail ramp, with the bias off: its gate VRES1 follows
 VDD through the sensor's CF, while its source Y, held by the 7 pF MCAP,
 follows only through the 1 MOhm MBL. With the bias on from the start, as
 before the sequence, the sensor held VRES1. 2.94 V at slow. Open.
+
+51 Held levels split by series devices with gates at AGND
+=========================================================
+
+Notes 48 and 49 are mended by stacking. The floating class-AB pair is now
+MFP1 and MFN1, each with a series device to the opposite gate (MFP2 to GN,
+MFN2 to GP). Their gates sit at VSS and VDD once the gates are released and
+at AGND while they are held, so the middle nodes XP and XN settle near AGND
+and each device sees about half the span. They switch with the gate hold,
+not with the bias enable, because the gates are held with the bias on for
+64 cycles at power-up and 128 cycles at power-down, and GP and GN are at the
+rails all that time. MFN2's gate is the gate shifter's GUH; MFP2's gate is
+an AGND-to-VSS inverter (MSTP, MSTN) on GDH. MB2 and the kick device MS3
+share the cascode MB2C (gate at AGND) below VBP, and MRPS and MRNS feed ABP
+and ABN through MRPC and MRNC. Before, at fast: 3.64 V from gate to drain
+on MS3, 3.6 V on MB2, MRPS, MRNS, MFP and MFN (devvolt bench at fast on
+772a4d4). After: none of these devices is in the bench's ten largest of
+any kind (devvolt bench at fast on 0d5854f, schematic with the extracted
+second stage and sensor).
+
+52 The start-up chain's nodes rested near VSS
+=============================================
+
+A slower enable was tried first: MES's gate ramped over about 1 us through
+a starved inverter and 0.5 pF. MS1A still read 3.43 V from drain to source
+at fast (hand run of the sequence, schematic). The chain's nodes between
+its off devices, whose gates sit at AGND, were pulled to about -1.5 V
+through their wire loads as the rails ramped, and nothing lifted them, so
+the front that runs down the chain when MES turns on put VDD - VSS across
+each device in turn, whatever the edge. MES now cuts the chain at its foot:
+the ten devices run from VDD and rest at VDD with no current, MES sits
+between the chain and SW, MESH holds SW at AGND while the bias is off, and
+MESC joins SW to SX. No chain device is in the bench's ten largest at fast
+(devvolt bench at fast on 0d5854f). In that first cut MESC was a PMOS with
+its gate at AGND, and the overload run's operating point at slow failed
+gmin and source stepping: SW was one more node held only by nA currents.
+MESC is now an NMOS gated by BNH, on with the bias, which ties SW to SX
+(operating point of the overload run at slow, by hand, converged directly).
+
+53 Open device voltages after the stacking
+==========================================
+
+The devvolt bench at fast on 0d5854f (schematic with the extracted second
+stage and sensor) still reads three figures above 3.3 V. 4.52 V from drain
+to source on the hold cell's MRPU as RELG rises: the ramp stack's node RP1
+rests at -1.49 V after the rail ramp (its wire load pulls it down, as in
+note 52), and GUL's edge pushes it to -2.76 V. 3.48 V from drain to source
+and 3.44 V from gate to drain on the sensor's MP2 (four units) while the
+gates are held with the bias on: with GP and GN at the rails no replica
+conducts, so MP2's gate QN floats up to VDD and its drain P1 down to VSS;
+it needs a cascode at AGND on MP2's drain, as MCP has, inside the drawn
+sensor. 3.49 V from gate to source on M21 at the end of the rail ramp
+(note 50): a hold of VRES1 toward AGND while the bias is off would draw the
+sensor's diodes MD1 and MD2 from VDD, about 1.8 V across two 1/1 devices,
+against the power-down limit, and a hold to VDDD would draw the same when
+VDDD is at 0 V; Y is inside the drawn second stage.

@@ -319,12 +319,12 @@ C {devices/lab_pin.sym} 20 2350 0 1 {name=l422 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} 20 2320 0 1 {name=l423 sig_type=std_logic lab=VSS}
 T {gate at AGND splits VDD - VSS with MB2 and MS3 while the bias is off} 100 2312 0 0 0.2 0.2 {}
 T {Foot of the start-up chain} 0 2440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=MESC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2560 0 0 {name=MESC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2530 0 1 {name=l424 sig_type=std_logic lab=SW}
-C {devices/lab_pin.sym} -20 2560 0 0 {name=l425 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} -20 2560 0 0 {name=l425 sig_type=std_logic lab=BNH}
 C {devices/lab_pin.sym} 20 2590 0 1 {name=l426 sig_type=std_logic lab=SX}
-C {devices/lab_pin.sym} 20 2560 0 1 {name=l427 sig_type=std_logic lab=VDD}
-T {gate at AGND: MES and MESC share VDD - VSS while the bias is off} 100 2552 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2560 0 1 {name=l427 sig_type=std_logic lab=VSS}
+T {off with the bias: MES and MESC share VDD - VSS, SW held between them} 100 2552 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2560 0 0 {name=MESH l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2530 0 1 {name=l428 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 580 2560 0 0 {name=l429 sig_type=std_logic lab=BNH}
