@@ -1021,8 +1021,9 @@ MESC is now an NMOS gated by BNH, on with the bias, which ties SW to SX
 53 Open device voltages after the stacking
 ==========================================
 
-The devvolt bench at fast on 0d5854f (schematic with the extracted second
-stage and sensor) still reads three figures above 3.3 V. 4.52 V from drain
+The devvolt bench at fast on 4caeb3d (schematic with the extracted second
+stage and sensor) still reads three figures above 3.3 V, and at slow only
+the first, 3.36 V. 4.52 V from drain
 to source on the hold cell's MRPU as RELG rises: the ramp stack's node RP1
 rests at -1.49 V after the rail ramp (its wire load pulls it down, as in
 note 52), and GUL's edge pushes it to -2.76 V. 3.48 V from drain to source

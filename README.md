@@ -104,7 +104,7 @@ The table below gives every row of the specification and the project's own rows.
 | dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | missed, listed in signoff/pending |
 | psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | missed, listed in signoff/pending |
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (4.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Four rows are open. device_vgs, device_vds and device_vgd miss at power-up only: the devvolt bench now plays the power sequence from rails at 0 V in 2 ns steps, and at the fast corner the held states put the rail span across devices that face opposite rails (MS3 3.64 V from gate to drain, the floating class-AB pair 3.6 V from drain to source), the start-up chain's enable pulls its nodes out of the rails (MS1A 4.66 V) and M21 sees 3.49 V at the end of the ramp (doc/failures.rst, notes 46 to 50); in overload the clipping clamp holds the output pair to 3.09 V. mismatch_loop has no value in 3 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (notes 36 and 39); the 37 others read 49.1 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (4.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Four rows are open. device_vgs, device_vds and device_vgd miss at power-up only: the devvolt bench now plays the power sequence from rails at 0 V in 2 ns steps. The held states no longer put the rail span across single devices (series devices and cascodes with gates at AGND) and the start-up chain is cut at its foot, but at the fast corner the hold cell's MRPU reads 4.52 V as RELG rises, the sensor's MP2 3.48 V with the gates held, and M21 3.49 V at the end of the ramp (doc/failures.rst, notes 46 to 53); in overload the clipping clamp holds the output pair to 3.09 V. mismatch_loop has no value in 3 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (notes 36 and 39); the 37 others read 49.1 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the four corners and in both ranges, 544 cases with the extracted core, on commit 198bd8b (doc/stability.rst). 540 cases settle with at most 0.0015 mV peak to peak before and after the step. At slow in the +6 dB range with 0.5 mA sourced, every load needed ngspice's transient fallback for its operating point: three of these runs start from an unsettled state (up to 40.6 mV before the step, 0.0014 mV after it), and the one with 1 nF gave no figures. This is the operating-point fault of doc/failures.rst note 36, listed with mismatch_loop in signoff/pending. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
