@@ -8,6 +8,9 @@
 * GAIN pin level; 0 V or 1.2 V from the row
 .param gain_pin_v = 0
 
+* load capacitance beside 32 ohm; 1 nF, or 20 nF from the row
+.param cload = 1n
+
 * sequencer's timing at 1 MHz: bias at 20 us, gates 80 us later (bias good
 * plus 64 cycles), OUT 128 cycles later, then the reverse
 .param t_bias = 20u
@@ -18,12 +21,17 @@
 .param t_stop      = 606u
 .param t_end       = 800u
 .param edge        = 5n
+.param t_en_on     = {t_bias - 5u}
+.param t_en_off    = {t_hold_out - 5u}
 .csparam t_end      = {t_end}
 .csparam t_bias     = {t_bias}
 .csparam t_gate     = {t_gate}
 .csparam t_out      = {t_out}
 .csparam t_hold_out = {t_hold_out}
 .csparam t_stop     = {t_stop}
+.csparam t_en_on    = {t_en_on}
+.csparam t_en_off   = {t_en_off}
+.csparam t_hold_gate = {t_hold_gate}
 
 * rails and the digital supply ramped from 0 V in 1 us, all controls low
 vdd   vdd  0  pwl(0 0 1u {vdd})
@@ -32,8 +40,8 @@ vvddd vddd 0  pwl(0 0 1u 1.2)
 vgain gain_pin 0 pwl(0 0 1u {gain_pin_v})
 
 * sequencer's registered outputs through their drivers' resistance
-ven     en_src     0 pwl(0 0 {t_bias - 5u} 0 {t_bias - 5u + edge} 1.2
-+                      {t_hold_out - 5u} 1.2 {t_hold_out - 5u + edge} 0)
+ven     en_src     0 pwl(0 0 {t_en_on} 0 {t_en_on + edge} 1.2
++                      {t_en_off} 1.2 {t_en_off + edge} 0)
 vbiasen biasen_src 0 pwl(0 0 {t_bias} 0 {t_bias + edge} 1.2 {t_stop} 1.2 {t_stop + edge} 0)
 vrelg   relg_src   0 pwl(0 0 {t_gate} 0 {t_gate + edge} 1.2
 +                      {t_hold_gate} 1.2 {t_hold_gate + edge} 0)
@@ -51,7 +59,7 @@ xdut  in out gain_pin en 0 vdd vss 0 vddd enr bgood biasen relg relo jabot
 
 * receiver
 rload out 0 32
-cload out 0 1n
+cload out 0 {cload}
 
 .control
 save v(out) v(bgood) v(enr) i(vdd) i(vss) v(vdd)
@@ -84,6 +92,18 @@ let down_ua = max(down_positive_ua, down_negative_ua)
 
 print bgood_rise_us bgood_fall_us out_peak_mv release_step_mv
 print down_positive_ua down_negative_ua down_ua
+* OUT at every raw point for the A-weighted clicks of the post script, and
+* the schedule that it reads
+wrdata click.dat v(out)
+echo "t_en_on $&t_en_on" > schedule.txt
+echo "t_bias $&t_bias" >> schedule.txt
+echo "t_gate $&t_gate" >> schedule.txt
+echo "t_out $&t_out" >> schedule.txt
+echo "t_en_off $&t_en_off" >> schedule.txt
+echo "t_hold_out $&t_hold_out" >> schedule.txt
+echo "t_hold_gate $&t_hold_gate" >> schedule.txt
+echo "t_stop $&t_stop" >> schedule.txt
+echo "t_end $&t_end" >> schedule.txt
 wrdata hold.dat v(out) v(bgood) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.abp) v(xdut.xamp.abn) v(xdut.xamp.xhold.rp) v(xdut.xamp.xhold.rn) v(xdut.xamp.xhold.ro) v(xdut.xamp.out1) i(vdd) i(vss)
 .endc
 
