@@ -38,7 +38,7 @@ xstage2  OUT1 GP GN CASN VRES1 VBN VCN VDD VSS SUB         jabot_stage2
 xoutput  GP GN OUT VBP VBN VDD VSS ABP ABN                 jabot_output
 
 * gate and output holds
-xhold    GP GN ABP ABN OUT GUL GDH OUH ODH OUT1 BNL AGND VDD VSS  jabot_hold
+xhold    GP GN ABP ABN OUT GUL GDH OUH ODH OUT1 BNL AGND VDD VSS VBP BEL  jabot_hold
 
 * dynamic transconductance control
 xsense   GP GN VRES1 VBP VDD VSS AGND SUB                  jabot_sense

@@ -22,6 +22,8 @@ C {devices/ipin.sym} -640 20 0 0 {name=p11 lab=BNL}
 C {devices/iopin.sym} -640 60 0 0 {name=p12 lab=AGND}
 C {devices/iopin.sym} -640 100 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} -640 140 0 0 {name=p14 lab=VSS}
+C {devices/ipin.sym} -640 180 0 0 {name=p15 lab=VBP}
+C {devices/ipin.sym} -640 220 0 0 {name=p16 lab=BEL}
 T {Gate ramp for the PMOS holds} -60 -300 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MRPU l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -146,12 +148,12 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l77 sig_type=std_logic lab=RO}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l78 sig_type=std_logic lab=VDD}
 T {CRO  4 pF: RO follows VDD up as the rails ramp} 120 1245 0 0 0.25 0.25 {}
 T {Holds} -60 1440 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MHGP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MHGP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l80 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l81 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l82 sig_type=std_logic lab=VDD}
-T {MHGP  4/0.5: holds GP at VDD, MOP off} 120 1545 0 0 0.25 0.25 {}
+T {MHGP  0.5/4: weak; holds GP at VDD with the bias off, MPM does once it is on} 120 1545 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1560 0 0 {name=MHAP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1530 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 1560 0 0 {name=l84 sig_type=std_logic lab=RP}
@@ -247,3 +249,74 @@ C {sg13g2_pr/cap_cpara.sym} 1280 2420 0 0 {name=Cw16 model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 1280 2390 0 0 {name=l133 sig_type=std_logic lab=RO4}
 C {devices/lab_pin.sym} 1280 2450 0 0 {name=l134 sig_type=std_logic lab=VSS}
 T {Cw16  5f: stack node} 1460 2405 0 0 0.25 0.25 {}
+T {Park of OUT1 while the gates are held} -60 2600 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2720 0 0 {name=MPK l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2690 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2720 0 0 {name=l136 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l137 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 20 2720 0 1 {name=l138 sig_type=std_logic lab=VDD}
+T {MPK  10/4: one bias unit, the 4.4 uA that M2 draws at balance} 120 2705 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2720 0 0 {name=MKR l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2690 0 1 {name=l139 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 1080 2720 0 0 {name=l140 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 1120 2750 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2720 0 1 {name=l142 sig_type=std_logic lab=VSS}
+T {MKR  16/2: copy of M2; PK is where 8 times its current meets MSK} 1220 2705 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2720 0 0 {name=MKS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2690 0 1 {name=l143 sig_type=std_logic lab=OUT1}
+C {devices/lab_pin.sym} 2180 2720 0 0 {name=l144 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2220 2750 0 1 {name=l145 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 2220 2720 0 1 {name=l146 sig_type=std_logic lab=VSS}
+T {MKS  2/1: park switch, fades as PG falls} 2320 2705 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2860 0 0 {name=MKE l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=l148 sig_type=std_logic lab=BEL}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=l149 sig_type=std_logic lab=PU2}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=l150 sig_type=std_logic lab=VDD}
+T {MKE  1/1: no pull on PG while the bias is off} 120 2845 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2860 0 0 {name=MKU l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2830 0 1 {name=l151 sig_type=std_logic lab=PU2}
+C {devices/lab_pin.sym} 1080 2860 0 0 {name=l152 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 1120 2890 0 1 {name=l153 sig_type=std_logic lab=PU1}
+C {devices/lab_pin.sym} 1120 2860 0 1 {name=l154 sig_type=std_logic lab=VDD}
+T {MKU  0.5/10: PG up while RP holds, off as MHGP lets go} 1220 2845 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2860 0 0 {name=MKC l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2830 0 1 {name=l155 sig_type=std_logic lab=PU1}
+C {devices/lab_pin.sym} 2180 2860 0 0 {name=l156 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2220 2890 0 1 {name=l157 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2220 2860 0 1 {name=l158 sig_type=std_logic lab=VDD}
+T {MKC  0.5/10: gate at AGND keeps the rail span off MKU} 2320 2845 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MKT l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l159 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l160 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l161 sig_type=std_logic lab=PK1}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {MKT  0.5/10: gate at AGND keeps the rail span off MKD and MKB} 120 2985 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3000 0 0 {name=MKD l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2970 0 1 {name=l163 sig_type=std_logic lab=PK1}
+C {devices/lab_pin.sym} 1080 3000 0 0 {name=l164 sig_type=std_logic lab=GDH}
+C {devices/lab_pin.sym} 1120 3030 0 1 {name=l165 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 3000 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {MKD  0.5/10: starved switch, lowers PG once the gates are released} 1220 2985 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 3000 0 0 {name=MKB l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 2970 0 1 {name=l167 sig_type=std_logic lab=PK1}
+C {devices/lab_pin.sym} 2180 3000 0 0 {name=l168 sig_type=std_logic lab=BNL}
+C {devices/lab_pin.sym} 2220 3030 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 3000 0 1 {name=l170 sig_type=std_logic lab=VSS}
+T {MKB  1/1: PG low while the bias is off, so MKS never sees the rail span} 2320 2985 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 20 3140 0 0 {name=CPG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3110 0 0 {name=l171 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l172 sig_type=std_logic lab=VSS}
+T {CPG  1 pF: PG falls over some us} 120 3125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 440 3140 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 440 3110 0 0 {name=l173 sig_type=std_logic lab=PK1}
+C {devices/lab_pin.sym} 440 3170 0 0 {name=l174 sig_type=std_logic lab=VSS}
+T {Cw17  5f: stack node} 620 3125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 860 3140 0 0 {name=Cw18 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 860 3110 0 0 {name=l175 sig_type=std_logic lab=PU1}
+C {devices/lab_pin.sym} 860 3170 0 0 {name=l176 sig_type=std_logic lab=VSS}
+T {Cw18  5f: stack node} 1040 3125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 3140 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3110 0 0 {name=l177 sig_type=std_logic lab=PU2}
+C {devices/lab_pin.sym} 1280 3170 0 0 {name=l178 sig_type=std_logic lab=VSS}
+T {Cw19  5f: stack node} 1460 3125 0 0 0.25 0.25 {}
