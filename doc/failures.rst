@@ -978,3 +978,56 @@ the end of the 1 us rail ramp, with the bias off: its gate VRES1 follows
 VDD through the sensor's CF, while its source Y, held by the 7 pF MCAP,
 follows only through the 1 MOhm MBL. With the bias on from the start, as
 before the sequence, the sensor held VRES1. 2.94 V at slow. Open.
+
+51 The gate release started from a wound-up input stage
+=======================================================
+
+While RELG is low and the bias is on, the output devices are held off and
+the main loop is open. The hold cell held OUT1 at VSS while the bias was
+off, and from there the input stage, with its small open-loop current,
+drifted up by some 3 mV/us: at typical OUT1 stood at -1.26 V when RELG
+rose, 0.27 V below its working point of -0.98 V, where M2 draws almost
+nothing. MPM then fed no current into GP while MSK drew 35 uA from GN, so
+when the class-AB pair's holds let go both gates fell and MOP took 6.3 mA
+into the OUT hold. The A-weighted click of the gate release read 2.42 mV
+(137 mV raw) at typical (hold bench with its post script, raw ngspice run
+on the tree of commit 772a4d4, schematic with the extracted second stage
+and sensor).
+
+The attempts below were raw ngspice runs of the hold bench's deck at
+typical, GAIN at 0 V, 32 ohm || 1 nF, with only the hold cell changed; each
+click is the peak of the A-weighted OUT from the step's control edge to the
+next, with the filter at rest at the edge.
+
+==========================================  =========  =========  =========  ==========
+Hold cell                                   bias on    gates      gates      power-down
+                                                       released   held       current
+==========================================  =========  =========  =========  ==========
+as on commit 772a4d4                        0.016 mV   2.42 mV    0.145 mV   0.004 uA
+OUT1 parked at a copy of M2 (a)             0.014 mV   0.78 mV    0.145 mV   0.004 uA
+(a) with GP and GN held weakly (b)          0.123 mV   0.154 mV   0.035 mV   0.004 uA
+(a) with GP held weakly                     0.014 mV   0.176 mV   0.148 mV   0.004 uA
+as above, park gate pulled low, bias off    0.014 mV   0.097 mV   0.148 mV   0.38 uA
+as above, park pull-up cut, bias off        0.014 mV   0.097 mV   0.148 mV   0.004 uA
+==========================================  =========  =========  =========  ==========
+
+(a) A PMOS bias unit (MPK, 10/4 on VBP) feeds a diode copy of M2 (MKR,
+16/2), and the switch MKS joins OUT1 to it while the gates are held, so M2
+draws the current that makes MPM's 35 uA meet MSK's; OUT1 parks at -0.974
+V against a working point of -0.983 V. The park alone left 0.78 mV: the
+PMOS hold MHGP (4/0.5) still held GP when ABP's hold let MFP conduct, so
+MFP pulled GN up and MON took 4.3 mA. (b) With both gate holds weak
+(0.5/4) the release read 0.154 mV, but GN was no longer held when the bias
+started: as VCN rose, MNC joined GN to CASN, which floats near AGND through
+the 20 pF Miller capacitor, and MON pulled OUT to -38.9 mV. With MHGN kept
+at 2/0.5 and only MHGP weak the bias start is as before; the gate stays
+held by MPM once OUT1 is parked. Driving the park's gate PG to VDD while
+the bias was off put the rail span across MKS (PG at VDD, OUT1 at VSS);
+pulling PG low then (MKB, gated by BNL) against the pull-up drew 0.38 uA at
+typical and 0.51 uA at fast. The kept cell cuts the pull-up with MKE
+(gated by the bias shifter's BEL), so the hold cell now takes VBP and BEL.
+
+The park fades after the GP hold: MKU, on RP, holds PG up until RP nears
+VDD - |VTP|, then the starved MKT and MKD lower PG on 1 pF over some us;
+OUT1 leaves the park as the loop takes it. The replica's bias unit draws
+4.4 uA whenever the bias is on.

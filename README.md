@@ -29,7 +29,7 @@ The power sequence adds five cells, listed in the following table. The sequencer
 | jabot_shift | bias-free level shifter, one for each control: an inverter on VDDD, a latch from AGND to VDD switched by NMOS from AGND, and a latch from VSS to VDDD switched by PMOS from VDDD; no static current in either state, and skewed sizes with capacitors to the held side settle both latches in the held state while the rails ramp, also with VDDD at 0 V |
 | jabot_bias (enable) | BIASEN low holds VBP at VDD, VBN and VCN at VSS, VCP at AGND and the start-up node SX at VSS, and cuts the start-up chain at VDD |
 | jabot_bias (bias good) | a copy of the bias current against a 0.5/10 NMOS with its gate at VDDD; two inverters on VDDD give BGOOD |
-| jabot_hold | RELG low holds GP and ABP at VDD and GN and ABN at VSS, so the output pair and the floating class-AB pair are off; RELO low holds OUT at AGND through a 200/0.45 NMOS; while the bias is off it also holds OUT1 at VSS, so the second stage's mirror draws nothing; starved inverters with 4 pF ramp the hold gates over some tens of us both ways |
+| jabot_hold | RELG low holds GP and ABP at VDD and GN and ABN at VSS, so the output pair and the floating class-AB pair are off; RELO low holds OUT at AGND through a 200/0.45 NMOS; while the bias is off it also holds OUT1 at VSS, so the second stage's mirror draws nothing; with the bias on and the gates held it parks OUT1 at a diode copy of M2 fed by one bias unit, so the second stage stays balanced and the gate release starts from there; starved inverters with 4 pF ramp the hold gates over some tens of us both ways, and the park fades after the GP hold lets go |
 | jabot_enrx | EN receiver: two inverters on VDDD with the NMOS in a p-well at AGND, off below 0.3 V and above 1.0 V for the NMOS and PMOS of the first inverter, so neither level draws crowbar current |
 
 The top cell has the following ports.
