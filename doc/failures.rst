@@ -1028,6 +1028,37 @@ typical and 0.51 uA at fast. The kept cell cuts the pull-up with MKE
 (gated by the bias shifter's BEL), so the hold cell now takes VBP and BEL.
 
 The park fades after the GP hold: MKU, on RP, holds PG up until RP nears
-VDD - |VTP|, then the starved MKT and MKD lower PG on 1 pF over some us;
-OUT1 leaves the park as the loop takes it. The replica's bias unit draws
-4.4 uA whenever the bias is on.
+VDD less the PMOS threshold, then the starved MKT and MKD lower PG on 1 pF
+over some us, and OUT1 leaves the park as the loop takes it. The replica's bias unit draws
+4.4 uA whenever the bias is on. PG reaches VDD some 10 us after BIASEN
+rises, and OUT1 sits at the park 20 us after it at slow, well within the
+64 cycles of SETTLE, so the sequencer's waits stay as they are.
+
+The table below gives the kept cell's clicks from `signoff sim
+signoff/jabot.toml hold` on commit 004d4b5 (schematic with the extracted
+second stage and sensor), one GAIN level a corner; the fast corner at GAIN
+0 V comes from the raw run above.
+
+========  ========  =====  ===========  =============  ============  ==================
+Corner    GAIN pin  Load   click_up_mv  click_down_mv  Release step  Power-down current
+========  ========  =====  ===========  =============  ============  ==================
+tt        0 V       1 nF   0.097        0.148          0.008 mV      0.004 uA
+tt        0 V       20 nF  0.268        0.170          0.008 mV      0.004 uA
+slow      0 V       1 nF   0.106        0.180          0.005 mV      0.003 uA
+fast      1.2 V     1 nF   0.139        0.127          0.038 mV      0.021 uA
+fast      0 V       1 nF   0.093        0.100          0.025 mV      0.021 uA
+fast      0 V       20 nF  0.116        0.114          0.025 mV      0.021 uA
+fast_low  0 V       1 nF   0.081        0.137          0.023 mV      0.020 uA
+========  ========  =====  ===========  =============  ============  ==================
+
+The gate release is the larger power-up click at every corner, and the
+engaging gate hold the larger power-down click. What remains of the
+release comes from the floating pair: ABN's hold and then ABP's let go
+within about 1 us each, some 2.5 us apart at typical, and as ABP falls
+MFP moves GP's charge onto GN's smaller capacitance, so MON briefly takes
+1.7 mA (OUT at -19 mV raw at typical with 1 nF). A pair hold that lets go
+over several us would cut it further. The release step, OUT's settled
+offset once released, differs from the held OUT (the loop's own offset,
+which it holds through the OUT hold) by 0.006 uV at typical and at fast.
+The replica's bias unit raises the quiescent current to 320.3 uA at
+typical (idle bench on commit 004d4b5).
