@@ -96,12 +96,16 @@ Each step changes one thing while the others keep OUT quiet.
 
 - Bias on. START turns the bias on with the gates held (MOP and MON off,
   GP at VDD and GN at VSS) and OUT held at AGND, so the bias starts while
-  neither output device can conduct and OUT is tied to AGND.
+  neither output device can conduct and OUT is tied to AGND. While the
+  gates are held the main loop is open, so the hold cell parks the input
+  stage's output OUT1 at a diode copy of M2 fed by one bias unit; the
+  second stage stays balanced instead of winding up.
 - Gates released. RELEASE_GATES comes only after bias-good has stood for
   64 cycles, and releases the gates while OUT is still held. The gate hold
   lets go gradually in the analog cells (tens of us) and RAMP_CYCLES gives
   it 128 us, so the output devices settle at their idle current while OUT
-  is still held.
+  is still held. The park of OUT1 fades after the GP hold lets go, and
+  the loop takes OUT1 from near its working point.
 - OUT released. RELEASE_OUT lets OUT go into the closed loop, which already
   holds OUT at AGND; the loop's output impedance is far below the hold's
   resistance, so the loop, not the hold, sets OUT when the hold opens.
