@@ -253,7 +253,7 @@ T {Park of OUT1 while the gates are held} -60 2600 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2720 0 0 {name=MPK l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2690 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 2720 0 0 {name=l136 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 2750 0 1 {name=l137 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l137 sig_type=std_logic lab=PKC}
 C {devices/lab_pin.sym} 20 2720 0 1 {name=l138 sig_type=std_logic lab=VDD}
 T {MPK  10/4: one bias unit, the 4.4 uA that M2 draws at balance} 120 2705 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2720 0 0 {name=MKR l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -283,15 +283,15 @@ T {MKU  0.5/10: PG up while RP holds, off as MHGP lets go} 1220 2845 0 0 0.25 0.
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2860 0 0 {name=MKC l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 2830 0 1 {name=l155 sig_type=std_logic lab=PU1}
 C {devices/lab_pin.sym} 2180 2860 0 0 {name=l156 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 2220 2890 0 1 {name=l157 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2220 2890 0 1 {name=l157 sig_type=std_logic lab=PU0}
 C {devices/lab_pin.sym} 2220 2860 0 1 {name=l158 sig_type=std_logic lab=VDD}
 T {MKC  0.5/10: gate at AGND keeps the rail span off MKU} 2320 2845 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MKT l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MKT l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l159 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l160 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 3030 0 1 {name=l161 sig_type=std_logic lab=PK1}
 C {devices/lab_pin.sym} 20 3000 0 1 {name=l162 sig_type=std_logic lab=VSS}
-T {MKT  0.5/10: gate at AGND keeps the rail span off MKD and MKB} 120 2985 0 0 0.25 0.25 {}
+T {MKT  1/1: gate at AGND keeps the rail span off MKD and MKB; short, so MKB lowers PG at once} 120 2985 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3000 0 0 {name=MKD l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 2970 0 1 {name=l163 sig_type=std_logic lab=PK1}
 C {devices/lab_pin.sym} 1080 3000 0 0 {name=l164 sig_type=std_logic lab=GDH}
@@ -320,3 +320,23 @@ C {sg13g2_pr/cap_cpara.sym} 1280 3140 0 0 {name=Cw19 model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 1280 3110 0 0 {name=l177 sig_type=std_logic lab=PU2}
 C {devices/lab_pin.sym} 1280 3170 0 0 {name=l178 sig_type=std_logic lab=VSS}
 T {Cw19  5f: stack node} 1460 3125 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3280 0 0 {name=MPKC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3250 0 1 {name=l200 sig_type=std_logic lab=PKC}
+C {devices/lab_pin.sym} -20 3280 0 0 {name=l201 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 3310 0 1 {name=l202 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 20 3280 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {MPKC  4/1: gate at AGND keeps the rail span off MPK while the bias is off} 120 3265 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3280 0 0 {name=MKP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3250 0 1 {name=l204 sig_type=std_logic lab=PU0}
+C {devices/lab_pin.sym} 1080 3280 0 0 {name=l205 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1120 3310 0 1 {name=l206 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1120 3280 0 1 {name=l207 sig_type=std_logic lab=VDD}
+T {MKP  1/1: diode, PG one drop below VDD, so MKS stays under 3 V as OUT1 falls} 1220 3265 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 3140 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 3110 0 0 {name=l208 sig_type=std_logic lab=PKC}
+C {devices/lab_pin.sym} 1700 3170 0 0 {name=l209 sig_type=std_logic lab=VSS}
+T {Cw20  5f: stack node} 1880 3125 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 20 3420 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 20 3390 0 0 {name=l210 sig_type=std_logic lab=PU0}
+C {devices/lab_pin.sym} 20 3450 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {Cw21  5f: stack node} 200 3405 0 0 0.25 0.25 {}
