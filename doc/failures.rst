@@ -1034,22 +1034,36 @@ over some us, and OUT1 leaves the park as the loop takes it. The replica's bias 
 rises, and OUT1 sits at the park 20 us after it at slow, well within the
 64 cycles of SETTLE, so the sequencer's waits stay as they are.
 
-The table below gives the kept cell's clicks from `signoff sim
-signoff/jabot.toml hold` on commit 004d4b5 (schematic with the extracted
-second stage and sensor), one GAIN level a corner; the fast corner at GAIN
-0 V comes from the raw run above.
+With PG at VDD, MKS read 3.33 V from gate to source at fast as the bias
+went off (606 us): MHI pulls OUT1 to VSS within ns while the starved MKT
+lowered PG over some us (raw run at fast). The kept cell lowers PG through
+a short MKT (1/1) once BNL rises, and a diode MKP keeps PG one threshold
+below VDD; MKS then reads 2.84 V at fast and 2.00 V at slow, MKT 3.00 V
+from drain to source at fast, and the clicks move by 0.001 mV or less
+(raw runs at fast and slow). A cascode MPKC (4/1, gate at AGND) keeps
+the rail span off the replica's bias unit MPK while the bias is off, when
+VBP sits at VDD and PK at VSS.
 
-========  ========  =====  ===========  =============  ============  ==================
-Corner    GAIN pin  Load   click_up_mv  click_down_mv  Release step  Power-down current
-========  ========  =====  ===========  =============  ============  ==================
-tt        0 V       1 nF   0.097        0.148          0.008 mV      0.004 uA
-tt        0 V       20 nF  0.268        0.170          0.008 mV      0.004 uA
-slow      0 V       1 nF   0.106        0.180          0.005 mV      0.003 uA
-fast      1.2 V     1 nF   0.139        0.127          0.038 mV      0.021 uA
-fast      0 V       1 nF   0.093        0.100          0.025 mV      0.021 uA
-fast      0 V       20 nF  0.116        0.114          0.025 mV      0.021 uA
-fast_low  0 V       1 nF   0.081        0.137          0.023 mV      0.020 uA
-========  ========  =====  ===========  =============  ============  ==================
+The table below gives the kept cell's clicks from `signoff sim
+signoff/jabot.toml hold` (schematic with the extracted second stage and
+sensor), one GAIN level and load a run, on commit 56c1350 and on commit
+004d4b5, before the stress changes of the paragraph above, which moved the
+clicks by 0.001 mV or less in raw runs at fast and slow.
+
+========  ========  =====  =======  ===========  =============  ============  ==================
+Corner    GAIN pin  Load   Commit   click_up_mv  click_down_mv  Release step  Power-down current
+========  ========  =====  =======  ===========  =============  ============  ==================
+tt        0 V       1 nF   004d4b5  0.097        0.148          0.008 mV      0.004 uA
+tt        1.2 V     1 nF   56c1350  0.138        0.191          0.012 mV      0.004 uA
+tt        0 V       20 nF  56c1350  0.271        0.170          0.008 mV      0.004 uA
+slow      0 V       1 nF   004d4b5  0.106        0.180          0.005 mV      0.003 uA
+slow      1.2 V     1 nF   56c1350  0.153        0.237          0.008 mV      0.003 uA
+fast      0 V       1 nF   56c1350  0.090        0.099          0.025 mV      0.021 uA
+fast      1.2 V     1 nF   004d4b5  0.139        0.127          0.038 mV      0.021 uA
+fast      0 V       20 nF  004d4b5  0.116        0.114          0.025 mV      0.021 uA
+fast_low  0 V       1 nF   004d4b5  0.081        0.137          0.023 mV      0.020 uA
+fast_low  1.2 V     1 nF   56c1350  0.114        0.187          0.034 mV      0.020 uA
+========  ========  =====  =======  ===========  =============  ============  ==================
 
 The gate release is the larger power-up click at every corner, and the
 engaging gate hold the larger power-down click. What remains of the
@@ -1061,4 +1075,7 @@ over several us would cut it further. The release step, OUT's settled
 offset once released, differs from the held OUT (the loop's own offset,
 which it holds through the OUT hold) by 0.006 uV at typical and at fast.
 The replica's bias unit raises the quiescent current to 320.3 uA at
-typical (idle bench on commit 004d4b5).
+typical (idle bench on commit 004d4b5 and on commit 56c1350). At typical
+the thd bench reads -84.5 dB and -87.0 dB and the tran bench 10.37 mW in
+both ranges (commit 004d4b5), and the idle 20 nF loop 57.66 deg and 57.78
+deg, as in note 43 (commit 56c1350).
