@@ -1036,3 +1036,104 @@ sensor. 3.49 V from gate to source on M21 at the end of the rail ramp
 sensor's diodes MD1 and MD2 from VDD, about 1.8 V across two 1/1 devices,
 against the power-down limit, and a hold to VDDD would draw the same when
 VDDD is at 0 V; Y is inside the drawn second stage.
+
+54 The gate release started from a wound-up input stage
+=======================================================
+
+While RELG is low and the bias is on, the output devices are held off and
+the main loop is open. The hold cell held OUT1 at VSS while the bias was
+off, and from there the input stage, with its small open-loop current,
+drifted up by some 3 mV/us: at typical OUT1 stood at -1.26 V when RELG
+rose, 0.27 V below its working point of -0.98 V, where M2 draws almost
+nothing. MPM then fed no current into GP while MSK drew 35 uA from GN, so
+when the class-AB pair's holds let go both gates fell and MOP took 6.3 mA
+into the OUT hold. The A-weighted click of the gate release read 2.42 mV
+(137 mV raw) at typical (hold bench with its post script, raw ngspice run
+on the tree of commit 772a4d4, schematic with the extracted second stage
+and sensor).
+
+The attempts below were raw ngspice runs of the hold bench's deck at
+typical, GAIN at 0 V, 32 ohm || 1 nF, with only the hold cell changed; each
+click is the peak of the A-weighted OUT from the step's control edge to the
+next, with the filter at rest at the edge.
+
+==========================================  =========  =========  =========  ==========
+Hold cell                                   bias on    gates      gates      power-down
+                                                       released   held       current
+==========================================  =========  =========  =========  ==========
+as on commit 772a4d4                        0.016 mV   2.42 mV    0.145 mV   0.004 uA
+OUT1 parked at a copy of M2 (a)             0.014 mV   0.78 mV    0.145 mV   0.004 uA
+(a) with GP and GN held weakly (b)          0.123 mV   0.154 mV   0.035 mV   0.004 uA
+(a) with GP held weakly                     0.014 mV   0.176 mV   0.148 mV   0.004 uA
+as above, park gate pulled low, bias off    0.014 mV   0.097 mV   0.148 mV   0.38 uA
+as above, park pull-up cut, bias off        0.014 mV   0.097 mV   0.148 mV   0.004 uA
+==========================================  =========  =========  =========  ==========
+
+(a) A PMOS bias unit (MPK, 10/4 on VBP) feeds a diode copy of M2 (MKR,
+16/2), and the switch MKS joins OUT1 to it while the gates are held, so M2
+draws the current that makes MPM's 35 uA meet MSK's; OUT1 parks at -0.974
+V against a working point of -0.983 V. The park alone left 0.78 mV: the
+PMOS hold MHGP (4/0.5) still held GP when ABP's hold let MFP conduct, so
+MFP pulled GN up and MON took 4.3 mA. (b) With both gate holds weak
+(0.5/4) the release read 0.154 mV, but GN was no longer held when the bias
+started: as VCN rose, MNC joined GN to CASN, which floats near AGND through
+the 20 pF Miller capacitor, and MON pulled OUT to -38.9 mV. With MHGN kept
+at 2/0.5 and only MHGP weak the bias start is as before; the gate stays
+held by MPM once OUT1 is parked. Driving the park's gate PG to VDD while
+the bias was off put the rail span across MKS (PG at VDD, OUT1 at VSS);
+pulling PG low then (MKB, gated by BNL) against the pull-up drew 0.38 uA at
+typical and 0.51 uA at fast. The kept cell cuts the pull-up with MKE
+(gated by the bias shifter's BEL), so the hold cell now takes VBP and BEL.
+
+The park fades after the GP hold: MKU, on RP, holds PG up until RP nears
+VDD less the PMOS threshold, then the starved MKT and MKD lower PG on 1 pF
+over some us, and OUT1 leaves the park as the loop takes it. The replica's bias unit draws
+4.4 uA whenever the bias is on. PG reaches VDD some 10 us after BIASEN
+rises, and OUT1 sits at the park 20 us after it at slow, well within the
+64 cycles of SETTLE, so the sequencer's waits stay as they are.
+
+With PG at VDD, MKS read 3.33 V from gate to source at fast as the bias
+went off (606 us): MHI pulls OUT1 to VSS within ns while the starved MKT
+lowered PG over some us (raw run at fast). The kept cell lowers PG through
+a short MKT (1/1) once BNL rises, and a diode MKP keeps PG one threshold
+below VDD; MKS then reads 2.84 V at fast and 2.00 V at slow, MKT 3.00 V
+from drain to source at fast, and the clicks move by 0.001 mV or less
+(raw runs at fast and slow). A cascode MPKC (4/1, gate at AGND) keeps
+the rail span off the replica's bias unit MPK while the bias is off, when
+VBP sits at VDD and PK at VSS.
+
+The table below gives the kept cell's clicks from `signoff sim
+signoff/jabot.toml hold` (schematic with the extracted second stage and
+sensor), one GAIN level and load a run, on commit 56c1350 and on commit
+004d4b5, before the stress changes of the paragraph above, which moved the
+clicks by 0.001 mV or less in raw runs at fast and slow.
+
+========  ========  =====  =======  ===========  =============  ============  ==================
+Corner    GAIN pin  Load   Commit   click_up_mv  click_down_mv  Release step  Power-down current
+========  ========  =====  =======  ===========  =============  ============  ==================
+tt        0 V       1 nF   004d4b5  0.097        0.148          0.008 mV      0.004 uA
+tt        1.2 V     1 nF   56c1350  0.138        0.191          0.012 mV      0.004 uA
+tt        0 V       20 nF  56c1350  0.271        0.170          0.008 mV      0.004 uA
+slow      0 V       1 nF   004d4b5  0.106        0.180          0.005 mV      0.003 uA
+slow      1.2 V     1 nF   56c1350  0.153        0.237          0.008 mV      0.003 uA
+fast      0 V       1 nF   56c1350  0.090        0.099          0.025 mV      0.021 uA
+fast      1.2 V     1 nF   004d4b5  0.139        0.127          0.038 mV      0.021 uA
+fast      0 V       20 nF  004d4b5  0.116        0.114          0.025 mV      0.021 uA
+fast_low  0 V       1 nF   004d4b5  0.081        0.137          0.023 mV      0.020 uA
+fast_low  1.2 V     1 nF   56c1350  0.114        0.187          0.034 mV      0.020 uA
+========  ========  =====  =======  ===========  =============  ============  ==================
+
+The gate release is the larger power-up click at every corner, and the
+engaging gate hold the larger power-down click. What remains of the
+release comes from the floating pair: ABN's hold and then ABP's let go
+within about 1 us each, some 2.5 us apart at typical, and as ABP falls
+MFP moves GP's charge onto GN's smaller capacitance, so MON briefly takes
+1.7 mA (OUT at -19 mV raw at typical with 1 nF). A pair hold that lets go
+over several us would cut it further. The release step, OUT's settled
+offset once released, differs from the held OUT (the loop's own offset,
+which it holds through the OUT hold) by 0.006 uV at typical and at fast.
+The replica's bias unit raises the quiescent current to 320.3 uA at
+typical (idle bench on commit 004d4b5 and on commit 56c1350). At typical
+the thd bench reads -84.5 dB and -87.0 dB and the tran bench 10.37 mW in
+both ranges (commit 004d4b5), and the idle 20 nF loop 57.66 deg and 57.78
+deg, as in note 43 (commit 56c1350).
