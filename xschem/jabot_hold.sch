@@ -154,12 +154,12 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l80 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l81 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l82 sig_type=std_logic lab=VDD}
 T {MHGP  0.5/4: weak; holds GP at VDD with the bias off, MPM does once it is on} 120 1545 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1560 0 0 {name=MHAP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1560 0 0 {name=MHAP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1530 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 1560 0 0 {name=l84 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 1120 1590 0 1 {name=l85 sig_type=std_logic lab=ABP}
 C {devices/lab_pin.sym} 1120 1560 0 1 {name=l86 sig_type=std_logic lab=VDD}
-T {MHAP  2/0.5: outdrives MRPS, ABP at VDD, MFP off} 1220 1545 0 0 0.25 0.25 {}
+T {MHAP  1/0.5: outdrives MRPS, ABP at VDD, MFP off; no wider, so ABP lets go near ABN} 1220 1545 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1560 0 0 {name=MHGN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1530 0 1 {name=l87 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2180 1560 0 0 {name=l88 sig_type=std_logic lab=RN}
