@@ -1058,6 +1058,7 @@ tt        1.2 V     1 nF   56c1350  0.138        0.191          0.012 mV      0.
 tt        0 V       20 nF  56c1350  0.271        0.170          0.008 mV      0.004 uA
 slow      0 V       1 nF   004d4b5  0.106        0.180          0.005 mV      0.003 uA
 slow      1.2 V     1 nF   56c1350  0.153        0.237          0.008 mV      0.003 uA
+slow      1.2 V     20 nF  56c1350  0.361        0.268          0.008 mV      0.003 uA
 fast      0 V       1 nF   56c1350  0.090        0.099          0.025 mV      0.021 uA
 fast      1.2 V     1 nF   004d4b5  0.139        0.127          0.038 mV      0.021 uA
 fast      0 V       20 nF  004d4b5  0.116        0.114          0.025 mV      0.021 uA
@@ -1071,7 +1072,31 @@ release comes from the floating pair: ABN's hold and then ABP's let go
 within about 1 us each, some 2.5 us apart at typical, and as ABP falls
 MFP moves GP's charge onto GN's smaller capacitance, so MON briefly takes
 1.7 mA (OUT at -19 mV raw at typical with 1 nF). A pair hold that lets go
-over several us would cut it further. The release step, OUT's settled
+over several us would cut it further. On commit 56c1350 the worst release
+is 0.361 mV at slow with 20 nF and GAIN at 1.2 V, over the aim of 0.3 mV and under the
+1 mV limit. A weaker ABP hold lets ABP go earlier in the RP ramp, nearer
+ABN's release. With MHAP at 0.5/0.5 the release read 0.146 mV there, but
+MHAP then held ABP only at 1.24 V against MRPS at slow, ABP fell to 0.21 V
+as the bias started, and the bias start read 0.110 mV (6.9 mV raw). With
+MHAP at 1/0.5 it read 0.147 mV with the bias start at 0.013 mV at slow,
+and 0.107 mV (from 0.271 mV) at typical with 20 nF and GAIN at 0 V, the
+gate hold's engaging click 0.174 mV, and at fast with 1 nF and GAIN at
+1.2 V 0.129 mV up and 0.136 mV down (raw ngspice runs of the hold deck
+with the cell of commit 56c1350 changed). MHAP at 1/0.5 is kept (commit
+ffa6696); on that commit `signoff sim` reads 0.108 mV up and 0.199 mV
+down at fast_low with GAIN at 1.2 V, and 0.147 mV up and 0.268 mV down at
+slow with 20 nF and GAIN at 1.2 V, the largest click of all the runs above
+being the engaging gate hold there.
+
+The device-voltage bench at fast on commit d85f7b2 (before MHAP's change,
+which does not bear on it) reads the park's devices above the 3.3 V rating
+at power-up: MKU 4.48 V from drain to source at 3.008 us, as BIASEN turns
+MKE on and the 5 fF nodes PU1 and PU2 leave the rails, MKE 3.16 V from
+gate to drain at 1.03 us, the end of the rail ramp, and MKB 3.11 V from
+gate to source at 3.011 us (under the rating). The bench's worst devices
+are still those of notes 46 to 50. Open: larger stack nodes or a pull-up
+whose enable edge is slowed.
+ The release step, OUT's settled
 offset once released, differs from the held OUT (the loop's own offset,
 which it holds through the OUT hold) by 0.006 uV at typical and at fast.
 The replica's bias unit raises the quiescent current to 320.3 uA at
