@@ -1072,9 +1072,9 @@ release comes from the floating pair: ABN's hold and then ABP's let go
 within about 1 us each, some 2.5 us apart at typical, and as ABP falls
 MFP moves GP's charge onto GN's smaller capacitance, so MON briefly takes
 1.7 mA (OUT at -19 mV raw at typical with 1 nF). A pair hold that lets go
-over several us would cut it further. On commit 56c1350 the worst release
-is 0.361 mV at slow with 20 nF and GAIN at 1.2 V, over the aim of 0.3 mV and under the
-1 mV limit. A weaker ABP hold lets ABP go earlier in the RP ramp, nearer
+over several us would cut it further. On commit 56c1350 the worst
+release is 0.361 mV at slow with 20 nF and GAIN at 1.2 V, over the aim of
+0.3 mV and under the 1 mV limit. A weaker ABP hold lets ABP go earlier in the RP ramp, nearer
 ABN's release. With MHAP at 0.5/0.5 the release read 0.146 mV there, but
 MHAP then held ABP only at 1.24 V against MRPS at slow, ABP fell to 0.21 V
 as the bias started, and the bias start read 0.110 mV (6.9 mV raw). With
@@ -1096,8 +1096,8 @@ gate to drain at 1.03 us, the end of the rail ramp, and MKB 3.11 V from
 gate to source at 3.011 us (under the rating). The bench's worst devices
 are still those of notes 46 to 50. Open: larger stack nodes or a pull-up
 whose enable edge is slowed.
- The release step, OUT's settled
-offset once released, differs from the held OUT (the loop's own offset,
+
+The release step, OUT's settled offset once released, differs from the held OUT (the loop's own offset,
 which it holds through the OUT hold) by 0.006 uV at typical and at fast.
 The replica's bias unit raises the quiescent current to 320.3 uA at
 typical (idle bench on commit 004d4b5 and on commit 56c1350). At typical
