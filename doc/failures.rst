@@ -939,7 +939,8 @@ pulls GP down through the weakening hold; 23 mV (GAIN at 0 V) and 31 mV
 stage and sensor). OUT's release step itself is small: 0.008 mV at
 typical and 0.025 mV at fast. Open: the order in which the four gate holds
 let go, a slower pass through their thresholds, or a hold that keeps OUT1
-near its working point; the click budget of 1 mV is not met.
+near its working point; the click budget of 1 mV is not met. Mended by the
+park of OUT1 in note 54.
 
 48 The held gates put the whole rail span across the floating pair
 ==================================================================
