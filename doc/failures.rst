@@ -1038,6 +1038,19 @@ sensor's diodes MD1 and MD2 from VDD, about 1.8 V across two 1/1 devices,
 against the power-down limit, and a hold to VDDD would draw the same when
 VDDD is at 0 V; Y is inside the drawn second stage.
 
+The hold cell's MRPU, and the park's MKU and MKE of note 54 (4.48 V and
+3.16 V at fast), fell to the same cause: an inner node of a PMOS stack from
+VDD rests where its wire load to VSS leaves it after the rail ramp, and a
+control edge then kicks it further. A diode-connected 0.5/1 NMOS from AGND
+now keeps each such node (RP1, RO1, PU1, PU2, PKC) from falling more than a
+threshold below AGND; in normal operation those nodes sit above AGND, so the
+keepers never conduct. On the devvolt bench at fast (schematic with the
+extracted second stage and sensor, working tree after commit dc90c4f) the
+hold cell's largest figure falls below 3.3 V, the largest device voltages
+are M21's 3.49 V at the end of the rail ramp and MP2's 3.48 V from drain to
+source while the gates are held, and the hold bench's clicks and
+power-down current stand as before (0.135 mV up, 0.114 mV down, 0.020 uA).
+
 54 The gate release started from a wound-up input stage
 =======================================================
 

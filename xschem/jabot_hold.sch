@@ -340,3 +340,34 @@ C {sg13g2_pr/cap_cpara.sym} 20 3420 0 0 {name=Cw21 model=cparasitic C=5f spicepr
 C {devices/lab_pin.sym} 20 3390 0 0 {name=l210 sig_type=std_logic lab=PU0}
 C {devices/lab_pin.sym} 20 3450 0 0 {name=l211 sig_type=std_logic lab=VSS}
 T {Cw21  5f: stack node} 200 3405 0 0 0.25 0.25 {}
+T {Keepers of the PMOS stacks' inner nodes} -60 3520 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=MKRP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3610 0 1 {name=l900 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} -20 3640 0 0 {name=l901 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 3670 0 1 {name=l902 sig_type=std_logic lab=RP1}
+C {devices/lab_pin.sym} 20 3640 0 1 {name=l903 sig_type=std_logic lab=VSS}
+T {MKRP1  0.5/1: diode from AGND, keeps RP1 from following VSS while its stack is off} 120 3625 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3640 0 0 {name=MKRO1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3610 0 1 {name=l904 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1080 3640 0 0 {name=l905 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 3670 0 1 {name=l906 sig_type=std_logic lab=RO1}
+C {devices/lab_pin.sym} 1120 3640 0 1 {name=l907 sig_type=std_logic lab=VSS}
+T {MKRO1  0.5/1: diode from AGND, keeps RO1 from following VSS while its stack is off} 1220 3625 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 3640 0 0 {name=MKPU2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 3610 0 1 {name=l908 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2180 3640 0 0 {name=l909 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 2220 3670 0 1 {name=l910 sig_type=std_logic lab=PU2}
+C {devices/lab_pin.sym} 2220 3640 0 1 {name=l911 sig_type=std_logic lab=VSS}
+T {MKPU2  0.5/1: diode from AGND, keeps PU2 from following VSS while its stack is off} 2320 3625 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3780 0 0 {name=MKPU1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3750 0 1 {name=l912 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} -20 3780 0 0 {name=l913 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 3810 0 1 {name=l914 sig_type=std_logic lab=PU1}
+C {devices/lab_pin.sym} 20 3780 0 1 {name=l915 sig_type=std_logic lab=VSS}
+T {MKPU1  0.5/1: diode from AGND, keeps PU1 from following VSS while its stack is off} 120 3765 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3780 0 0 {name=MKPKC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3750 0 1 {name=l916 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1080 3780 0 0 {name=l917 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 3810 0 1 {name=l918 sig_type=std_logic lab=PKC}
+C {devices/lab_pin.sym} 1120 3780 0 1 {name=l919 sig_type=std_logic lab=VSS}
+T {MKPKC  0.5/1: diode from AGND, keeps PKC from following VSS while its stack is off} 1220 3765 0 0 0.25 0.25 {}
