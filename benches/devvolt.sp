@@ -85,6 +85,9 @@ cload out 0 1n
 .save v(xdut.xamp.xhold.rn3) v(xdut.xamp.xhold.rn4)
 .save v(xdut.xamp.xhold.ro) v(xdut.xamp.xhold.ro1) v(xdut.xamp.xhold.ro2)
 .save v(xdut.xamp.xhold.ro3) v(xdut.xamp.xhold.ro4)
+.save v(xdut.xamp.xhold.pg) v(xdut.xamp.xhold.pk) v(xdut.xamp.xhold.pk1)
+.save v(xdut.xamp.xhold.pkc) v(xdut.xamp.xhold.pu0) v(xdut.xamp.xhold.pu1)
+.save v(xdut.xamp.xhold.pu2)
 
 .control
 set wr_singlescale
