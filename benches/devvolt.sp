@@ -60,7 +60,7 @@ cload out 0 1n
 .save v(xdut.xamp.xoutput.a1) v(xdut.xamp.xoutput.b1)
 .save v(xdut.xamp.xsense.sp) v(xdut.xamp.xsense.sn) v(xdut.xamp.xsense.p1)
 .save v(xdut.xamp.xsense.s2) v(xdut.xamp.xsense.th) v(xdut.xamp.xsense.rn)
-.save v(xdut.xamp.xsense.qn)
+.save v(xdut.xamp.xsense.qn) v(xdut.xamp.xsense.stack)
 .save v(xdut.xfeedback.rind) v(xdut.xfeedback.rf0) v(xdut.xfeedback.rf6) v(xdut.xfeedback.rcs)
 .save v(xdut.xfeedback.sel6) v(xdut.xfeedback.sel6b) v(xdut.xfeedback.gbu) v(xdut.xfeedback.gu)
 .save v(xdut.xfeedback.gv) v(xdut.xfeedback.gl) v(xdut.xfeedback.gbl) v(xdut.xfeedback.u1)

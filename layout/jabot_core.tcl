@@ -425,7 +425,7 @@ proc end_cell {name} {
 # ============================================================================
 
 begin_cell jabot_sense
-set spines      {VSS SN P1 RN QN GN AGND SUB S2 SP GP VBP TH VRES1 VDD}
+set spines      {VSS SN P1 RN QN GN AGND SUB S2 SP STACK GP VBP TH VRES1 VDD}
 
 # NMOS: the replica mirror common-centroid, MM2's two units in the middle of
 # MM1's eight and each half drawn the other way round; then the NMOS replica
@@ -471,13 +471,20 @@ set y [draw_row 0 $y {
     {MPD5  pmos 4   1   2  VDD VDD VDD}
     {MP1A  pmos 4   1   2  QN  VDD QN}
     {MP1B  pmos 4   1   2  QN  VDD QN}
-    {MP2A  pmos 4   1   2  QN  VDD P1}
+    {MP2A  pmos 4   1   2  QN  VDD STACK}
     {MP1C  pmos 4   1   2  QN  VDD QN}
-    {MP2B  pmos 4   1   2  QN  VDD P1}
+    {MP2B  pmos 4   1   2  QN  VDD STACK}
     {MP1D  pmos 4   1   2  QN  VDD QN}
     {MP1E  pmos 4   1   2  QN  VDD QN}
     {MPD6  pmos 4   1   2  VDD VDD VDD}
-} {VDD QN P1} {QN VDD}]
+} {VDD QN STACK} {QN VDD}]
+
+# the mirror output's cascode, drawn as MCP
+set y [draw_row 0 $y {
+    {MPD7  pmos 10  0.5 1  VDD VDD VDD}
+    {MP2C  pmos 10  0.5 12 AGND STACK P1}
+    {MPD8  pmos 10  0.5 1  VDD VDD VDD}
+} {VDD STACK P1} {AGND VDD}]
 
 # the two diodes
 set y [draw_row 0 $y {

@@ -63,7 +63,7 @@ T {MP1  40/1 in five 8/1 units: diode for the NMOS replica} 1400 45 0 0 0.25 0.2
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 60 0 0 {name=MP2 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 30 1 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1900 60 0 0 {name=l30 sig_type=std_logic lab=QN}
-C {devices/lab_pin.sym} 1940 90 3 0 {name=l31 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1940 90 3 0 {name=l31 sig_type=std_logic lab=STACK}
 C {devices/lab_pin.sym} 1940 60 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {MP2  16/1 in two units: MSN's current at MSP's scale into MM1} 2040 45 0 0 0.25 0.25 {}
 T {Threshold and diodes} -60 180 0 0 0.40 0.40 {}
@@ -102,3 +102,9 @@ C {devices/lab_pin.sym} 620 540 0 0 {name=l52 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 660 570 3 0 {name=l53 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 660 540 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {MCN  2/0.5: cascode at AGND, keeps 3.6 V off MM2 at the fast corner} 760 525 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 540 0 0 {name=MP2C l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 510 1 0 {name=l55 sig_type=std_logic lab=STACK}
+C {devices/lab_pin.sym} 1260 540 0 0 {name=l56 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1300 570 3 0 {name=l57 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1300 540 0 1 {name=l58 sig_type=std_logic lab=VDD}
+T {MP2C  120/0.5: cascode at AGND, as MCP; keeps MP2 off the rail span while QN floats to VDD and P1 to VSS} 1400 525 0 0 0.25 0.25 {}
