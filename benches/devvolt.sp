@@ -56,7 +56,7 @@ cload out 0 1n
 .save v(xdut.xamp.xbias.sk9)
 .save v(xdut.xamp.xinput.tail) v(xdut.xamp.xinput.casd) v(xdut.xamp.xinput.d1)
 .save v(xdut.xamp.xinput.n1) v(xdut.xamp.xinput.n2)
-.save v(xdut.xamp.xstage2.d) v(xdut.xamp.xstage2.y) v(xdut.xamp.xstage2.clamp)
+.save v(xdut.xamp.xstage2.d) v(xdut.xamp.xstage2.y)
 .save v(xdut.xamp.xoutput.a1) v(xdut.xamp.xoutput.b1)
 .save v(xdut.xamp.xsense.sp) v(xdut.xamp.xsense.sn) v(xdut.xamp.xsense.p1)
 .save v(xdut.xamp.xsense.s2) v(xdut.xamp.xsense.th) v(xdut.xamp.xsense.rn)

@@ -505,7 +505,7 @@ end_cell jabot_sense
 # ============================================================================
 
 begin_cell jabot_stage2
-set spines      {CASN VSS OUT1 SUB VCN VBN GN Y CLAMP D VDD GP VRES1}
+set spines      {CASN VSS OUT1 SUB VCN VBN GN Y D VDD GP VRES1}
 
 # NMOS: the cascoded sink, then the transconductor and the cascode
 set y [draw_row 0 0 {
@@ -540,13 +540,12 @@ set y [draw_row 0 [expr {$boundary + 1.5}] {
     {MBL   pmos 0.3 40  1  VSS Y   D}
 } {VDD D Y} {VRES1 VSS VDD}]
 
-# ramp clamp: two diodes in series from D to Y
+# ramp clamp: a diode from D to Y
 set y [draw_row 0 $y {
     {MCLD1 pmos 2   1   1  VDD VDD VDD}
-    {MCLAMP1 pmos 2 1   2  CLAMP D  CLAMP}
-    {MCLAMP2 pmos 2 1   2  Y   CLAMP Y}
+    {MCLAMP pmos 2  1   2  Y   D   Y}
     {MCLD2 pmos 2   1   1  VDD VDD VDD}
-} {VDD D CLAMP Y} {CLAMP Y VDD}]
+} {VDD D Y} {Y VDD}]
 
 # mirror 1:8 common-centroid from one 2/1 finger, the diode in the middle;
 # every unit has its drain between two sources, so it conducts both ways

@@ -71,15 +71,9 @@ C {devices/lab_pin.sym} 660 570 3 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 540 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {MSK  160/2: eight bias units, 35 uA sink} 760 525 0 0 0.25 0.25 {}
 T {Ramp clamp} 1220 420 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 540 0 0 {name=MCLAMP1 l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 540 0 0 {name=MCLAMP l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 510 1 0 {name=l41 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 1260 540 0 0 {name=l42 sig_type=std_logic lab=CLAMP}
-C {devices/lab_pin.sym} 1300 570 3 0 {name=l43 sig_type=std_logic lab=CLAMP}
+C {devices/lab_pin.sym} 1260 540 0 0 {name=l42 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1300 570 3 0 {name=l43 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1300 540 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {MCLAMP1  4/1 in two 2/1 fingers: diode; with MCLAMP2, holds Y within two thresholds of D while MCAP drags Y down in the rail ramp} 1400 525 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 540 0 0 {name=MCLAMP2 l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1940 510 1 0 {name=l45 sig_type=std_logic lab=CLAMP}
-C {devices/lab_pin.sym} 1900 540 0 0 {name=l46 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1940 570 3 0 {name=l47 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1940 540 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {MCLAMP2  4/1: matches MCLAMP1; off in normal use, where Y rests at D's DC level} 2040 525 0 0 0.25 0.25 {}
+T {MCLAMP  4/1 in two 2/1 fingers: diode, holds Y within 1.2 V of D while MCAP drags Y down in the rail ramp; off in use, where Y rests at D's DC level (one diode: two in series with their body at VDD let 2.5 V through)} 1400 525 0 0 0.25 0.25 {}
