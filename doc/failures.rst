@@ -1137,3 +1137,29 @@ typical (idle bench on commit 004d4b5 and on commit 56c1350). At typical
 the thd bench reads -84.5 dB and -87.0 dB and the tran bench 10.37 mW in
 both ranges (commit 004d4b5), and the idle 20 nF loop 57.66 deg and 57.78
 deg, as in note 43 (commit 56c1350).
+
+55 MP2 and M21 out of the rail span in the power sequence
+=========================================================
+
+Notes 50 and 53 are mended inside the drawn cells. The sensor's MP2 now
+drives P1 through MP2C (120/0.5, gate at AGND, drawn as MCP), so with the
+gates held and no replica conducting its drain STACK rests about 0.5 V
+above AGND: MP2 reads 1.33 V from drain to source and 1.29 V from gate to
+drain, MP2C 2.21 V from drain to source. In the second stage a PMOS diode
+MCLAMP (4/1) from D to Y lets Y lag D by 1.52 V at most at the end of the
+rail ramp, and M21 reads 2.52 V from gate to source against 3.49 V. A
+first cut had two such diodes in series: their body sits at VDD in the
+shared n-well, so the lower one's threshold rose and D less Y reached
+2.52 V, leaving M21 at 3.21 V. In the overload run D and Y stay within
+2 mV of each other, so the diode does not conduct there (devvolt bench at
+fast and slow on commit c39e1df; both cells extracted). The bench now also
+saves the hold cell's park nets, whose absence stopped its post script.
+
+The largest figures at fast are now 3.12 V from gate to source on the
+output shifter's MND2 as the output hold lets go, met, 3.297 V from gate
+to drain on the hold cell's MRPU at the end of the ramp, met, and 4.52 V
+from drain to source on MRPU as RELG rises (note 53), open. The sensor's cell rows read 4.61 % (sums_both_devices,
+fast), 10.58 % worst of 60 mismatch runs, threshold ratio 3.24 and idle
+level 50.2 mV; the second stage's diversion_1meg 5.13 dB to 6.22 dB and
+mirror_ratio 7.94 to 7.97 (sign-off runs of the sensor on commit 510a1da
+and of the second stage on commit c39e1df, both PASS).

@@ -76,4 +76,4 @@ C {devices/lab_pin.sym} 1300 510 1 0 {name=l41 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1260 540 0 0 {name=l42 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1300 570 3 0 {name=l43 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1300 540 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {MCLAMP  4/1 in two 2/1 fingers: diode, holds Y within 1.2 V of D while MCAP drags Y down in the rail ramp; off in use, where Y rests at D's DC level (one diode: two in series with their body at VDD let 2.5 V through)} 1400 525 0 0 0.25 0.25 {}
+T {MCLAMP  4/1 in two 2/1 fingers: diode, holds Y within 1.5 V of D while MCAP drags Y down in the rail ramp; off in use, where Y rests at D's DC level (one diode, as two in series with their body at VDD let 2.5 V through)} 1400 525 0 0 0.25 0.25 {}

@@ -104,7 +104,7 @@ The table below gives every row of the specification and the project's own rows.
 | dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | missed, listed in signoff/pending |
 | psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | missed, listed in signoff/pending |
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (4.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Four rows are open. device_vgs, device_vds and device_vgd miss at power-up only: the devvolt bench now plays the power sequence from rails at 0 V in 2 ns steps. The held states no longer put the rail span across single devices (series devices and cascodes with gates at AGND) and the start-up chain is cut at its foot, but at the fast corner the hold cell's MRPU reads 4.52 V as RELG rises, the sensor's MP2 3.48 V with the gates held, and M21 3.49 V at the end of the ramp (doc/failures.rst, notes 46 to 53); in overload the clipping clamp holds the output pair to 3.09 V. mismatch_loop has no value in 3 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (notes 36 and 39); the 37 others read 49.1 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (4.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Three rows are open. device_vds misses at power-up only: the devvolt bench now plays the power sequence from rails at 0 V in 2 ns steps. The held states no longer put the rail span across single devices (series devices and cascodes with gates at AGND), the start-up chain is cut at its foot, the sensor's MP2 has a cascode at AGND and a diode holds M21's source Y near D in the rail ramp, but at the fast corner the hold cell's MRPU reads 4.52 V from drain to source as RELG rises (doc/failures.rst, notes 46 to 55); device_vgs and device_vgd now read 3.12 V and 3.30 V at fast, met (devvolt bench on commit c39e1df); in overload the clipping clamp holds the output pair to 3.09 V. adjustment_full has no value at tt: the afactor bench's operating point with 25 mA held fails and its transient fallback leaves OUT 728 mV off target, on commit d2f2fde as on c39e1df. mismatch_loop has no value in 3 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (notes 36 and 39); the 37 others read 49.1 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the four corners and in both ranges, 544 cases with the extracted core, on commit 198bd8b (doc/stability.rst). 540 cases settle with at most 0.0015 mV peak to peak before and after the step. At slow in the +6 dB range with 0.5 mA sourced, every load needed ngspice's transient fallback for its operating point: three of these runs start from an unsettled state (up to 40.6 mV before the step, 0.0014 mV after it), and the one with 1 nF gave no figures. This is the operating-point fault of doc/failures.rst note 36, listed with mismatch_loop in signoff/pending. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
@@ -124,7 +124,7 @@ The held-current step with 1 nF and 8 mA sunk at typical is shown below before t
 
 ## 3 Layout
 
-The second stage and the current sensor are drawn by `layout/jabot_core.tcl` from the kit's Magic device generators (`make layout`). Each cell is a stack of device rows: NMOS rows at the bottom in a p-well isolated by the buried n-layer and an n-well ring at VDD, and PMOS rows above in that n-well. The p-well has a VSS tie ring, every row has a tie strip under it, and a SUB tie ring surrounds the cell. Source and drain contacts run down on Metal2 to Metal3 tracks below their row, gates run up to tracks above it, and each net's tracks meet on its own vertical Metal4 spine at the right, where the ports are labelled. The second stage's 1:8 mirror is built from one 2/1 finger and is common-centroid with the diode in the middle, and every unit of it, the diode too, has its drain between two sources, so it conducts both ways. The shunt MOS resistor M21 is a matched pair, and the DC-blocking MOS capacitor is four 20/20 units next to it. In the sensor, MM2's two units sit in the middle of MM1's eight, each half drawn the other way round, and the NMOS replica's 5:2 mirror MP1:MP2 is common-centroid (A A B A B A A) with every unit conducting both ways. The replicas have the output devices' orientation, and the 2 pF filter capacitor is four MIM units above the cell, away from the mirrors. Matched rows end in dummies.
+The second stage and the current sensor are drawn by `layout/jabot_core.tcl` from the kit's Magic device generators (`make layout`). Each cell is a stack of device rows: NMOS rows at the bottom in a p-well isolated by the buried n-layer and an n-well ring at VDD, and PMOS rows above in that n-well. The p-well has a VSS tie ring, every row has a tie strip under it, and a SUB tie ring surrounds the cell. Source and drain contacts run down on Metal2 to Metal3 tracks below their row, gates run up to tracks above it, and each net's tracks meet on its own vertical Metal4 spine at the right, where the ports are labelled. The second stage's 1:8 mirror is built from one 2/1 finger and is common-centroid with the diode in the middle, and every unit of it, the diode too, has its drain between two sources, so it conducts both ways. The shunt MOS resistor M21 is a matched pair, and the DC-blocking MOS capacitor is four 20/20 units next to it. A PMOS diode, MCLAMP, joins D to Y in a row of its own, so that Y cannot lag D by more than a threshold while the rails ramp. In the sensor, MM2's two units sit in the middle of MM1's eight, each half drawn the other way round, and the NMOS replica's 5:2 mirror MP1:MP2 is common-centroid (A A B A B A A) with every unit conducting both ways. MP2's cascode MP2C, gate at AGND, is drawn as MCP in a row of its own. The replicas have the output devices' orientation, and the 2 pF filter capacitor is four MIM units above the cell, away from the mirrors. Matched rows end in dummies.
 
 Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.toml` and `signoff/jabot_sense.toml`, with its locked row, own rows and benches that hold that cell alone, fed by kit devices and bench sources. Both end in SIGNOFF PASS in `signoff run` on commit 4855e97: zero errors in the kit's KLayout DRC, an LVS match in Magic and netgen, and their rows met at every corner on the extracted cell. The table below gives their figures from those runs.
 
