@@ -425,7 +425,7 @@ proc end_cell {name} {
 # ============================================================================
 
 begin_cell jabot_sense
-set spines      {VSS SN P1 RN QN GN AGND SUB S2 SP GP VBP TH VRES1 VDD}
+set spines      {VSS SN P1 RN QN GN AGND SUB S2 SP STACK GP VBP TH VRES1 VDD}
 
 # NMOS: the replica mirror common-centroid, MM2's two units in the middle of
 # MM1's eight and each half drawn the other way round; then the NMOS replica
@@ -471,13 +471,20 @@ set y [draw_row 0 $y {
     {MPD5  pmos 4   1   2  VDD VDD VDD}
     {MP1A  pmos 4   1   2  QN  VDD QN}
     {MP1B  pmos 4   1   2  QN  VDD QN}
-    {MP2A  pmos 4   1   2  QN  VDD P1}
+    {MP2A  pmos 4   1   2  QN  VDD STACK}
     {MP1C  pmos 4   1   2  QN  VDD QN}
-    {MP2B  pmos 4   1   2  QN  VDD P1}
+    {MP2B  pmos 4   1   2  QN  VDD STACK}
     {MP1D  pmos 4   1   2  QN  VDD QN}
     {MP1E  pmos 4   1   2  QN  VDD QN}
     {MPD6  pmos 4   1   2  VDD VDD VDD}
-} {VDD QN P1} {QN VDD}]
+} {VDD QN STACK} {QN VDD}]
+
+# the mirror output's cascode, drawn as MCP
+set y [draw_row 0 $y {
+    {MPD7  pmos 10  0.5 1  VDD VDD VDD}
+    {MP2C  pmos 10  0.5 12 AGND STACK P1}
+    {MPD8  pmos 10  0.5 1  VDD VDD VDD}
+} {VDD STACK P1} {AGND VDD}]
 
 # the two diodes
 set y [draw_row 0 $y {
@@ -532,6 +539,13 @@ set y [draw_row 0 [expr {$boundary + 1.5}] {
     {M21D2 pmos 1   1   1  VDD VDD VDD}
     {MBL   pmos 0.3 40  1  VSS Y   D}
 } {VDD D Y} {VRES1 VSS VDD}]
+
+# ramp clamp: a diode from D to Y
+set y [draw_row 0 $y {
+    {MCLD1 pmos 2   1   1  VDD VDD VDD}
+    {MCLAMP pmos 2  1   2  Y   D   Y}
+    {MCLD2 pmos 2   1   1  VDD VDD VDD}
+} {VDD D Y} {Y VDD}]
 
 # mirror 1:8 common-centroid from one 2/1 finger, the diode in the middle;
 # every unit has its drain between two sources, so it conducts both ways
