@@ -107,42 +107,42 @@ C {devices/lab_pin.sym} 20 650 0 0 {name=l51 sig_type=std_logic lab=RN}
 C {devices/lab_pin.sym} 20 710 0 0 {name=l52 sig_type=std_logic lab=AGND}
 T {CRN  4 pF: as CRP} 120 665 0 0 0.25 0.25 {}
 T {Output hold ramp, full swing through a stack} -60 860 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MROU l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MROU l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 980 0 0 {name=l54 sig_type=std_logic lab=OUH}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l55 sig_type=std_logic lab=RO1}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {MROU  0.5/10: starved switch, ramps RO up to hold} 120 965 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 980 0 0 {name=MROS l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MROU  2/0.5: drives RO to VDD; the OUT hold needs no ramp, the closed loop holds OUT} 120 965 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 980 0 0 {name=MROS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 950 0 1 {name=l57 sig_type=std_logic lab=RO1}
 C {devices/lab_pin.sym} 1080 980 0 0 {name=l58 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1120 1010 0 1 {name=l59 sig_type=std_logic lab=RO}
 C {devices/lab_pin.sym} 1120 980 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {MROS  0.5/10: gate at AGND keeps 3.6 V off MROU} 1220 965 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 980 0 0 {name=MROT l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MROS  2/0.5: gate at AGND keeps 3.6 V off MROU} 1220 965 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 980 0 0 {name=MROT l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 950 0 1 {name=l61 sig_type=std_logic lab=RO}
 C {devices/lab_pin.sym} 2180 980 0 0 {name=l62 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 2220 1010 0 1 {name=l63 sig_type=std_logic lab=RO3}
 C {devices/lab_pin.sym} 2220 980 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {MROT  0.5/10: gate at AGND keeps 3.6 V off MROD} 2320 965 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MROT2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MROT  2/0.5: gate at AGND keeps 3.6 V off MROD} 2320 965 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MROT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1090 0 1 {name=l65 sig_type=std_logic lab=RO3}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l66 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l67 sig_type=std_logic lab=RO4}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {MROT2  0.5/10: slows the release to the PMOS rate} 120 1105 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1120 0 0 {name=MROT3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MROT2  2/0.5: a firm DC level at RO, so MHO stays off with OUT held at -0.8 V} 120 1105 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1120 0 0 {name=MROT3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1090 0 1 {name=l69 sig_type=std_logic lab=RO4}
 C {devices/lab_pin.sym} 1080 1120 0 0 {name=l70 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1120 1150 0 1 {name=l71 sig_type=std_logic lab=RO2}
 C {devices/lab_pin.sym} 1120 1120 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {MROT3  0.5/10: third of the stack} 1220 1105 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1120 0 0 {name=MROD l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MROT3  2/0.5: third of the stack} 1220 1105 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1120 0 0 {name=MROD l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1090 0 1 {name=l73 sig_type=std_logic lab=RO2}
 C {devices/lab_pin.sym} 2180 1120 0 0 {name=l74 sig_type=std_logic lab=ODH}
 C {devices/lab_pin.sym} 2220 1150 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 1120 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {MROD  0.5/10: starved switch, ramps RO down to release} 2320 1105 0 0 0.25 0.25 {}
+T {MROD  2/0.5: drives RO to VSS to release} 2320 1105 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 20 1260 0 0 {name=CRO model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l77 sig_type=std_logic lab=RO}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l78 sig_type=std_logic lab=VDD}
