@@ -306,3 +306,32 @@ given in the table below.
      - low
      - Recorded (doc/failures.rst, note 44); thd at full scale is as before.
      - make sweeps
+   * - 33
+     - Power-up click: with the rails ramped from 0 V and IN at AGND, the
+       output swung hundreds of mV at the receiver before the bias was up,
+       and releasing the output devices' gates with OUT held lifted OUT by
+       137 mV at typical, because the input stage had wound up while the
+       gates were held (doc/failures.rst, notes 47 and 54).
+     - high
+     - An EN pin and a sequencer in the 1.2 V digital domain: the bias
+       starts with the gates and OUT held, the input stage's output is
+       parked at a replica of its working point while the gates are held,
+       the gate holds let go gradually, and OUT is released into the
+       closed loop; power-down runs the same steps backwards.
+     - pop_up and pop_down on the mixed-signal bench at every corner;
+       click_up and click_down on the hold bench; sequencer_failures
+   * - 34
+     - Power-up stress: held states and bias-off levels put the 3.6 V rail
+       span of the fast corner across single devices (the floating class-AB
+       pair, the bias generator's MB2 and MS3, the class-AB bias sinks, the
+       sensor's MP2), bare stack nodes left the rails in the ramp (MS1A at
+       4.66 V), and M21 saw 3.49 V at the end of the rail ramp (notes 46 to
+       53 and 55).
+     - high
+     - Series devices and cascodes with their gates at AGND in each held
+       path, the start-up chain switched at its foot, keepers on the hold
+       cell's stack nodes, a mirror cascode in the sensor and a diode from D
+       to Y in the second stage.
+     - device_vgs, device_vds and device_vgd on the devvolt bench, which
+       plays the sequence from rails at 0 V; sequence_vgs, sequence_vds and
+       sequence_vgd on the mixed-signal bench; powerdown_current

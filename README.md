@@ -29,7 +29,7 @@ The power sequence adds five cells, listed in the following table. The sequencer
 | jabot_shift | bias-free level shifter, one for each control: an inverter on VDDD, a latch from AGND to VDD switched by NMOS from AGND, and a latch from VSS to VDDD switched by PMOS from VDDD; no static current in either state, and skewed sizes with capacitors to the held side settle both latches in the held state while the rails ramp, also with VDDD at 0 V |
 | jabot_bias (enable) | BIASEN low holds VBP at VDD, VBN and VCN at VSS, VCP at AGND and the start-up node SX at VSS, and cuts the start-up chain at VDD |
 | jabot_bias (bias good) | a copy of the bias current against a 0.5/10 NMOS with its gate at VDDD; two inverters on VDDD give BGOOD |
-| jabot_hold | RELG low holds GP and ABP at VDD and GN and ABN at VSS, so the output pair and the floating class-AB pair are off; RELO low holds OUT at AGND through a 200/0.45 NMOS; while the bias is off it also holds OUT1 at VSS, so the second stage's mirror draws nothing; with the bias on and the gates held it parks OUT1 at a diode copy of M2 fed by one bias unit, so the second stage stays balanced and the gate release starts from there; starved inverters with 4 pF ramp the hold gates over some tens of us both ways, and the park fades after the GP hold lets go |
+| jabot_hold | RELG low holds GP and ABP at VDD and GN and ABN at VSS, so the output pair and the floating class-AB pair are off; RELO low holds OUT at AGND through a 200/0.45 NMOS; while the bias is off it also holds OUT1 at VSS, so the second stage's mirror draws nothing; with the bias on and the gates held it parks OUT1 at a diode copy of M2 fed by one bias unit, so the second stage stays balanced and the gate release starts from there; starved inverters with 4 pF ramp the gate holds over some tens of us both ways, and the park fades after the GP hold lets go; the OUT hold's gate is driven at a firm level without a ramp, because OUT is held by the closed loop whenever that hold engages or lets go; NMOS keepers stop the inner nodes of its PMOS stacks from following VSS in the rail ramp |
 | jabot_enrx | EN receiver: two inverters on VDDD with the NMOS in a p-well at AGND, off below 0.3 V and above 1.0 V for the NMOS and PMOS of the first inverter, so neither level draws crowbar current |
 
 The top cell has the following ports.
@@ -50,6 +50,10 @@ The top cell has the following ports.
 | BIASEN | input | from the sequencer, VDDD level: high turns the bias on |
 | RELG | input | from the sequencer, VDDD level: high releases the gates of the output pair and the floating class-AB pair |
 | RELO | input | from the sequencer, VDDD level: high releases OUT from its hold at AGND |
+
+The power sequence runs from the sequencer `rtl/jabot_seq.sv` in the chip's 1.2 V digital domain, clocked at 1 MHz (doc/sequence.rst). EN high starts the bias with the output devices' gates and OUT held; 64 cycles after bias-good the gates are released, 128 cycles later OUT, and ready rises 128 cycles after that, about 0.33 ms after EN at typical. EN low holds OUT, then the gates, 128 cycles each, cuts the bias and leaves OUT held at AGND; the driver then draws the power-down current of the table below. The mixed-signal bench `seqsim` runs the RTL in Icarus with the transistor driver in ngspice through d_cosim: rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low and EN high again. Its run at typical is shown below (`make sequence-plot`); the click is the peak of the A-weighted OUT from each edge to the end of its sequence.
+
+![Power sequence](doc/figures/sequence.png)
 
 ## 2 Results
 
@@ -173,8 +177,11 @@ make check    # netlists, layout, pytest, signoff run on every configuration in 
 | `make crossings` | idle and the idle 20 nF loop in both ranges, and psrr, at five crossings of the ranges | doc/crossings.rst |
 | `make local` | return ratios of the three Miller branches at 1 nF | the run folders under build/, summarised in doc/local_loops.rst |
 | `make afactor` | A against held output current at three corners | the run folders under build/ |
+| `make logic` | the sequencer's Icarus benches and its yosys synthesis | build/ |
+| `make cosim` | the mixed-signal power-sequence bench at typical | build/signoff/jabot.sim.seqsim/ |
+| `make sequence-plot` | `make cosim`, then the timing diagram | doc/figures/sequence.png |
 
-The project needs these tools on the machine: ngspice, xschem, Magic, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 (with the packages in `requirements.txt`), a Python with KLayout's module for `make layout-plot` (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`) and `signoff`, the sign-off command, which brings KLayout's DRC and netgen. `signoff run` simulates every bench of a configuration at every corner, holds each figure to the locked limits, checks DRC and LVS of the drawn cells and plants each [[fault]] in a copy of the project. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice (with its XSPICE code models and the d_cosim shim for Icarus), Icarus Verilog (`iverilog`, `vvp`), yosys, xschem, Magic, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 (with the packages in `requirements.txt`), a Python with KLayout's module for `make layout-plot` (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`) and `signoff`, the sign-off command, which brings KLayout's DRC and netgen. `signoff run` simulates every bench of a configuration at every corner, holds each figure to the locked limits, checks DRC and LVS of the drawn cells and plants each [[fault]] in a copy of the project. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 ## 6 Files
 
@@ -182,11 +189,12 @@ The project needs these tools on the machine: ngspice, xschem, Magic, the IHP SG
 |---|---|
 | `xschem/` | leaf cells: jabot_bias (with its enable and bias-good), jabot_input, jabot_stage2, jabot_output, jabot_sense, jabot_comp, jabot_feedback (with the GAIN receiver), jabot_clamp, jabot_shift, jabot_hold, jabot_enrx |
 | `spice/` | amplifier with its well junctions, and top cell, instances only |
+| `rtl/` | the power sequencer in SystemVerilog (jabot_seq, jabot_sync) |
 | `layout/` | Magic script that draws jabot_stage2 and jabot_sense |
 | `benches/` | ngspice decks (tran, thd, loop, loop_fixed, psrr, noise, offset, idle, startup, startup_skew, step, heldstep, hold, local, devvolt, outstage, afactor, afactor_sweep, receiver, clamp, recover, stage2_gain, sense_sum), their post scripts and the bench copies of the amplifier |
 | `model/` | the driver's model (`jabot_model.py`), its block runs (`blocks.py`), the model bench (`bench.py`) and the sweeps bench (`sweeps.py`) |
 | `jabot/` | measurement code: wrdata reader, THD, loop margins, open-loop distortion of a DC transfer, and the runner of the sweeps outside CI; `benches/devvolt.py` flattens the netlist for device voltages |
 | `signoff/` | sign-off configurations (the driver and the two drawn cells), the locked limits and the pending list |
 | `crossings/` | configuration with the mixed corners of the crossings run, kept out of CI |
-| `tests/` | pytest tests of the measurement code, the model, the sweep runner, rppd noise and the well boxes; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `tests/` | pytest tests of the measurement code (A-weighting, the hold and mixed-signal benches' post scripts), the model, the sweep runner, rppd noise and the well boxes; `tests/rtl/` the sequencer's Icarus benches; `tests/cases/` holds their inputs, `tests/faults/` the planted faults, one of them in the RTL |
 | `doc/` | datasheet and its generator, design review table, design failures, stability, local-loop, crossings and model-sweep records, plot scripts and figures |
