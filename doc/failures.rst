@@ -1197,7 +1197,8 @@ saves the hold cell's park nets, whose absence stopped its post script.
 The largest figures at fast are now 3.12 V from gate to source on the
 output shifter's MND2 as the output hold lets go, met, 3.297 V from gate
 to drain on the hold cell's MRPU at the end of the ramp, met, and 4.52 V
-from drain to source on MRPU as RELG rises (note 53), open. The sensor's cell rows read 4.61 % (sums_both_devices,
+from drain to source on MRPU as RELG rises (note 53), since mended by the
+keepers of note 53's last paragraph. The sensor's cell rows read 4.61 % (sums_both_devices,
 fast), 10.58 % worst of 60 mismatch runs, threshold ratio 3.24 and idle
 level 50.2 mV; the second stage's diversion_1meg 5.13 dB to 6.22 dB and
 mirror_ratio 7.94 to 7.97 (sign-off runs of the sensor on commit 510a1da

@@ -349,10 +349,10 @@ C {devices/lab_pin.sym} 20 3640 0 1 {name=l903 sig_type=std_logic lab=VSS}
 T {MKRP1  0.5/1: diode from AGND, keeps RP1 from following VSS while its stack is off} 120 3625 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3640 0 0 {name=MKRO1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 3610 0 1 {name=l904 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} 1080 3640 0 0 {name=l905 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1080 3640 0 0 {name=l905 sig_type=std_logic lab=OUH}
 C {devices/lab_pin.sym} 1120 3670 0 1 {name=l906 sig_type=std_logic lab=RO1}
 C {devices/lab_pin.sym} 1120 3640 0 1 {name=l907 sig_type=std_logic lab=VSS}
-T {MKRO1  0.5/1: diode from AGND, keeps RO1 from following VSS while its stack is off} 1220 3625 0 0 0.25 0.25 {}
+T {MKRO1  0.5/1: gate at OUH, holds RO1 at AGND once released, so it never floats} 1220 3625 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 3640 0 0 {name=MKPU2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 3610 0 1 {name=l908 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 2180 3640 0 0 {name=l909 sig_type=std_logic lab=AGND}
@@ -361,13 +361,44 @@ C {devices/lab_pin.sym} 2220 3640 0 1 {name=l911 sig_type=std_logic lab=VSS}
 T {MKPU2  0.5/1: diode from AGND, keeps PU2 from following VSS while its stack is off} 2320 3625 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3780 0 0 {name=MKPU1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3750 0 1 {name=l912 sig_type=std_logic lab=AGND}
-C {devices/lab_pin.sym} -20 3780 0 0 {name=l913 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} -20 3780 0 0 {name=l913 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 20 3810 0 1 {name=l914 sig_type=std_logic lab=PU1}
 C {devices/lab_pin.sym} 20 3780 0 1 {name=l915 sig_type=std_logic lab=VSS}
-T {MKPU1  0.5/1: diode from AGND, keeps PU1 from following VSS while its stack is off} 120 3765 0 0 0.25 0.25 {}
+T {MKPU1  0.5/1: gate at RP, holds PU1 at AGND once the gates are released} 120 3765 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3780 0 0 {name=MKPKC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 3750 0 1 {name=l916 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1080 3780 0 0 {name=l917 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 1120 3810 0 1 {name=l918 sig_type=std_logic lab=PKC}
 C {devices/lab_pin.sym} 1120 3780 0 1 {name=l919 sig_type=std_logic lab=VSS}
 T {MKPKC  0.5/1: diode from AGND, keeps PKC from following VSS while its stack is off} 1220 3765 0 0 0.25 0.25 {}
+T {Keepers of the released state's inner nodes} -60 3900 0 0 0.40 0.40 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4020 0 0 {name=MKRN1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3990 0 1 {name=l960 sig_type=std_logic lab=RN1}
+C {devices/lab_pin.sym} -20 4020 0 0 {name=l961 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 20 4050 0 1 {name=l962 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 20 4020 0 1 {name=l963 sig_type=std_logic lab=VSS}
+T {MKRN1  0.5/10: RN1 follows RN once released, so it never floats} 120 4005 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4020 0 0 {name=MKPU0 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3990 0 1 {name=l964 sig_type=std_logic lab=PU0}
+C {devices/lab_pin.sym} 1080 4020 0 0 {name=l965 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1120 4050 0 1 {name=l966 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1120 4020 0 1 {name=l967 sig_type=std_logic lab=VSS}
+T {MKPU0  0.5/1: PU0 follows PG once the park is off} 1220 4005 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 4020 0 0 {name=MKRP2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 3990 0 1 {name=l968 sig_type=std_logic lab=RP2}
+C {devices/lab_pin.sym} 2180 4020 0 0 {name=l969 sig_type=std_logic lab=GUL}
+C {devices/lab_pin.sym} 2220 4050 0 1 {name=l970 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 2220 4020 0 1 {name=l971 sig_type=std_logic lab=VDD}
+T {MKRP2  0.5/1: RP2 follows RP while GUL is low} 2320 4005 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4160 0 0 {name=MKRP3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4130 0 1 {name=l972 sig_type=std_logic lab=RP3}
+C {devices/lab_pin.sym} -20 4160 0 0 {name=l973 sig_type=std_logic lab=GUL}
+C {devices/lab_pin.sym} 20 4190 0 1 {name=l974 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 20 4160 0 1 {name=l975 sig_type=std_logic lab=VDD}
+T {MKRP3  0.5/1: RP3 follows RP while GUL is low} 120 4145 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 4160 0 0 {name=MKRP4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 4130 0 1 {name=l976 sig_type=std_logic lab=RP4}
+C {devices/lab_pin.sym} 1080 4160 0 0 {name=l977 sig_type=std_logic lab=GUL}
+C {devices/lab_pin.sym} 1120 4190 0 1 {name=l978 sig_type=std_logic lab=RP}
+C {devices/lab_pin.sym} 1120 4160 0 1 {name=l979 sig_type=std_logic lab=VDD}
+T {MKRP4  0.5/1: RP4 follows RP while GUL is low} 1220 4145 0 0 0.25 0.25 {}
