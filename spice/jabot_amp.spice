@@ -9,9 +9,9 @@
 .subckt jabot_amp_wells VDD VSS SUB AGND
 xwell_bias    VSS VDD SUB    isolbox  l=32u     w=32u
 xwell_input   VSS VDD SUB    isolbox  l=44u     w=44u
-xwell_stage2  VSS VDD SUB    isolbox  l=99.2u   w=77.9u
+xwell_stage2  VSS VDD SUB    isolbox  l=106.045u w=77.9u
 xwell_output  VSS VDD SUB    isolbox  l=48u     w=48u
-xwell_sense   VSS VDD SUB    isolbox  l=66.8u   w=66.5u
+xwell_sense   VSS VDD SUB    isolbox  l=81.61u  w=68.04u
 xwell_hold    VSS VDD SUB    isolbox  l=40u     w=40u
 xwell_shift   VSS VDD SUB    isolbox  l=16u     w=16u
 .ends jabot_amp_wells
