@@ -1203,3 +1203,34 @@ fast), 10.58 % worst of 60 mismatch runs, threshold ratio 3.24 and idle
 level 50.2 mV; the second stage's diversion_1meg 5.13 dB to 6.22 dB and
 mirror_ratio 7.94 to 7.97 (sign-off runs of the sensor on commit 510a1da
 and of the second stage on commit c39e1df, both PASS).
+
+56 Operating points with 25 mA held after the power-sequence cells
+=================================================================
+
+With the power-sequence cells in place, the loop bench at typical with
+20 nF and 25 mA held failed its operating point in three of four runs
+(dynamic gmin, true gmin and source stepping all fail, and ngspice's
+transient fallback ends with OUT far off target), and so did the afactor
+bench at 25 mA both ways; both converged on commit 80348d1. The fallback's
+state is no operating point: the hold cell's RP was still charging (0.905 V
+for VDD), so the gate holds were half on.
+
+Cause, found by bisection on copies of the run folders: once the controls
+are released, several inner nodes of the hold cell's stacks (RN1, RO1,
+RP2 to RP4, PU0, PU1) are held only through off devices, so gmin and
+source stepping cannot place them; a diagnostic 1 Gohm on each lets the
+sunk case converge. Keepers that are on only in the released state now
+tie each to a driven node (MKRN1, MKPU0, MKRP2 to MKRP4, and new gates for
+MKRO1 and MKPU1), and NMOS and PMOS keepers tie the stacked pair's middle
+nodes XP and XN to GN and GP once released. With them the three sunk and
++6 dB cases converge at typical.
+
+Open: with 25 mA sourced in the 0 dB range the operating point still
+fails at typical (loop and afactor benches). Runs on copies of that
+folder: removing the hold cell, 1 Gohm on every inner node of any one of
+the bias, shifter, output, hold and sensor cells or of all of them
+together, unstacking the floating pair, and taking the AGND gates off the
+class-AB bias cascodes all fail the same way, so the cause is not a node
+that only off devices hold, and it is not the hold cell. No .nodeset or
+solver option is used. The rows that it leaves without a value are in
+signoff/pending.
