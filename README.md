@@ -108,6 +108,8 @@ The table below gives every row of the specification and the project's own rows.
 | dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | missed, listed in signoff/pending |
 | psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | missed, listed in signoff/pending |
 
+**State after the power sequence.** The sign-off run on commit 3404c2f (`signoff run signoff/jabot.toml`, schematic with the extracted second stage and sensor) ends SIGNOFF FAIL before its pending list is read and OPEN with it: 42 of 59 items pass, and every miss stands in `signoff/pending` with its figure. The sequence's own rows are met where they run: the clicks read 0.089 mV to 0.101 mV at power-up and 0.088 mV to 0.138 mV at power-down on the mixed-signal bench at tt, slow and fast (fast_low stops with timestep too small), 0.155 mV and 0.169 mV at worst on the hold bench, the power-down current 0.021 uA at fast, and the sequencer's Icarus, reset and synthesis rows show zero failures, with the planted RTL fault caught. Open: the floating pair's MFN1 sees 3.60 V as the gates are released at fast, from a keeper added in the same change; operating points with 25 mA sourced fail ngspice's homotopy, so phase_margin, gain_margin, phase_margin_mid, adjustment_full, mismatch_loop and two held-step rows lose runs; and the model's feedback block run stops with a singular matrix at two corners (doc/failures.rst, notes 53 to 56). The table below still gives the figures of the sign-off run on commit 28625bd, before the power sequence, except where this paragraph names a newer run.
+
 The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (4.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Three rows are open. device_vds misses at power-up only: the devvolt bench now plays the power sequence from rails at 0 V in 2 ns steps. The held states no longer put the rail span across single devices (series devices and cascodes with gates at AGND), the start-up chain is cut at its foot, the sensor's MP2 has a cascode at AGND and a diode holds M21's source Y near D in the rail ramp, but at the fast corner the hold cell's MRPU reads 4.52 V from drain to source as RELG rises (doc/failures.rst, notes 46 to 55); device_vgs and device_vgd now read 3.12 V and 3.30 V at fast, met (devvolt bench on commit c39e1df); in overload the clipping clamp holds the output pair to 3.09 V. adjustment_full has no value at tt: the afactor bench's operating point with 25 mA held fails and its transient fallback leaves OUT 728 mV off target, on commit d2f2fde as on c39e1df. mismatch_loop has no value in 3 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (notes 36 and 39); the 37 others read 49.1 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the four corners and in both ranges, 544 cases with the extracted core, on commit 198bd8b (doc/stability.rst). 540 cases settle with at most 0.0015 mV peak to peak before and after the step. At slow in the +6 dB range with 0.5 mA sourced, every load needed ngspice's transient fallback for its operating point: three of these runs start from an unsettled state (up to 40.6 mV before the step, 0.0014 mV after it), and the one with 1 nF gave no figures. This is the operating-point fault of doc/failures.rst note 36, listed with mismatch_loop in signoff/pending. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
