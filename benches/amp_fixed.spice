@@ -10,7 +10,7 @@ xbias    VDD VSS AGND VBP VBN VCP VCN SUB VDD AGND VDDD VSS VDDD BGOOD  jabot_bi
 vvddd_fixed VDDD AGND 1.2
 xinput   INM INP OUT1 CASP VBP VCP VCN VDD VSS SUB         jabot_input
 xstage2  OUT1 GP GN CASN VDD VBN VCN VDD VSS SUB           jabot_stage2
-xoutput  GP GN OUT VBP VBN VDD VSS ABP ABN VDD VDDD AGND AGND  jabot_output
+xoutput  GP GN OUT VBP VBN VDD VSS ABP ABN VDD VDDD AGND  jabot_output
 xcomp    OUT1 CASP CASN OUT VSS SUB                        jabot_comp
 xwells   VDD VSS SUB AGND                                  jabot_amp_wells
 .ends jabot_amp_fixed

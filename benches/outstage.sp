@@ -9,7 +9,7 @@
 xbias    vdd vss 0 vbp vbn vcp vcn 0 vdd 0 vddd vss vddd bgood  jabot_bias
 vvddd    vddd 0 1.2
 xstage2  out1 gp gn casn vres1 vbn vcn vdd vss 0    jabot_stage2
-xoutput  gp gn out vbp vbn vdd vss abp abn vdd vddd 0 0  jabot_output
+xoutput  gp gn out vbp vbn vdd vss abp abn vdd vddd 0  jabot_output
 xsense   gp gn vres1 vbp vdd vss 0 0               jabot_sense
 
 * supplies

@@ -64,10 +64,14 @@ DOWN_S        = 0.33e-3     # EN low; the sequencer must be off by its end
 UP_S          = 0.4e-3      # EN high again until the run ends
 EN_EDGE_S     = 5e-9
 
-# time steps: fine where the rails and EN move, for FINE_SPAN_S from each
+# time steps: fine where the rails and EN move, for FINE_SPAN_S from each;
+# the span holds the sequencer's first control edge after each (reset's end
+# and two synchroniser cycles, then the state's registered output); with a
+# 2 us span the fast_low run stopped with timestep too small at 2.782 ms, the
+# end of the re-enable's window, where the sequencer's BIASEN edge comes due
 FINE_S        = 2e-9
 COARSE_S      = 20e-9
-FINE_SPAN_S   = 2e-6
+FINE_SPAN_S   = 10e-6
 
 # nets the figures read, besides those of the devices
 PROBES = ("out", "in", "en", "vdd", "vss", "enr", "bgood", "biasen", "relg", "relo", "ready")

@@ -1234,3 +1234,94 @@ class-AB bias cascodes all fail the same way, so the cause is not a node
 that only off devices hold, and it is not the hold cell. No .nodeset or
 solver option is used. The rows that it leaves without a value are in
 signoff/pending.
+
+Later runs on the afactor bench's deck at typical with 25 mA sourced:
+
+* Bisection over the commits since 80348d1 (each commit's netlists and
+  layout built in its own tree, the bench run by signoff sim): the case
+  converges up to the merge of the stacked pair (dc663b0) and fails from
+  the merge of the OUT1 park (fbd8a44) on, whose hold cell adds the park
+  and turns the GP hold MHGP from 4/0.5 into 0.5/4.
+* The solution exists and is stable: a transient from rest with all
+  sources at their final values (tran 1u 4m uic) settles with OUT 3.87 mV
+  off its target, the figure of the runs that converge, and RP at VDD.
+* On the current netlist, MHGP back at 4/0.5 converges (3.87 mV), and so
+  does the sensor replaced by a source at its solved VRES1; but MHGP at
+  4/0.5 with the park removed fails again, as do the hold cell removed on
+  commit dc663b0 (where the full circuit converges), the park removed
+  alone, MKS removed, a firm pull-up on RP and pull-down on RN once OUT is
+  released, and the stacked pair's keepers or the second stage's clamp
+  diode removed. Which of these converge follows no single node: the
+  homotopy's path to this point is fragile, and the sensor's path into
+  VRES1 is on it (notes 36 and 39).
+* Holding one node at a time at its solved value with a source: SP (the
+  PMOS replica's drain) or SN (the sink under VRES1) mends it; P1, Y, QN,
+  RN, STACK, TH and S2 do not. Y tied to D by 0 V or 10 kohm mends it;
+  100 kohm to 100 Mohm do not. With a fixed shunt on every node, dynamic
+  gmin stepping reaches a dead amplifier at 1e-6 S (GP at 1.64 V, Y at
+  20 mV while D sits at 0.59 V, SP and RP near AGND) and fails between
+  1e-6 S and 1e-7 S, where the output comes alive.
+
+Cause, as these runs read: at the solution Y's only DC path is to D, so Y
+equals D and the MOS resistor carries nothing; along the homotopy the
+shunt pulls Y away from D, and the MOS resistor, whose gate VRES1 the
+sensor sets, then draws current out of D. That closes a loop that the
+solved circuit does not have: D, the mirror to GP, the PMOS replica into
+SP, P1, SN, VRES1 and back into D through the MOS resistor. Breaking it at
+SP, SN or VRES1, or tying Y to D firmly, lets gmin stepping succeed. A
+small PMOS keeper current into SP (1/4 from VBP) also made the sourced,
+sunk, idle and +6 dB sourced cases converge, but a 0 V ammeter in series
+with it brings the failure back, so it moves Newton's path and mends
+nothing. A mend at the cause keeps the sensor-set conductance off the
+weakly tied Y, for instance by switching the damping capacitor's bottom
+plate in place of a resistor between D and Y; that redraws both drawn
+cells and is not built. The rows stay in signoff/pending, and no .nodeset
+or solver option is set.
+
+57 Stress from the stacked pair's keepers
+========================================
+
+The keepers MKXP and MKXN of note 56 tied the stacked pair's middle nodes
+to GN and GP as soon as RELG rose, while the gate holds still held GP at
+VDD and GN at VSS, so the whole rail span fell on MFN1 (3.60 V from drain
+to source at fast, devvolt bench on commit 3404c2f) and, with MKXN alone
+removed, on MFP1 (3.60 V). Both keepers are gone, with the output cell's
+GUL port that only MKXN used: the sunk 25 mA case that they were added for
+converges without them (afactor bench's deck at typical, OUT 4.05 mV off
+its target, as with them).
+
+The next largest figure was then the hold cell's MKC, 3.32 V from drain to
+source at fast as BIASEN turns MKE on: MKU pulls PU1 up while MKPU0 holds
+PU0 at PG, which still rests at VSS, and MKC, as long and as wide as MKU,
+needs MKU's full gate drive to pass its current, so PU1 rose to VDD. An
+attempt that gated MKPU0 by GDH in place of AGND removed that but put
+3.60 V from gate to drain on MKPU0 itself as RELG rose; MKPU0 cannot go:
+with it and the stacked pair's keepers removed, the idle and sunk cases
+fall back to the transient operating point (same deck). MKC is now 4/10, eight times MKU's width, so PU1 stays
+near AGND plus a threshold.
+
+58 The model's feedback block run stopped with a singular matrix
+================================================================
+
+The model's run of the feedback cell swept OUT from 2.5 V below AGND to
+2.5 V above it in one DC sweep. At tt and one other corner the sweep's
+first point, 0.85 V to 1 V past VSS and reached in one jump from the
+operating point, met a singular matrix at the +6 dB resistor's inner node
+(n.xfeedback.xrf6b.nr1#i1); gmin stepping recovered it, but the model
+fails a block run on any singular matrix, so model_thd, model_psrr_error
+and model_pm_error had no value there (sign-off run on commit 3404c2f).
+The same deck with a print line added between the sweeps did not meet
+it, so it is a matter of the first step. OUT now sweeps between the rails,
+the range it can reach, and each sweep runs in two halves that start at
+AGND and walk out in 5 mV steps; the model's run at tt completes.
+
+59 The mixed-signal run stopped at fast_low
+===========================================
+
+At fast_low the mixed-signal run stopped with timestep too small at
+2.782 ms, the end of the 2 us window of fine steps that follows EN's
+rise on re-enable, where the sequencer's first control edge (two
+synchroniser cycles, then the state's registered BIASEN) comes due. The
+window after each rail or EN edge is now 10 us long, so it holds the
+sequencer's first edge after reset's end and after each EN edge; the run
+at fast_low completes.

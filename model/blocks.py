@@ -119,7 +119,7 @@ DRIVER_CORE = """
 xbias    vdd vss 0 vbp vbn vcp vcn 0 vdd 0 vddd vss vddd bgood  jabot_bias
 vvddd    vddd 0 1.2
 xstage2  out1 gp gn casn vres1 vbn vcn vdd vss 0    jabot_stage2
-xoutput  gp gn out vbp vbn vdd vss abp abn vdd vddd 0 0  jabot_output
+xoutput  gp gn out vbp vbn vdd vss abp abn vdd vddd 0  jabot_output
 xsense   gp gn vres1 vbp vdd vss 0 0               jabot_sense
 """
 
@@ -448,11 +448,29 @@ class Feedback:
     out_i:    np.ndarray   # current into SUM from OUT, SUM at AGND, A
 
 
+def _halves(folder, stem):
+    """One DC sweep from its two halves, each run from 0 V outward.
+
+    The low half is reversed and its 0 V point, which the high half also
+    holds, dropped, so the scale rises strictly.
+    """
+    low_v, (low_i,) = read_wrdata(folder / f"{stem}_low.dat")
+    high_v, (high_i,) = read_wrdata(folder / f"{stem}_high.dat")
+    if low_v[0] != 0 or high_v[0] != 0:
+        raise ValueError(f"{stem}: a half does not start at 0 V")
+    return (np.concatenate((low_v[:0:-1], high_v)),
+            np.concatenate((low_i[:0:-1], high_i)))
+
+
 def feedback(corner, gain, span_v=2.5):
     """jabot_feedback in one range (gain 0: 0 dB, 1: +6 dB) with its ends held.
 
     The DC sweeps trace the switches' triode curvature, a thousandth of the
-    resistor current, so they run with a tighter relative tolerance.
+    resistor current, so they run with a tighter relative tolerance. OUT is
+    swept between the rails, the range it can reach. Each sweep runs in two
+    halves that start at the operating point, AGND, and walk out in 5 mV
+    steps: a sweep that jumped from AGND to its far end on its first step met
+    a singular matrix at the +6 dB resistor's inner node there.
     """
     body = f"""
 * bias enabled: the enable inputs at the levels the level shifter gives with
@@ -485,10 +503,14 @@ ac {AC_SWEEP}
 wrdata feedback_sum.dat i(vsum)
 alter vsum ac = 0
 option reltol=1e-7
-dc vin {-span_v:.3f} {span_v:.3f} 0.005
-wrdata feedback_in_dc.dat i(vsum)
-dc vout {-span_v:.3f} {span_v:.3f} 0.005
-wrdata feedback_out_dc.dat i(vsum)
+dc vin 0 {-span_v:.3f} -0.005
+wrdata feedback_in_dc_low.dat i(vsum)
+dc vin 0 {span_v:.3f} 0.005
+wrdata feedback_in_dc_high.dat i(vsum)
+dc vout 0 {corner.vneg:.3f} -0.005
+wrdata feedback_out_dc_low.dat i(vsum)
+dc vout 0 {corner.vdd:.3f} 0.005
+wrdata feedback_out_dc_high.dat i(vsum)
 .endc
 """
     folder = simulate(corner, "feedback", "JABOT feedback network, one range", body)
@@ -500,8 +522,8 @@ wrdata feedback_out_dc.dat i(vsum)
     shunt = 1 / (-at_sum - 1 / rin - 1 / rf)
     if not (rin > 0 and rf > 0):
         raise ValueError(f"feedback: resistances {rin:g} and {rf:g} ohm are not positive")
-    in_v, (in_i,) = read_wrdata(folder / "feedback_in_dc.dat")
-    out_v, (out_i,) = read_wrdata(folder / "feedback_out_dc.dat")
+    in_v, in_i = _halves(folder, "feedback_in_dc")
+    out_v, out_i = _halves(folder, "feedback_out_dc")
     return Feedback(rin, rf, freq, shunt, in_v, in_i, out_v, out_i)
 
 

@@ -35,7 +35,7 @@ xbias    VDD VSS AGND VBP VBN VCP VCN SUB BEH BEL BNH BNL VDDD BGOOD  jabot_bias
 * signal path
 xinput   INM INP OUT1 CASP VBP VCP VCN VDD VSS SUB         jabot_input
 xstage2  OUT1 GP GN CASN VRES1 VBN VCN VDD VSS SUB         jabot_stage2
-xoutput  GP GN OUT VBP VBN VDD VSS ABP ABN GUH GDH AGND GUL  jabot_output
+xoutput  GP GN OUT VBP VBN VDD VSS ABP ABN GUH GDH AGND  jabot_output
 
 * gate and output holds
 xhold    GP GN ABP ABN OUT GUL GDH OUH ODH OUT1 BNL AGND VDD VSS VBP BEL  jabot_hold

@@ -280,12 +280,12 @@ C {devices/lab_pin.sym} 1080 2860 0 0 {name=l152 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 1120 2890 0 1 {name=l153 sig_type=std_logic lab=PU1}
 C {devices/lab_pin.sym} 1120 2860 0 1 {name=l154 sig_type=std_logic lab=VDD}
 T {MKU  0.5/10: PG up while RP holds, off as MHGP lets go} 1220 2845 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2860 0 0 {name=MKC l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2860 0 0 {name=MKC l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 2830 0 1 {name=l155 sig_type=std_logic lab=PU1}
 C {devices/lab_pin.sym} 2180 2860 0 0 {name=l156 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 2220 2890 0 1 {name=l157 sig_type=std_logic lab=PU0}
 C {devices/lab_pin.sym} 2220 2860 0 1 {name=l158 sig_type=std_logic lab=VDD}
-T {MKC  0.5/10: gate at AGND keeps the rail span off MKU} 2320 2845 0 0 0.25 0.25 {}
+T {MKC  4/10: gate at AGND keeps the rail span off MKU; eight times MKU's width, so it passes MKU's current with PU1 near AGND + |Vt|, not at VDD, and bears less than 3.3 V while the keeper MKPU0 holds PU0 at PG} 2320 2845 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MKT l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 1 {name=l159 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l160 sig_type=std_logic lab=AGND}

@@ -20,7 +20,6 @@ C {devices/iopin.sym} -640 -60 0 0 {name=p9 lab=ABN}
 C {devices/ipin.sym} -640 -20 0 0 {name=p10 lab=GUH}
 C {devices/ipin.sym} -640 20 0 0 {name=p11 lab=GDH}
 C {devices/iopin.sym} -640 60 0 0 {name=p12 lab=AGND}
-C {devices/ipin.sym} -640 100 0 0 {name=p13 lab=GUL}
 T {Output devices} -60 -300 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MOP l=0.5u w=2000u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 1 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -186,16 +185,3 @@ C {sg13g2_pr/cap_cpara.sym} 1700 1900 0 0 {name=Cw15 model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 1700 1870 0 0 {name=l93 sig_type=std_logic lab=RNC}
 C {devices/lab_pin.sym} 1700 1930 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {Cw15  5f: stack node} 1790 1892 0 0 0.25 0.25 {}
-T {Keepers of the stacked pair's middle nodes} 3940 3600 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 3720 0 0 {name=MKXP l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4020 3690 0 1 {name=l900 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 3980 3720 0 0 {name=l901 sig_type=std_logic lab=GDH}
-C {devices/lab_pin.sym} 4020 3750 0 1 {name=l902 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 4020 3720 0 1 {name=l903 sig_type=std_logic lab=VSS}
-T {MKXP  1/0.5: XP follows GN once released, so it never floats when MFP1 is off} 4100 3712 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4640 3720 0 0 {name=MKXN l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4660 3690 0 1 {name=l904 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 4620 3720 0 0 {name=l905 sig_type=std_logic lab=GUL}
-C {devices/lab_pin.sym} 4660 3750 0 1 {name=l906 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 4660 3720 0 1 {name=l907 sig_type=std_logic lab=VDD}
-T {MKXN  1/0.5: XN follows GP once released, so it never floats when MFN1 is off} 4740 3712 0 0 0.25 0.25 {}
