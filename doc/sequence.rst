@@ -288,9 +288,9 @@ of the analog benches.
 5.3 Figures
 -----------
 
-Each click is the peak of the A-weighted OUT over its window (IEC 61672-1
-analogue weighting, 0 dB at 1 kHz, integrated exactly over each time step).
-The filter starts at rest at the window's start, so a window does not count
+Each click is the peak of the A-weighted OUT over its window (the analogue
+A-weighting of Electroacoustics - Sound level meters - Part 1: Specifications,
+annex E, 0 dB at 1 kHz, integrated exactly over each time step). The filter starts at rest at the window's start, so a window does not count
 the tone's A-weighted tail, which is some 4 mV a millisecond after it.
 
 The table below lists the printed figures.
@@ -312,5 +312,5 @@ cpu_s_per_ms    CPU seconds of ngspice per simulated millisecond
 ==============  ===============================================================
 
 The bench exits non-zero when ngspice fails, a window is missing or late,
-a step bound is broken, or a figure can't be computed. It has no sign-off
-row yet.
+a step bound is broken, or a figure can't be computed. Its rows pop_up,
+pop_down, sequence_vgs, sequence_vds and sequence_vgd hold at every corner.

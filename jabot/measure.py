@@ -160,7 +160,7 @@ def _window(time, start, stop):
 # ===========================================================================
 # A-weighting in the time domain
 # ===========================================================================
-# IEC 61672-1 analogue A-weighting,
+# analogue A-weighting (Electroacoustics - Sound level meters - Part 1: Specifications, annex E),
 #   H(s) = k s^4 / ((s + w1)^2 (s + w2) (s + w3) (s + w4)^2),
 # as parallel modes: one first-order mode for each pole and a second state
 # for each double pole. Between two points the input is taken as the straight

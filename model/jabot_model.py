@@ -75,7 +75,7 @@ def adjustment_factor(gm2_active, gm2_idle):
 # ===========================================================================
 
 def a_weighting(freq):
-    """IEC 61672-1 A-weighting as a gain, 1 at 1 kHz."""
+    """A-weighting as a gain, 1 at 1 kHz (Electroacoustics - Sound level meters - Part 1: Specifications, annex E)."""
     f2 = np.asarray(freq, dtype=float) ** 2
     response = (12194.0 ** 2 * f2 ** 2
                 / ((f2 + 20.6 ** 2) * np.sqrt((f2 + 107.7 ** 2) * (f2 + 737.9 ** 2))

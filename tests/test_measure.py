@@ -437,7 +437,7 @@ def uneven_grid(stop, step, seed=3):
     (10e3, 0.5e-6, -2.5),
 ])
 def test_a_weighting_of_steady_sines(freq, step, table_db):
-    # IEC 61672-1 table values, to their printed 0.1 dB; the last 5 periods
+    # frequency-weighting table of Electroacoustics - Sound level meters - Part 1: Specifications (table 3), to its printed 0.1 dB; the last 5 periods
     # follow 150 ms for the 20.6 Hz poles to settle
     time = uneven_grid(0.2, step)
     weighted = a_weighted(time, 0.5 * np.sin(2 * np.pi * freq * time + 0.4))

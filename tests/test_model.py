@@ -166,7 +166,7 @@ def test_clipping_fails():
 # ===========================================================================
 
 def test_a_weighting_table():
-    # IEC 61672-1 Table 3: 0.0 dB at 1 kHz, -19.1 dB at 100 Hz, -2.5 dB at 10 kHz
+    # Electroacoustics - Sound level meters - Part 1: Specifications, table 3: 0.0 dB at 1 kHz, -19.1 dB at 100 Hz, -2.5 dB at 10 kHz
     gain = 20 * np.log10(jm.a_weighting([1e3, 100, 10e3]))
     assert gain == pytest.approx([0.0, -19.1, -2.5], abs=0.1)
 

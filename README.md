@@ -18,6 +18,11 @@ The core is a three-stage amplifier with nested Miller compensation and dynamic 
             |                         +--[0 dB sw]--[Rf 20k]--------------------------------------+
             |                         +--[6 dB sw]--[Rf 2 x 20k]----------------------------------+
   GAIN --> receiver at AGND (jabot_feedback)          jabot_bias (beta multiplier, start-up) --> every stage
+
+ power sequence (digital domain: VDDD 1.2 V, CLK 1 MHz, RST_N)
+  EN --> jabot_enrx --> ENR --+--> jabot_seq (rtl/, two-flop synchronisers, --> BIASEN --> jabot_shift --> jabot_bias enable
+                              |     state table, registered outputs)      --> RELG ----> jabot_shift --> jabot_hold: GP, GN, ABP, ABN
+  jabot_bias bias good --> BGOOD -+                                         --> RELO ----> jabot_shift --> jabot_hold: OUT at AGND
 ```
 
 The leaf cells are xschem schematics in `xschem/`; the amplifier (`spice/jabot_amp.spice`) and the top cell (`spice/jabot.spice`) are SPICE netlists that hold instances only. The drawn cells jabot_stage2 and jabot_sense come from one Magic script, `layout/jabot_core.tcl`.
