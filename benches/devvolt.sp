@@ -70,15 +70,15 @@ cload out 0 1n
 .save v(xdut.rcc) v(xdut.xclamp.refp) v(xdut.xclamp.refn) v(xdut.xclamp.cs)
 .save v(bgood) v(biasen) v(en) v(enr) v(relg) v(relo) v(vddd) v(xdut.xenrx.enb)
 .save v(xdut.xamp.abp) v(xdut.xamp.abn) v(xdut.xamp.xbias.bg) v(xdut.xamp.xbias.bgb)
-.save v(xdut.xamp.xbias.sk10) v(xdut.xamp.xbias.sw) v(xdut.xamp.xbias.nb2)
+.save v(xdut.xamp.xbias.sk10) v(xdut.xamp.xbias.sw) v(xdut.xamp.xbias.swc) v(xdut.xamp.xbias.nb2)
 .save v(xdut.xamp.xoutput.xp) v(xdut.xamp.xoutput.xn) v(xdut.xamp.xoutput.stackp)
 .save v(xdut.xamp.xoutput.rpc) v(xdut.xamp.xoutput.rnc)
 .save v(xdut.xamp.beh) v(xdut.xamp.bel) v(xdut.xamp.bnh) v(xdut.xamp.bnl)
 .save v(xdut.xamp.guh) v(xdut.xamp.gul) v(xdut.xamp.gdh) v(xdut.xamp.gdl)
 .save v(xdut.xamp.ouh) v(xdut.xamp.oul) v(xdut.xamp.odh) v(xdut.xamp.odl)
-.save v(xdut.xamp.xshift_bias.inb) v(xdut.xamp.xshift_bias.dm)
-.save v(xdut.xamp.xshift_gate.inb) v(xdut.xamp.xshift_gate.dm)
-.save v(xdut.xamp.xshift_out.inb) v(xdut.xamp.xshift_out.dm)
+.save v(xdut.xamp.xshift_bias.inb)
+.save v(xdut.xamp.xshift_gate.inb)
+.save v(xdut.xamp.xshift_out.inb)
 .save v(xdut.xamp.xhold.rp) v(xdut.xamp.xhold.rp1) v(xdut.xamp.xhold.rp2)
 .save v(xdut.xamp.xhold.rp3) v(xdut.xamp.xhold.rp4)
 .save v(xdut.xamp.xhold.rn) v(xdut.xamp.xhold.rn1) v(xdut.xamp.xhold.rn2)

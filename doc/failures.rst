@@ -1313,7 +1313,11 @@ and model_pm_error had no value there (sign-off run on commit 3404c2f).
 The same deck with a print line added between the sweeps did not meet
 it, so it is a matter of the first step. OUT now sweeps between the rails,
 the range it can reach, and each sweep runs in two halves that start at
-AGND and walk out in 5 mV steps; the model's run at tt completes.
+AGND and walk out in 5 mV steps. In the sign-off run on commit 5f910a0
+the model rows have values at all four corners: model_thd 0.453 dB at
+worst (fast_low), model_psrr_error 0.788 dB (fast) and model_pm_error
+1.52 deg (fast_low), from the schematic with the extracted second stage
+and sensor.
 
 59 The mixed-signal run stopped at fast_low
 ===========================================
@@ -1323,5 +1327,41 @@ At fast_low the mixed-signal run stopped with timestep too small at
 rise on re-enable, where the sequencer's first control edge (two
 synchroniser cycles, then the state's registered BIASEN) comes due. The
 window after each rail or EN edge is now 10 us long, so it holds the
-sequencer's first edge after reset's end and after each EN edge; the run
-at fast_low completes.
+sequencer's first edge after reset's end and after each EN edge. In the
+sign-off run on commit 5f910a0 the run at fast_low completes, with
+clicks of 0.073 mV at power-up and 0.129 mV at power-down and at most
+3.00 V on any device (schematic with the extracted second stage and
+sensor).
+
+60 Stress in the power-down sequence at fast
+============================================
+
+The devvolt bench plays the power-up only, so the mixed-signal run was the
+first to hold the power-down and the re-enable to 3.3 V. In the sign-off
+run on commit 5f910a0 it read, at fast, 3.58 V from gate to drain and
+3.31 V from drain to source:
+
+* The bias enable's MES (3.58 V) as EN falls: BIASEN's shifter lifts BEL,
+  MES's gate, to VDD within some 50 ns, while its drain SW still sits at
+  VSS through MESC until BNH has fallen far enough for MESH to take SW to
+  AGND, some 30 ns later.
+* The shifters' MND1A (3.31 V), the upper device of the 0.5/20 stack that
+  pulls DL down: when DH falls, the channel charge of the two 0.5/10
+  devices lands on the 5 fF middle node DM, which fell 0.3 V below VSS
+  (forward-biasing its junction) while DL sat at VDDD.
+
+Mends: a PMOS MESK, 2/0.5 with its gate at AGND, between MES and SW, so
+MES's drain SWC cannot fall below a threshold above AGND; and MND1 is one
+0.5/10 device, with MND2 widened to 1/10 to stay twice as strong, since
+the stack never split a voltage (each latch device sees at most
+VDDD - VSS = 3.0 V at fast). With these the largest figure moved to the
+hold cell's MROS, 3.2992 V from drain to source as the OUT hold engages
+on EN low: MROU (2/0.5) lifted RO1 to 1.51 V while CRO still held RO at
+VSS. MROU is now 0.5/2, sixteen times weaker than MROS, so RO1 stays near
+1 V and RO rises in about 2 us, with the loop still holding OUT. The
+mixed-signal bench at fast on the tree with all three mends (signoff sim,
+schematic with the extracted second stage and sensor) reads 3.251 V
+gate to source, 3.255 V drain to source and 3.255 V gate to drain, all on
+the second stage's devices as EN rises again, with clicks of 0.090 mV at
+power-up and 0.088 mV at power-down; the devvolt bench at fast reads
+3.18 V, 3.21 V and 3.20 V.

@@ -206,7 +206,7 @@ T {holds VBP at VDD, every PMOS bias off} 100 1212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1220 0 0 {name=MES l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1190 0 1 {name=l305 sig_type=std_logic lab=SK10}
 C {devices/lab_pin.sym} 580 1220 0 0 {name=l306 sig_type=std_logic lab=BEL}
-C {devices/lab_pin.sym} 620 1250 0 1 {name=l307 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l307 sig_type=std_logic lab=SWC}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l308 sig_type=std_logic lab=VDD}
 T {cuts the start-up chain at its foot while the bias is off; the chain's nodes rest at VDD} 700 1212 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1220 0 0 {name=MENB l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -324,13 +324,19 @@ C {devices/lab_pin.sym} 20 2530 0 1 {name=l424 sig_type=std_logic lab=SW}
 C {devices/lab_pin.sym} -20 2560 0 0 {name=l425 sig_type=std_logic lab=BNH}
 C {devices/lab_pin.sym} 20 2590 0 1 {name=l426 sig_type=std_logic lab=SX}
 C {devices/lab_pin.sym} 20 2560 0 1 {name=l427 sig_type=std_logic lab=VSS}
-T {off with the bias: MES and MESC share VDD - VSS, SW held between them} 100 2552 0 0 0.2 0.2 {}
+T {off with the bias: MES, MESK and MESC share VDD - VSS, SW held between them} 100 2552 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2560 0 0 {name=MESH l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2530 0 1 {name=l428 sig_type=std_logic lab=AGND}
 C {devices/lab_pin.sym} 580 2560 0 0 {name=l429 sig_type=std_logic lab=BNH}
 C {devices/lab_pin.sym} 620 2590 0 1 {name=l430 sig_type=std_logic lab=SW}
 C {devices/lab_pin.sym} 620 2560 0 1 {name=l431 sig_type=std_logic lab=VDD}
 T {holds SW at AGND while the bias is off, so no node floats} 700 2552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2560 0 0 {name=MESK l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2530 0 1 {name=l436 sig_type=std_logic lab=SWC}
+C {devices/lab_pin.sym} 1180 2560 0 0 {name=l437 sig_type=std_logic lab=AGND}
+C {devices/lab_pin.sym} 1220 2590 0 1 {name=l438 sig_type=std_logic lab=SW}
+C {devices/lab_pin.sym} 1220 2560 0 1 {name=l439 sig_type=std_logic lab=VDD}
+T {2/0.5 as MES, gate at AGND: SWC stays a threshold above AGND, so MES never sees BEL at VDD against SW at VSS while BNH falls} 1300 2552 0 0 0.2 0.2 {}
 T {Estimated wire loads of the new nodes} 0 2680 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 2780 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 40 2750 0 0 {name=l432 sig_type=std_logic lab=NB2}
@@ -340,3 +346,7 @@ C {sg13g2_pr/cap_cpara.sym} 460 2780 0 0 {name=Cw20 model=cparasitic C=5f spicep
 C {devices/lab_pin.sym} 460 2750 0 0 {name=l434 sig_type=std_logic lab=SW}
 C {devices/lab_pin.sym} 460 2810 0 0 {name=l435 sig_type=std_logic lab=VSS}
 T {start-up chain node} 550 2772 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 2780 0 0 {name=Cw21 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 880 2750 0 0 {name=l440 sig_type=std_logic lab=SWC}
+C {devices/lab_pin.sym} 880 2810 0 0 {name=l441 sig_type=std_logic lab=VSS}
+T {start-up chain node} 970 2772 0 0 0.2 0.2 {}

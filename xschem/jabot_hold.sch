@@ -107,12 +107,12 @@ C {devices/lab_pin.sym} 20 650 0 0 {name=l51 sig_type=std_logic lab=RN}
 C {devices/lab_pin.sym} 20 710 0 0 {name=l52 sig_type=std_logic lab=AGND}
 T {CRN  4 pF: as CRP} 120 665 0 0 0.25 0.25 {}
 T {Output hold ramp, full swing through a stack} -60 860 0 0 0.40 0.40 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MROU l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MROU l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 980 0 0 {name=l54 sig_type=std_logic lab=OUH}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l55 sig_type=std_logic lab=RO1}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {MROU  2/0.5: drives RO to VDD; the OUT hold needs no ramp, the closed loop holds OUT} 120 965 0 0 0.25 0.25 {}
+T {MROU  0.5/2: drives RO to VDD in about 2 us, no ramp needed as the closed loop holds OUT; sixteen times weaker than MROS, so RO1 settles near 1 V as RO leaves VSS (at 2/0.5 RO1 rose to 1.51 V and MROS saw 3.30 V at fast)} 120 965 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 980 0 0 {name=MROS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 950 0 1 {name=l57 sig_type=std_logic lab=RO1}
 C {devices/lab_pin.sym} 1080 980 0 0 {name=l58 sig_type=std_logic lab=AGND}

@@ -69,31 +69,25 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l29 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} -20 560 0 0 {name=l30 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l31 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l32 sig_type=std_logic lab=VDDD}
-T {MPD1  8/0.5: outdrives the 0.5/20 stack at 1.2 V} 120 545 0 0 0.25 0.25 {}
+T {MPD1  8/0.5: outdrives MND1 at 1.2 V} 120 545 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 560 0 0 {name=MPD2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l33 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1080 560 0 0 {name=l34 sig_type=std_logic lab=INB}
 C {devices/lab_pin.sym} 1120 590 0 1 {name=l35 sig_type=std_logic lab=DH}
 C {devices/lab_pin.sym} 1120 560 0 1 {name=l36 sig_type=std_logic lab=VDDD}
 T {MPD2  8/0.5: outdrives MND2} 1220 545 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 560 0 0 {name=MND1A l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 560 0 0 {name=MND1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 530 0 1 {name=l37 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 2180 560 0 0 {name=l38 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 2220 590 0 1 {name=l39 sig_type=std_logic lab=DM}
+C {devices/lab_pin.sym} 2220 590 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 560 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {MND1A  0.5/10: first of a 0.5/20 stack, half MND2} 2320 545 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MND1B l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l41 sig_type=std_logic lab=DM}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l42 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 20 730 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 700 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {MND1B  0.5/10: second of the stack} 120 685 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=MND2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MND1  0.5/10: half MND2; one device, as a stack's middle node fell 0.3 V below VSS when DH fell and put 3.3 V on its upper device} 2320 545 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=MND2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 670 0 1 {name=l45 sig_type=std_logic lab=DH}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l46 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 1120 730 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {MND2  0.5/10: twice MND1, so DH follows VSS down} 1220 685 0 0 0.25 0.25 {}
+T {MND2  1/10: twice MND1, so DH follows VSS down} 1220 685 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2220 700 0 0 {name=CD1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 670 0 0 {name=l49 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 2220 730 0 0 {name=l50 sig_type=std_logic lab=AGND}
@@ -123,7 +117,3 @@ C {sg13g2_pr/cap_cpara.sym} 20 1280 0 0 {name=Cw5 model=cparasitic C=10f spicepr
 C {devices/lab_pin.sym} 20 1250 0 0 {name=l61 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 20 1310 0 0 {name=l62 sig_type=std_logic lab=AGND}
 T {Cw5  10f: port route} 200 1265 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 440 1280 0 0 {name=Cw6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 440 1250 0 0 {name=l63 sig_type=std_logic lab=DM}
-C {devices/lab_pin.sym} 440 1310 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {Cw6  5f: stack node} 620 1265 0 0 0.25 0.25 {}
