@@ -8,6 +8,7 @@ model sweeps' records (make datasheet RUNDIR=... COMMIT=...)."""
 import argparse
 import csv
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -43,7 +44,13 @@ SEQUENCE = (
     "With EN low the driver draws the power-down current of the table above from its rails. "
     "The figure below is the mixed-signal run at tt: the sequencer's RTL in Icarus with the "
     "transistor driver in ngspice, rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low "
-    "and EN high again. doc/sequence.rst gives the states, the waits and the benches.")
+    "and EN high again. doc/sequence.rst gives the states, the waits and the benches. "
+    "The pop and click rows run on nominal devices. The loop's own offset is not hidden by "
+    "the sequence: once the gates let go, the loop takes OUT to its offset, so the click at "
+    "the gate release follows each part's offset (0.10 mV to 2.00 mV over the release_step "
+    "row's ten mismatch samples at tt in the sign-off run of commit 134f6d4); the offset "
+    "calibration of the specification's next release, not built yet, is the part that "
+    "brings it down.")
 CONDITIONS = (
     ("Rails", "+-1.5 V to +-1.8 V (VDD and VSS about AGND)"),
     ("Temperature", "-20 C to 85 C"),
@@ -86,6 +93,15 @@ def sweeps_commit():
         if line.startswith("# commit "):
             return line.split()[2].rstrip(",")
     raise SystemExit("datasheet: doc/sweeps/thd_transistor.csv names no commit")
+
+
+def model_thd_bound(runs):
+    """The largest model_thd of the run, rounded up to the next 0.05 dB."""
+    values = [float(entry["value"]) for entry in read_values(Path(runs) / "jabot/spec/values.csv")
+              if entry["row"] == "model_thd"]
+    if not values:
+        raise SystemExit("datasheet: no value for jabot: model_thd")
+    return f"{math.ceil(max(values) / 0.05 - 1e-9) * 0.05:.2f}"
 
 
 def read_values(path):
@@ -184,6 +200,14 @@ def figure_table(runs, commit):
                               "", "not measured in every run",
                               source_of(config, row), "open, in signoff/pending"))
                 open_rows.append((row["name"], pending[f"{config}:spec:{row['name']}"]))
+                continue
+            if not entries and row.get("stretch") and f"stretch_{row['name']}" in pending:
+                # a stretch row that lost runs has no value in values.csv; its
+                # best figure over the measured runs stands in signoff/pending
+                table.append((row["name"], f"{limit_text(row)} {row.get('unit', '')}".strip(),
+                              "", "not measured in every run",
+                              source_of(config, row), "missed, stretch, in signoff/pending"))
+                open_rows.append((row["name"], pending[f"stretch_{row['name']}"]))
                 continue
             if not entries:
                 missing.append(f"{config}: {row['name']}")
@@ -320,7 +344,7 @@ def main():
         "and fast_low corners and every condition of the row. " + CORNERS + " Source names the "
         "netlist: extracted core is the whole transistor driver with the second stage "
         "and the sensor extracted from their layout (devices and wiring capacitance) and "
-        "the other six cells as schematics with estimated wire loads; extracted layout "
+        "the other nine cells as schematics with estimated wire loads; extracted layout "
         "is a drawn cell alone; model is the Python model, built at each corner from "
         "block runs of the same netlists; sequencer RTL is the power sequencer's "
         "SystemVerilog, run in Icarus or synthesised by yosys, at no corner. Stretch "
@@ -346,7 +370,8 @@ def main():
         "The model (model/jabot_model.py) solves the nodal equations of the three-stage "
         "amplifier at each harmonic, with the output stage's static transfer, its gate "
         "charge and the feedback switches' curvature, by harmonic balance. Its 1 kHz THD "
-        "at 0.8 V peak in the +6 dB range is within 0.15 dB of the transistors' at every "
+        "at 0.8 V peak in the +6 dB range is within "
+        f"{model_thd_bound(options.runs)} dB of the transistors' at every "
         "corner (model_thd above). The table below compares it over level at tt, from "
         "the sweeps of doc/sweeps.rst. The THD at this level is set by the CMOS range "
         "switches' second-order term; the amplifier's own distortion is near -112 dB "

@@ -68,7 +68,7 @@ does not exist yet, and the case stands in signoff/pending.
        row 24 keeps its devices within 3.3 V); output pair at L = 0.5 um.
      - device_vgs, device_vds, device_vgd at the fast corner from power-up
        with an overloaded input, and the _clip rows in overload alone;
-       device_vds and device_vgd are pending at power-up
+       all met since the power sequence (row 34)
    * - 7
      - Phase margin and start-up runs missed their worst cases.
      - medium
@@ -170,7 +170,7 @@ given in the table below.
        device_vgd read 3.15 V on the bench's 1 us grid. The output pair
        stayed at 3.39 V while the output clipped, until the clipping clamp
        of row 25; at power-up both rows now miss (row 26).
-     - device_vds and device_vgd (pending at power-up), device_vds_clip
+     - device_vds and device_vgd (met since row 34), device_vds_clip
    * - 18
      - Size comments of MI2, MC2, MN2 and MN4 gave half the widths.
      - low
@@ -249,7 +249,7 @@ given in the table below.
        run of its own (doc/failures.rst, note 32). device_vds and
        device_vgd now miss at power-up, 3.37 V and 3.33 V at fast, until
        the power-sequencing mode holds the output quiet.
-     - device_vds and device_vgd (pending), the _clip rows,
+     - device_vds and device_vgd (met since row 34), the _clip rows,
        tests/test_devvolt.py
    * - 27
      - The README, the datasheet and this table gave the figures of the
@@ -335,3 +335,40 @@ given in the table below.
      - device_vgs, device_vds and device_vgd on the devvolt bench, which
        plays the sequence from rails at 0 V; sequence_vgs, sequence_vds and
        sequence_vgd on the mixed-signal bench; powerdown_current
+   * - 35
+     - Power-down stress: the mixed-signal run, the first bench to hold the
+       power-down and the re-enable, read 3.58 V from gate to drain on the
+       bias enable's MES and 3.31 V from drain to source on the shifters'
+       down-latch stack at fast, and then 3.2992 V on the OUT hold's MROS
+       (doc/failures.rst, note 60).
+     - high
+     - A cascode at AGND under MES, one-device pull-downs in the shifters'
+       down latch, and a weaker OUT-hold pull-up MROU.
+     - sequence_vgs, sequence_vds and sequence_vgd on the mixed-signal bench
+       at every corner
+   * - 36
+     - With current sourced by the PMOS output device, ngspice's gmin and
+       source stepping fail and the transient fallback ends off target, so
+       loop, afactor and held-step runs lose their figures (doc/failures.rst,
+       note 56).
+     - high
+     - Open: traced to a loop that exists only along the homotopy's path,
+       through the sensor and the MOS resistor M21; three recorded attempts
+       left it, and the mend at the cause redraws the second stage's
+       damping branch.
+     - phase_margin, gain_margin, phase_margin_mid, adjustment_full,
+       mismatch_loop, held_step_1n_before and held_step_20n_before, all in
+       signoff/pending
+   * - 37
+     - The untrimmed offset shows as a click: once the gates let go, the
+       loop takes OUT to its own offset, which the OUT hold's tens of ohm
+       do not stop, so over ten mismatch samples at tt the click at the
+       gate release reads 0.10 mV to 2.00 mV, 6 of them above 1 mV
+       (doc/sequence.rst, section 3).
+     - medium
+     - Open: the offset calibration of the specification's next release
+       trims the offset while OUT is held; it stands in signoff/pending as
+       not built.
+     - release_step over ten mismatch samples at tt, whose run folders
+       print each sample's clicks; the pop and click rows run on nominal
+       devices

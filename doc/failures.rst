@@ -1274,9 +1274,24 @@ sunk, idle and +6 dB sourced cases converge, but a 0 V ammeter in series
 with it brings the failure back, so it moves Newton's path and mends
 nothing. A mend at the cause keeps the sensor-set conductance off the
 weakly tied Y, for instance by switching the damping capacitor's bottom
-plate in place of a resistor between D and Y; that redraws both drawn
-cells and is not built. The rows stay in signoff/pending, and no .nodeset
-or solver option is set.
+plate in place of a resistor between D and Y; that redraws the second
+stage's damping branch and, as read from the circuit (not simulated),
+either needs a capacitor that keeps its value with both plates near D's
+level or moves the VRES1 level at which the MOS resistor turns on, which
+the sensor cell's threshold_over_idle row holds. It is not built. No .nodeset or solver option is set.
+
+Three attempts at a mend are recorded above: the released-state keepers
+(the sunk and +6 dB cases at tt converge, the sourced ones do not); the GP
+hold MHGP back at 4/0.5 (the sourced case at tt converges, but not with the
+park removed, and the park needs the weak MHGP); and a keeper current into
+SP (converges, undone by a 0 V ammeter in series). In the sign-off run on
+commit 134f6d4 (schematic with the extracted second stage and sensor) the
+fault leaves phase_margin and gain_margin without a value in 9 of 48 runs,
+phase_margin_mid in 6 of 40, mismatch_loop in 8 of 40 and adjustment_full
+with 25 mA sourced, and starts 6 of 32 and 4 of 24 held-step runs from an
+unsettled state; every failing run has current sourced by the PMOS output
+device, or is a slow-corner mismatch sample. The rows stay in
+signoff/pending with their best figures.
 
 57 Stress from the stacked pair's keepers
 ========================================

@@ -124,6 +124,21 @@ The analog behaviour named above (gradual holds, the hold's resistance and
 the loop's output impedance) is that of the driver's hold and loop cells;
 their figures are measured in those cells' benches, not here.
 
+What the steps do not hide is the loop's own offset. Once the gates let
+go, the closed loop drives OUT towards its offset against AGND, and the
+OUT hold's tens of ohm carry only that offset over its resistance, so OUT
+moves to the offset during the gate release, not when the OUT hold opens.
+On nominal devices the offset is a few microvolts and the clicks stay
+near 0.1 mV. Over the ten mismatch samples of the release_step row at tt
+(+6 dB, sign-off run on commit 134f6d4, schematic with the extracted second
+stage and sensor) the click at the gate release reads 0.10 mV to 2.00 mV,
+6 of the 10 above 1 mV, each close to that sample's settled offset or, where
+the offset is smaller, to the nominal 0.1 mV. The
+pop and click rows run on nominal devices; the offset calibration of the
+specification's next release, which trims the offset while OUT is held,
+is the part that brings these down, and it stands in signoff/pending as
+not built.
+
 4 Verification
 ==============
 

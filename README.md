@@ -32,7 +32,7 @@ The power sequence adds five cells, listed in the following table. The sequencer
 | Cell | Contents |
 |---|---|
 | jabot_shift | bias-free level shifter, one for each control: an inverter on VDDD, a latch from AGND to VDD switched by NMOS from AGND, and a latch from VSS to VDDD switched by PMOS from VDDD; no static current in either state, and skewed sizes with capacitors to the held side settle both latches in the held state while the rails ramp, also with VDDD at 0 V |
-| jabot_bias (enable) | BIASEN low holds VBP at VDD, VBN and VCN at VSS, VCP at AGND and the start-up node SX at VSS, and cuts the start-up chain at VDD |
+| jabot_bias (enable) | BIASEN low holds VBP at VDD, VBN and VCN at VSS, VCP at AGND and the start-up node SX at VSS, and cuts the start-up chain at VDD; a PMOS cascode with its gate at AGND under the chain's switch keeps the switch within 3.3 V while the enable falls |
 | jabot_bias (bias good) | a copy of the bias current against a 0.5/10 NMOS with its gate at VDDD; two inverters on VDDD give BGOOD |
 | jabot_hold | RELG low holds GP and ABP at VDD and GN and ABN at VSS, so the output pair and the floating class-AB pair are off; RELO low holds OUT at AGND through a 200/0.45 NMOS; while the bias is off it also holds OUT1 at VSS, so the second stage's mirror draws nothing; with the bias on and the gates held it parks OUT1 at a diode copy of M2 fed by one bias unit, so the second stage stays balanced and the gate release starts from there; starved inverters with 4 pF ramp the gate holds over some tens of us both ways, and the park fades after the GP hold lets go; the OUT hold's gate is driven at a firm level without a ramp, because OUT is held by the closed loop whenever that hold engages or lets go; NMOS keepers stop the inner nodes of its PMOS stacks from following VSS in the rail ramp |
 | jabot_enrx | EN receiver: two inverters on VDDD with the NMOS in a p-well at AGND, off below 0.3 V and above 1.0 V for the NMOS and PMOS of the first inverter, so neither level draws crowbar current |
@@ -56,76 +56,85 @@ The top cell has the following ports.
 | RELG | input | from the sequencer, VDDD level: high releases the gates of the output pair and the floating class-AB pair |
 | RELO | input | from the sequencer, VDDD level: high releases OUT from its hold at AGND |
 
-The power sequence runs from the sequencer `rtl/jabot_seq.sv` in the chip's 1.2 V digital domain, clocked at 1 MHz (doc/sequence.rst). EN high starts the bias with the output devices' gates and OUT held; 64 cycles after bias-good the gates are released, 128 cycles later OUT, and ready rises 128 cycles after that, about 0.33 ms after EN at typical. EN low holds OUT, then the gates, 128 cycles each, cuts the bias and leaves OUT held at AGND; the driver then draws the power-down current of the table below. The mixed-signal bench `seqsim` runs the RTL in Icarus with the transistor driver in ngspice through d_cosim: rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low and EN high again. Its run at typical is shown below (`make sequence-plot`); the click is the peak of the A-weighted OUT from each edge to the end of its sequence.
+The power sequence runs from the sequencer `rtl/jabot_seq.sv` in the chip's 1.2 V digital domain, clocked at 1 MHz (doc/sequence.rst). EN high starts the bias with the output devices' gates and OUT held; 64 cycles after bias-good the gates are released, 128 cycles later OUT, and ready rises 128 cycles after that, about 0.33 ms after EN at typical. EN low holds OUT, then the gates, 128 cycles each, cuts the bias and leaves OUT held at AGND; the driver then draws the power-down current of the table below. The mixed-signal bench `seqsim` runs the RTL in Icarus with the transistor driver in ngspice through d_cosim: rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low and EN high again. Its run at typical is shown below (`make sequence-plot`, run on commit 134f6d4 with the extracted core); the click is the peak of the A-weighted OUT from each edge to the end of its sequence.
 
 ![Power sequence](doc/figures/sequence.png)
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other six cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors), fast (ff, 1.8 V, 85 C, bcs) and fast_low (ff, 1.5 V, 85 C, bcs) corners unless the row names its own corners or is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. All figures come from `signoff run signoff/jabot.toml` on commit 28625bd (its values are in `build/signoff/jabot/spec/values.csv`); `.ci/run` runs the same command on a fresh clone. The rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because six of the eight cells have no layout yet; its notes name those six, and the netlists in its run folders hold the extracted second stage and sensor.
+The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other nine cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors), fast (ff, 1.8 V, 85 C, bcs) and fast_low (ff, 1.5 V, 85 C, bcs) corners unless the row names its own corners or is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. Benches that do not test the power sequence start with BIASEN, RELG and RELO high, the state that the sequencer reaches. All figures come from `signoff run signoff/jabot.toml` on commit 134f6d4 (run by `make check`; its values are in `build/signoff/jabot/spec/values.csv`, and where a row lost runs, the figure is the worst of the runs that gave one, read from their run folders); `.ci/run` runs the same command on a fresh clone. The rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because nine of the eleven cells have no layout yet; its notes name them, and the netlists in its run folders hold the extracted second stage and sensor.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, load power | >= 10 mW | 10.37 mW | tt, both ranges | extracted core | met |
 | function, load power | >= 10 mW | 10.36 mW | fast, 0 dB | extracted core | met |
-| phase_margin, every load, range and held current | >= 45 deg | 50.4 deg | fast_low, 20 nF, 0 dB, idle | extracted core | met |
+| phase_margin, every load, range and held current | >= 45 deg | 47.7 deg over 39 of 48 runs; 9 runs with 25 mA sourced give no value | fast_low, 20 nF, 0 dB, idle | extracted core | open, in signoff/pending |
 | thd, 1 kHz, 0.8 V peak, 32 ohm and 1 nF | <= -66 dB | -75.7 dB | slow, 0 dB | extracted core | met |
-| psrr_positive, 1 kHz | >= 60 dB | 72.8 dB | slow | extracted core | met |
-| psrr_negative, 1 kHz | >= 60 dB | 64.0 dB | slow | extracted core | met |
+| psrr_positive, 1 kHz | >= 60 dB | 72.3 dB | slow | extracted core | met |
+| psrr_negative, 1 kHz | >= 60 dB | 63.5 dB | slow | extracted core | met |
 | noise, 20 Hz to 20 kHz | <= 14 uVrms | 11.0 uVrms | fast | extracted core (.noise) | met |
-| offset, +6 dB, 30 mismatch samples | <= 10 mV | 3.40 mV (mean 1.16 mV) | tt | extracted core | met |
-| quiescent_current, GAIN low | <= 450 uA | 315.7 uA | tt | extracted core | met |
-| model_thd, model THD less transistor THD, +6 dB, 0.8 V peak | <= 3 dB | 0.201 dB | fast_low | model against extracted core | met |
-| startup, reference within 10 % | <= 100 us | 1.57 us | slow, 1 us ramp | extracted core | met |
-| gain_margin (own) | >= 10 dB | 10.03 dB | slow, 20 nF, 0 dB, 25 mA sunk | extracted core | met |
-| phase_margin_aim, the phase_margin conditions (stretch) | >= 50 deg | 50.4 deg | fast_low, 20 nF, 0 dB, idle | extracted core | met |
-| phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 55.5 deg | fast_low, 0 dB, idle | extracted core | met |
-| mismatch_loop, idle 20 nF, 10 samples, both ranges, slow and fast_low (own) | >= 45 deg | 49.1 deg over 37 of 40 runs; 3 runs give no value | fast_low, 0 dB | extracted core | not measured in 2 runs, pending |
-| held_step_1n_before / after, 10 mV step, 2.5 and 8 mA held both ways, both ranges (own) | <= 1 mV | 0.0010 mV | slow, +6 dB | extracted core | met |
-| held_step_20n_before / after, idle and 25 mA held both ways, both ranges (own) | <= 1 mV | 0.0012 mV | slow, +6 dB | extracted core | met |
-| gain_error (own) | <= 0.1 % | 0.0043 % | slow, +6 dB | extracted core | met |
-| gain_error_pin_high, GAIN at 1.0 V, +6 dB (own) | <= 0.1 % | 0.0043 % | slow | extracted core | met |
-| gain_error_pin_low, GAIN at 0.3 V, 0 dB (own) | <= 0.1 % | 0.0013 % | slow | extracted core | met |
-| quiescent_current_gain_high, GAIN at 1.2 V (own) | <= 450 uA | 315.8 uA | tt |
-| sensor_idle_level, VDD less VRES1 at rest (own) | <= 100 mV | 62.5 mV | fast | extracted core | met |
-| model_psrr_error, model less transistor PSRR at 1 kHz, worse rail (own) | <= 1 dB | 0.84 dB | fast | model against extracted core | met |
-| model_pm_error, model less transistor phase margin, idle 20 nF, both ranges (own) | <= 3 deg | 1.12 deg | fast_low | model against extracted core | met | extracted core | met |
-| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 19.2 % | fast_low, 0 dB | extracted core | met |
-| step_20n_ringing (own) | <= 2 mV | 0.00065 mV | slow, +6 dB | extracted core | met |
-| startup_quiet, output after power-up (own) | <= 1 mV | 8e-7 mV | slow | extracted core | met |
-| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 0.57 us | slow, 1 us ramp | extracted core | met |
-| startup_skew_quiet (own) | <= 1 mV | 4e-7 mV | slow | extracted core | met |
-| device_vgs, power-up (2 ns steps) and overload (own) | <= 3.3 V | 3.11 V | fast | extracted core | met |
-| device_vds, power-up and overload (own) | <= 3.3 V | 3.37 V, at power-up | fast | extracted core | missed, pending |
-| device_vgd, power-up and overload (own) | <= 3.3 V | 3.33 V, at power-up | fast | extracted core | missed, pending |
-| device_vgs_clip / vds_clip / vgd_clip, overload run alone (own) | <= 3.3 V | 2.76 / 3.09 / 2.76 V | fast | extracted core | met |
-| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.047 uA | fast | extracted core | met |
-| clamp_leakage, within the 0.8 V peak (own) | <= 1 nA | 0.45 nA | fast_low | schematic clamp | met |
-| clamp_hard_limit / negative, OUT at 40 uA of clamp current (own) | <= 1.4 V | 1.384 / 1.335 V | fast | schematic clamp | met |
-| clip_headroom, input twice full scale held (own) | >= 0.4 V | 0.50 V | fast, 20 nF, 0 dB | extracted core | met |
-| recovery, output within 10 mV after overload ends (own) | <= 2 us | 0.41 us | slow, 5 pF, +6 dB | extracted core | met |
-| recovery_ringing (own) | <= 1 mV | 0.0062 mV | slow, 5 pF, +6 dB | extracted core | met |
+| offset, +6 dB, 30 mismatch samples | <= 10 mV | 2.54 mV (mean 1.30 mV) | tt | extracted core | met |
+| quiescent_current, GAIN low | <= 450 uA | 277.4 uA | tt | extracted core | met |
+| model_thd, model THD less transistor THD, +6 dB, 0.8 V peak | <= 3 dB | 0.454 dB | fast_low | model against extracted core | met |
+| startup, reference within 10 % | <= 100 us | 3.61 us | slow, 1 us ramp | extracted core | met |
+| gain_margin (own) | >= 10 dB | 10.57 dB over 39 of 48 runs; 9 give no value | fast_low, 20 nF, 0 dB, idle | extracted core | open, in signoff/pending |
+| phase_margin_mid, 1 nF at 0, +-2.5 and +-8 mA (own) | >= 45 deg | 53.9 deg over 34 of 40 runs; 6 with current sourced give no value | fast_low, 0 dB, idle | extracted core | open, in signoff/pending |
+| mismatch_loop, idle 20 nF, 10 samples, both ranges, slow and fast_low (own) | >= 45 deg | 45.0 deg over 32 of 40 runs; 8 at slow give no value | fast_low, 0 dB, sample 2 | extracted core | open, in signoff/pending |
+| held_step_1n_before / after, 10 mV step, 2.5 and 8 mA held both ways, both ranges (own) | <= 1 mV | 29.96 mV before (6 runs with current sourced start unsettled) / 0.0014 mV after | slow, +6 dB, 8 mA sourced | extracted core | before open, in signoff/pending; after met |
+| held_step_20n_before / after, idle and 25 mA held both ways, both ranges (own) | <= 1 mV | 101.8 mV before (4 runs with 25 mA sourced start unsettled) / 0.0017 mV after | slow, +6 dB, 25 mA sourced | extracted core | before open, in signoff/pending; after met |
+| gain_error (own) | <= 0.1 % | 0.0045 % | slow, +6 dB | extracted core | met |
+| gain_error_pin_high, GAIN at 1.0 V, +6 dB (own) | <= 0.1 % | 0.0045 % | slow | extracted core | met |
+| gain_error_pin_low, GAIN at 0.3 V, 0 dB (own) | <= 0.1 % | 0.0014 % | slow | extracted core | met |
+| quiescent_current_gain_high, GAIN at 1.2 V (own) | <= 450 uA | 277.5 uA | tt | extracted core | met |
+| sensor_idle_level, VDD less VRES1 at rest (own) | <= 100 mV | 52.5 mV | fast | extracted core | met |
+| model_psrr_error, model less transistor PSRR at 1 kHz, worse rail (own) | <= 1 dB | 0.79 dB | fast | model against extracted core | met |
+| model_pm_error, model less transistor phase margin, idle 20 nF, both ranges (own) | <= 3 deg | 1.52 deg | fast_low | model against extracted core | met |
+| step_20n, overshoot of a 0.2 V step (own) | <= 30 % | 19.4 % | fast_low, 0 dB | extracted core | met |
+| step_20n_ringing (own) | <= 2 mV | 0.0012 mV | slow, +6 dB | extracted core | met |
+| startup_quiet, output after power-up (own) | <= 1 mV | 1.4e-5 mV | slow | extracted core | met |
+| startup_skew, VSS one ramp behind VDD (own) | <= 100 us | 2.55 us | slow, 1 us ramp | extracted core | met |
+| startup_skew_quiet (own) | <= 1 mV | 1.4e-5 mV | slow | extracted core | met |
+| device_vgs, power-up with the sequence (2 ns steps) and overload (own) | <= 3.3 V | 3.18 V | fast | extracted core | met |
+| device_vds, power-up and overload (own) | <= 3.3 V | 3.21 V | fast | extracted core | met |
+| device_vgd, power-up and overload (own) | <= 3.3 V | 3.20 V | fast | extracted core | met |
+| device_vgs_clip / vds_clip / vgd_clip, overload run alone (own) | <= 3.3 V | 3.00 / 3.03 / 3.03 V | fast | extracted core | met |
+| substrate_current, after the rail ramp through overload (own) | <= 1 uA | 0.037 uA | fast | extracted core | met |
+| clamp_leakage, within the 0.8 V peak (own) | <= 1 nA | 0.92 nA | fast_low | schematic clamp | met |
+| clamp_hard_limit / negative, OUT at 40 uA of clamp current (own) | <= 1.4 V | 1.359 / 1.307 V | fast | schematic clamp | met |
+| clip_headroom, input twice full scale held (own) | >= 0.4 V | 0.52 V | fast, 20 nF, 0 dB | extracted core | met |
+| recovery, output within 10 mV after overload ends (own) | <= 2 us | 0.43 us | slow, 5 pF, +6 dB | extracted core | met |
+| recovery_ringing (own) | <= 1 mV | 0.014 mV | slow, 5 pF, +6 dB | extracted core | met |
 | adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | extracted core | met |
-| adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.51 | tt | extracted core | met |
-| offset_bias_state (own) | 0.03 V to 0.1 V | 0.060 V to 0.066 V | tt, 30 samples | extracted core | met |
-| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -5.0 dB | fast_low | extracted core | missed, listed in signoff/pending |
-| phase_margin_fixed_a, A held at 1 (comparison, stretch) | >= 45 deg | -4.8 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | missed, listed in signoff/pending |
+| adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.496 with 25 mA sunk; no value with 25 mA sourced | tt | extracted core | open, in signoff/pending |
+| offset_bias_state (own) | 0.03 V to 0.1 V | 0.056 V to 0.061 V | tt, 30 samples | extracted core | met |
+| sequencer_failures / sequencer_xz, Icarus benches against the reference model and the reset test (own) | 0 | 0 / 0 | once, no corner | sequencer RTL | met |
+| sequencer_latches / registered_outputs / synth_check, yosys synthesis (own) | 0 | 0 / 0 / 0 | once, no corner | sequencer RTL | met |
+| powerdown_current, EN low after the sequence, GAIN at 0 V and 1.2 V (own) | <= 1 uA | 0.021 uA | fast | extracted core | met |
+| pop_up, A-weighted click from the rail ramp or EN rise, 32 ohm and 1 nF (own) | <= 1 mV | 0.101 mV | slow | extracted core with the RTL (d_cosim) | met |
+| pop_down, A-weighted click from EN low (own) | <= 1 mV | 0.137 mV | slow | extracted core with the RTL (d_cosim) | met |
+| sequence_vgs / vds / vgd, through the whole mixed-signal run (own) | <= 3.3 V | 3.25 / 3.26 / 3.26 V | fast | extracted core with the RTL (d_cosim) | met |
+| click_up / click_down, source-driven sequence, both GAIN levels (own) | <= 1 mV | 0.155 / 0.170 mV | slow, +6 dB | extracted core | met |
+| click_up_20n / click_down_20n, 32 ohm and 20 nF (own) | <= 1 mV | 0.153 mV (tt) / 0.169 mV (slow) | 0 dB | extracted core | met |
+| release_step, OUT's settled offset after the release, 10 mismatch samples (own) | <= 10 mV | 2.02 mV | tt, +6 dB | extracted core | met |
+| phase_margin_aim, the phase_margin conditions (stretch) | >= 50 deg | 47.7 deg over 39 of 48 runs | fast_low, 20 nF, 0 dB, idle | extracted core | missed, listed in signoff/pending |
+| outstage_open_loop_thd, output stage alone, 25 mA peak (stretch) | <= -15 dB | -4.8 dB | fast_low | extracted core | missed, listed in signoff/pending |
+| phase_margin_fixed_a, A held at 1 (comparison, stretch) | >= 45 deg | -2.2 deg | slow, 20 nF, 0 dB, 25 mA sourced | extracted core | missed, listed in signoff/pending |
 | dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | missed, listed in signoff/pending |
-| psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 37.0 dB (from VSS) | slow | model | missed, listed in signoff/pending |
+| psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 36.5 dB (from VSS) | slow | model | missed, listed in signoff/pending |
 
-**State after the power sequence.** The sign-off run on commit 3404c2f (`signoff run signoff/jabot.toml`, schematic with the extracted second stage and sensor) ends SIGNOFF FAIL before its pending list is read and OPEN with it: 42 of 59 items pass, and every miss stands in `signoff/pending` with its figure. The sequence's own rows are met where they run: the clicks read 0.089 mV to 0.101 mV at power-up and 0.088 mV to 0.138 mV at power-down on the mixed-signal bench at tt, slow and fast (fast_low stops with timestep too small), 0.155 mV and 0.169 mV at worst on the hold bench, the power-down current 0.021 uA at fast, and the sequencer's Icarus, reset and synthesis rows show zero failures, with the planted RTL fault caught. Open: the floating pair's MFN1 sees 3.60 V as the gates are released at fast, from a keeper added in the same change; operating points with 25 mA sourced fail ngspice's homotopy, so phase_margin, gain_margin, phase_margin_mid, adjustment_full, mismatch_loop and two held-step rows lose runs; and the model's feedback block run stops with a singular matrix at two corners (doc/failures.rst, notes 53 to 56). The table below still gives the figures of the sign-off run on commit 28625bd, before the power sequence, except where this paragraph names a newer run.
+**State after the power sequence.** The sign-off run on commit 134f6d4 ends SIGNOFF OPEN: 55 of its 62 rows pass, and the seven that don't stand in `signoff/pending` with their best figures. The sequence's rows are met at every corner: the clicks read 0.073 mV to 0.101 mV at power-up and 0.088 mV to 0.137 mV at power-down on the mixed-signal bench, 0.155 mV and 0.170 mV at worst on the source-driven hold bench (0.169 mV with 20 nF), the power-down current 0.021 uA at fast, no device sees more than 3.26 V through the whole mixed-signal run or 3.21 V in the devvolt bench's power-up, and the sequencer's Icarus, reset and synthesis rows show zero failures, with the planted RTL fault caught. The seven open rows share one fault: with current sourced by the PMOS output device, ngspice's gmin and source stepping fail to find the operating point and its transient fallback ends with OUT off target, so phase_margin, gain_margin, phase_margin_mid, adjustment_full and mismatch_loop lose runs and two held-step rows start from an unsettled state. doc/failures.rst note 56 traces it to a loop that exists only along the homotopy's path (D, the mirror to GP, the sensor's PMOS replica, VRES1 and the MOS resistor M21 back into D) and records three attempts that left it open; the mend at its cause redraws the second stage's damping branch and is not built. The untrimmed offset also shows in the sequence: over the release_step row's ten mismatch samples the click at the gate release reads 0.10 mV to 2.00 mV, 6 of them above 1 mV, because the loop takes OUT to its own offset as soon as the gates let go; the pop and click rows run on nominal devices, and the offset calibration of the specification's next release is the part that brings this down (listed in `signoff/pending`).
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (4.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. Three rows are open. device_vds misses at power-up only: the devvolt bench now plays the power sequence from rails at 0 V in 2 ns steps. The held states no longer put the rail span across single devices (series devices and cascodes with gates at AGND), the start-up chain is cut at its foot, the sensor's MP2 has a cascode at AGND and a diode holds M21's source Y near D in the rail ramp, but at the fast corner the hold cell's MRPU reads 4.52 V from drain to source as RELG rises (doc/failures.rst, notes 46 to 55); device_vgs and device_vgd now read 3.12 V and 3.30 V at fast, met (devvolt bench on commit c39e1df); in overload the clipping clamp holds the output pair to 3.09 V. adjustment_full has no value at tt: the afactor bench's operating point with 25 mA held fails and its transient fallback leaves OUT 728 mV off target, on commit d2f2fde as on c39e1df. mismatch_loop has no value in 3 of its 40 runs, where ngspice's operating point fails at slow in the +6 dB range (notes 36 and 39); the 37 others read 49.1 deg or more. With the larger sensor replicas its slow half has no value in 3 of its 20 runs (note 39). The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.41 us; it carries under 0.5 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is no longer caught by adjustment_idle since the sensor's replicas grew (A at idle reads 0.963 at fast and 1.000 at the other corners against its 0.9; doc/failures.rst, note 38), though the sensor cell's idle_level catches it; and `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) by quiescent_current, at 660 uA; the second fault also moves the model's idle p2 from 0.59 MHz to 1.72 MHz and its idle phase margin from 52.1 to 54.4 degrees (one model bench run at tt, outside CI, on a netlist with the same change). The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 50 degrees or more. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (5.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The devvolt bench plays the power-up with the sequence from rails at 0 V in 2 ns steps; the held states put the rail span across no single device (series devices and cascodes with gates at AGND), the start-up chain is cut at its foot, the sensor's MP2 has a cascode at AGND and a diode holds M21's source Y near D in the rail ramp (doc/failures.rst, notes 46 to 57). The mixed-signal run also holds the power-down and the re-enable, which found three more devices past 3.3 V at fast, mended as note 60 records. In overload the clipping clamp holds the output pair to 3.03 V. The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.43 us; it carries under 1 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is not caught by adjustment_idle since the sensor's replicas grew (doc/failures.rst, note 38), though the sensor cell's idle_level and the driver's sensor_idle_level catch it; `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) is caught by quiescent_current; and the planted RTL fault (the hold released before bias-good) by sequencer_failures. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 47.7 degrees or more in the runs that converge. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the four corners and in both ranges, 544 cases with the extracted core, on commit 198bd8b (doc/stability.rst). 540 cases settle with at most 0.0015 mV peak to peak before and after the step. At slow in the +6 dB range with 0.5 mA sourced, every load needed ngspice's transient fallback for its operating point: three of these runs start from an unsettled state (up to 40.6 mV before the step, 0.0014 mV after it), and the one with 1 nF gave no figures. This is the operating-point fault of doc/failures.rst note 36, listed with mismatch_loop in signoff/pending. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
 `make crossings` ran idle and the idle 20 nF loop in both ranges, and psrr in the 0 dB range, once at five crossings of the specification's ranges (ss at -20 C with +-1.8 V, ff at 85 C with +-1.5 V, ss at 85 C, ff transistors with wcs passives, ss transistors with bcs passives) with the extracted core, on commit 198bd8b (doc/crossings.rst). Every figure meets its limit. The lowest are 63.1 dB of rejection from VSS (ss at 85 C), 50.4 degrees of phase margin in the 0 dB range and 53.6 degrees in the +6 dB range (both ff at 85 C and +-1.5 V, the fast_low corner's conditions) and 10.18 dB of gain margin (ss transistors with bcs passives, 0 dB), and the highest supply current is 385 uA (ff at 85 C and +-1.5 V, either GAIN level).
 
-The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit ddcfa48 with the extracted core).
+The 1 kHz transient into 32 ohm and 1 nF at typical is shown below for both ranges (`make demo`, run on commit 134f6d4 with the extracted core).
 
 ![1 kHz transient](doc/figures/tran.png)
 
-The loop gain and phase of the +6 dB range at typical with 5 pF, 1 nF and 20 nF, idle and with 25 mA sunk, are shown below (`make plots`, run on commit ddcfa48 with the extracted core).
+The loop gain and phase of the +6 dB range at typical with 5 pF, 1 nF and 20 nF, idle and with 25 mA sunk, are shown below (`make plots`, run on commit 134f6d4 with the extracted core).
 
 ![Loop gain](doc/figures/loop.png)
 
@@ -149,7 +158,7 @@ Each drawn cell has its own configuration of kind analog, `signoff/jabot_stage2.
 | | | | threshold_over_idle (own) | 2 to 5 | 3.20 (fast) to 3.67 (slow) |
 | | | | idle_level (own), VDD less VRES1 at rest | <= 100 mV | 51.0 mV (fast) |
 
-The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell and by sensor_idle_level in the whole driver. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit ddcfa48, with cell names and a 20 um scale bar).
+The planted layout fault `mirror_unit_drain` (one unit of the sensor's mirror output wired as a diode) is caught by LVS, and `sensor_replica_wide` by idle_level on the sensor cell and by sensor_idle_level in the whole driver. The isolbox devices of `spice/jabot_amp.spice` carry the drawn buried layers, which a test compares with the layout. The layout is shown below, the second stage on the left and the sensor on the right (`make layout-plot`, run on commit 134f6d4, with cell names and a 20 um scale bar).
 
 ![Layout](doc/figures/layout.png)
 
