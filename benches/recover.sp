@@ -32,15 +32,29 @@ save v(out) v(vdd) v(vss)
 tran 5n 160u 0 5n
 meas tran out_high max v(out) from=2u to=50u
 meas tran out_low min v(out) from=80u to=128u
-meas tran back_high when v(out)=0.01 fall=last from=40u to=80u
-meas tran back_low when v(out)=-0.01 rise=last from=118u to=160u
+* recovery: the last time |OUT| passes 10 mV after each return, so the
+* undershoot that follows the return counts; the search starts at the start
+* of the return, where OUT is clipped, so a crossing always exists
+let out_mag = abs(v(out))
+meas tran back_high when out_mag=0.01 cross=last from=40u to=80u
+meas tran back_low when out_mag=0.01 cross=last from=118u to=160u
+meas tran end_high find out_mag at=80u
+meas tran end_low find out_mag at=160u
 meas tran tail_high pp v(out) from=70u to=80u
 meas tran tail_low pp v(out) from=150u to=160u
 let room_high = rail_pos - out_high
 let room_low = out_low - rail_neg
 let headroom_v = (room_high + room_low - abs(room_high - room_low)) / 2
-let after_high = back_high - 50e-6
-let after_low = back_low - 128e-6
+* time after the end of each return, 0 if OUT is within 10 mV by then, and
+* the whole 30 us window if OUT is still outside 10 mV at its end
+let after_high = (back_high - 50e-6 + abs(back_high - 50e-6)) / 2
+let after_low = (back_low - 128e-6 + abs(back_low - 128e-6)) / 2
+if end_high > 0.01
+  let after_high = 30e-6
+end
+if end_low > 0.01
+  let after_low = 32e-6
+end
 let recovery_us = (after_high + after_low + abs(after_high - after_low)) / 2 * 1e6
 let tail_mv = (tail_high + tail_low + abs(tail_high - tail_low)) / 2 * 1000
 print headroom_v recovery_us tail_mv
