@@ -27,8 +27,9 @@ PINS = (
     ("VSS", "supply", "negative rail, -1.5 V to -1.8 V"),
     ("SUB", "supply", "the chip's p-substrate, at the DSP's ground; junction leakage only"),
     ("EN", "input", "enable referred to AGND: low below 0.3 V, high from 1.0 V up to VDD; "
-            "no crowbar current at either level"),
-    ("VDDD", "supply", "the chip's 1.2 V digital supply, for the EN receiver and BGOOD"),
+            "no crowbar current at either level; must stay low until VDD and VSS are up"),
+    ("VDDD", "supply", "the chip's 1.2 V digital supply, for the EN receiver and BGOOD; "
+              "while it is up, EN must stay low until VDD and VSS are up"),
     ("ENR", "output", "EN received, VDDD level, to the sequencer"),
     ("BGOOD", "output", "bias good, VDDD level, to the sequencer"),
     ("BIASEN", "input", "from the sequencer, VDDD level: high turns the bias on"),
@@ -42,9 +43,14 @@ SEQUENCE = (
     "bias-good the gates are released, and 128 cycles later OUT, and ready rises 128 cycles "
     "after that. EN low holds OUT, then the gates, 128 cycles each, and then cuts the bias. "
     "With EN low the driver draws the power-down current of the table above from its rails. "
+    "EN must stay low until VDD and VSS are up. With VDDD and EN high while the rails ramp "
+    "over 1 ms, the sequence starts on the rising rails and the power-up click fails its "
+    "1 mV row. "
     "The figure below is the mixed-signal run at tt: the sequencer's RTL in Icarus with the "
     "transistor driver in ngspice, rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low "
-    "and EN high again. doc/sequence.rst gives the states, the waits and the benches. "
+    "and EN high again. Its rails are up before the sequencer's reset ends, so the sequence "
+    "never starts on rails that are still rising, and the pop_up row holds for that order "
+    "only. doc/sequence.rst gives the states, the waits and the benches. "
     "The pop and click rows run on nominal devices. The loop's own offset is not hidden by "
     "the sequence: once the gates let go, the loop takes OUT to its offset, so the click at "
     "the gate release follows each part's offset (0.10 mV to 2.00 mV over the release_step "

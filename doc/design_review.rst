@@ -236,8 +236,9 @@ given in the table below.
      - high
      - The clipping clamp jabot_clamp feeds the noise-gain node RCC
        through 2 kohm once OUT passes about 1.15 V (doc/failures.rst,
-       note 34): 0.50 V of headroom, 3.09 V at worst in overload, recovery
-       in 0.41 us (sign-off run on commit 28625bd).
+       note 34): 0.50 V of headroom and 3.09 V at worst in overload
+       (sign-off run on commit 28625bd); recovery 4.05 us at slow against
+       the own 2 us row, open (note 61, recover bench on commit dfb7fbd).
      - clip_headroom, device_vds_clip, device_vgd_clip, device_vgs_clip,
        recovery, recovery_ringing, clamp_leakage, clamp_hard_limit,
        clamp_hard_limit_negative; thd and the margins with the clamp in
@@ -372,3 +373,9 @@ given in the table below.
      - release_step over ten mismatch samples at tt, whose run folders
        print each sample's clicks; the pop and click rows run on nominal
        devices
+   * - 38
+     - VDDD and EN high while the rails ramp over 1 ms: the sequence starts
+       on rising rails, and the power-up click fails 1 mV (note 62).
+     - medium
+     - EN must stay low until the rails are up; documented.
+     - No bench

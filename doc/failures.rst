@@ -601,8 +601,9 @@ knee were run as well, and both made a rail-level input worse. The knee
 sits at 1.15 V (the reference divider is 95 kohm), which leaves the 0.8 V
 peak signal undistorted: thd reads -75.7 dB at slow, as before. In the
 sign-off run on commit 978af18 OUT stays 0.50 V inside the rails at the fast
-corner (clip_headroom), the off device sees 3.05 V (device_vds_clip), and
-the output recovers within 0.41 us of the input's return (recovery).
+corner (clip_headroom), and the off device sees 3.05 V (device_vds_clip).
+The recovery row read 0.41 us in that run, but its measure missed the
+undershoot that follows the input's return (note 61).
 
 The clamp has two known limits that no row covers yet. A rail-level input in
 the +6 dB range (4.5 times full scale, about 57 uA of clamp current)
@@ -1380,3 +1381,37 @@ gate to source, 3.255 V drain to source and 3.255 V gate to drain, all on
 the second stage's devices as EN rises again, with clicks of 0.090 mV at
 power-up and 0.088 mV at power-down; the devvolt bench at fast reads
 3.18 V, 3.21 V and 3.20 V.
+
+61 Recovery read before the undershoot
+======================================
+
+The recover bench took the recovery as the last fall of OUT through
++10 mV after the input's first return from twice full scale, and the last
+rise through -10 mV after the second. It missed the undershoot that follows
+each return: OUT swings through AGND to the other side, past 10 mV, and
+settles from there. The sign-off run on commit 134f6d4 read 0.43 us at slow
+in the +6 dB range with 5 pF, and the row was called met. The bench now
+takes the last time |OUT| passes 10 mV after each return (0 if OUT is
+already within 10 mV when the return ends, the whole window if it is still
+outside at the window's end). Its run at slow on commit dfb7fbd (signoff
+sim, schematic with the extracted second stage and sensor) reads 4.05 us
+in the +6 dB range with 20 nF, 4.02 us with 5 pF, and 2.68 us and 2.65 us
+in the 0 dB range, against the row's 2 us. No requirement of the
+specification sets a recovery time, so the circuit is unchanged; the row
+keeps its limit and stands in signoff/pending.
+
+62 Power-up with EN high on rising rails
+========================================
+
+The documents gave the power-up click for the rail ramp with no order of
+VDDD, EN and the rails. A review ran the power-up at tt with VDDD and EN
+high from the start and VDD and VSS ramped over 1 ms: the sequencer starts
+at once, bias-good rises while the rails are still ramping, the gates are
+released on rising rails, and the output devices' current then runs through
+the OUT hold; the A-weighted click from the ramp to ready failed the 1 mV
+row. The mixed-signal bench ramps the rails in 1 us, before the sequencer's
+reset ends, so its sequence never starts on rails that are still rising.
+The sequence has no rail-good condition of its own. Fix: the README, the
+sequencer's description and the datasheet state that EN must stay low until
+VDD and VSS are up. No bench of the project runs the slow ramp with EN
+high.

@@ -39,6 +39,12 @@ from a rising clock edge, as from a reset synchroniser on the chip, or the
 flip-flops may leave reset on different edges; the benches release it a
 quarter cycle before an edge.
 
+EN must stay low until VDD and VSS are up. With VDDD and EN high while the
+rails ramp over 1 ms, the sequence starts on the rising rails and the
+power-up click fails its 1 mV row. The mixed-signal bench (section 5) ramps
+the rails in 1 us, before the reset ends, so its sequence never starts on
+rails that are still rising, and its pop_up row holds for that order only.
+
 2 States
 ========
 
@@ -314,7 +320,7 @@ The table below lists the printed figures.
 Figure          Definition
 ==============  ===============================================================
 pop_up_mv       worse of pop_up_rail_mv and pop_up_en_mv
-pop_up_rail_mv  click from the rail ramp to ready high
+pop_up_rail_mv  click from the 1 us rail ramp (before reset ends) to ready high
 pop_up_en_mv    click from EN high to ready high
 pop_down_mv     click from EN low to OFF, 32 cycles after bias_en falls
 enable_us       EN high to ready high

@@ -48,15 +48,15 @@ The top cell has the following ports.
 | VDD | supply | positive rail, 1.5 V to 1.8 V |
 | VSS | supply | negative rail, -1.5 V to -1.8 V |
 | SUB | supply | the chip's p-substrate, at the DSP's ground (AGND in every testbench); no current flows into it but junction leakage |
-| EN | input | enable referred to AGND: low below 0.3 V, high from 1.0 V up to VDD |
-| VDDD | supply | the 1.2 V digital supply; powers the EN receiver and the bias-good output |
+| EN | input | enable referred to AGND: low below 0.3 V, high from 1.0 V up to VDD; must stay low until VDD and VSS are up |
+| VDDD | supply | the 1.2 V digital supply; powers the EN receiver and the bias-good output; while it is up, EN must stay low until VDD and VSS are up |
 | ENR | output | EN received, VDDD logic level, to the sequencer |
 | BGOOD | output | bias good, VDDD logic level, to the sequencer |
 | BIASEN | input | from the sequencer, VDDD level: high turns the bias on |
 | RELG | input | from the sequencer, VDDD level: high releases the gates of the output pair and the floating class-AB pair |
 | RELO | input | from the sequencer, VDDD level: high releases OUT from its hold at AGND |
 
-The power sequence runs from the sequencer `rtl/jabot_seq.sv` in the chip's 1.2 V digital domain, clocked at 1 MHz (doc/sequence.rst). EN high starts the bias with the output devices' gates and OUT held; 64 cycles after bias-good the gates are released, 128 cycles later OUT, and ready rises 128 cycles after that, about 0.33 ms after EN at typical. EN low holds OUT, then the gates, 128 cycles each, cuts the bias and leaves OUT held at AGND; the driver then draws the power-down current of the table below. The mixed-signal bench `seqsim` runs the RTL in Icarus with the transistor driver in ngspice through d_cosim: rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low and EN high again. Its run at typical is shown below (`make sequence-plot`, run on commit 134f6d4 with the extracted core); the click is the peak of the A-weighted OUT from each edge to the end of its sequence.
+The power sequence runs from the sequencer `rtl/jabot_seq.sv` in the chip's 1.2 V digital domain, clocked at 1 MHz (doc/sequence.rst). EN high starts the bias with the output devices' gates and OUT held; 64 cycles after bias-good the gates are released, 128 cycles later OUT, and ready rises 128 cycles after that, about 0.33 ms after EN at typical. EN low holds OUT, then the gates, 128 cycles each, cuts the bias and leaves OUT held at AGND; the driver then draws the power-down current of the table below. EN must stay low until VDD and VSS are up. With VDDD and EN high while the rails ramp over 1 ms, the sequence starts on the rising rails and the power-up click fails its 1 mV row. The mixed-signal bench `seqsim` runs the RTL in Icarus with the transistor driver in ngspice through d_cosim: rails from 0 V in 1 us with EN high, a 1 kHz tone, EN low and EN high again. Its rails are up before the sequencer's reset ends, so its sequence never starts on rails that are still rising, and its power-up click holds for that order only. Its run at typical is shown below (`make sequence-plot`, run on commit 134f6d4 with the extracted core); the click is the peak of the A-weighted OUT from each edge to the end of its sequence.
 
 ![Power sequence](doc/figures/sequence.png)
 
@@ -102,7 +102,7 @@ The table below gives every row of the specification and the project's own rows.
 | clamp_leakage, within the 0.8 V peak (own) | <= 1 nA | 0.92 nA | fast_low | schematic clamp | met |
 | clamp_hard_limit / negative, OUT at 40 uA of clamp current (own) | <= 1.4 V | 1.359 / 1.307 V | fast | schematic clamp | met |
 | clip_headroom, input twice full scale held (own) | >= 0.4 V | 0.52 V | fast, 20 nF, 0 dB | extracted core | met |
-| recovery, output within 10 mV after overload ends (own) | <= 2 us | 0.43 us | slow, 5 pF, +6 dB | extracted core | met |
+| recovery, output within 10 mV after overload ends, twice full scale held 28 us, 10 us edges (own) | <= 2 us | 4.05 us | slow, 20 nF, +6 dB | extracted core | missed, in signoff/pending |
 | recovery_ringing (own) | <= 1 mV | 0.014 mV | slow, 5 pF, +6 dB | extracted core | met |
 | adjustment_idle, A at 1 MHz (own) | >= 0.9 | 1.00 | all | extracted core | met |
 | adjustment_full, A at +-25 mA (own) | <= 0.9 | 0.496 with 25 mA sunk; no value with 25 mA sourced | tt | extracted core | open, in signoff/pending |
@@ -110,7 +110,7 @@ The table below gives every row of the specification and the project's own rows.
 | sequencer_failures / sequencer_xz, Icarus benches against the reference model and the reset test (own) | 0 | 0 / 0 | once, no corner | sequencer RTL | met |
 | sequencer_latches / registered_outputs / synth_check, yosys synthesis (own) | 0 | 0 / 0 / 0 | once, no corner | sequencer RTL | met |
 | powerdown_current, EN low after the sequence, GAIN at 0 V and 1.2 V (own) | <= 1 uA | 0.021 uA | fast | extracted core | met |
-| pop_up, A-weighted click from the rail ramp or EN rise, 32 ohm and 1 nF (own) | <= 1 mV | 0.101 mV | slow | extracted core with the RTL (d_cosim) | met |
+| pop_up, A-weighted click from EN rise, or from a 1 us rail ramp that ends before the sequencer's reset does, 32 ohm and 1 nF (own) | <= 1 mV | 0.101 mV | slow | extracted core with the RTL (d_cosim) | met |
 | pop_down, A-weighted click from EN low (own) | <= 1 mV | 0.137 mV | slow | extracted core with the RTL (d_cosim) | met |
 | sequence_vgs / vds / vgd, through the whole mixed-signal run (own) | <= 3.3 V | 3.25 / 3.26 / 3.26 V | fast | extracted core with the RTL (d_cosim) | met |
 | click_up / click_down, source-driven sequence, both GAIN levels (own) | <= 1 mV | 0.155 / 0.170 mV | slow, +6 dB | extracted core | met |
@@ -124,7 +124,7 @@ The table below gives every row of the specification and the project's own rows.
 
 **State after the power sequence.** The sign-off run on commit 134f6d4 ends SIGNOFF OPEN: 55 of its 62 rows pass, and the seven that don't stand in `signoff/pending` with their best figures. The sequence's rows are met at every corner: the clicks read 0.073 mV to 0.101 mV at power-up and 0.088 mV to 0.137 mV at power-down on the mixed-signal bench, 0.155 mV and 0.170 mV at worst on the source-driven hold bench (0.169 mV with 20 nF), the power-down current 0.021 uA at fast, no device sees more than 3.26 V through the whole mixed-signal run or 3.21 V in the devvolt bench's power-up, and the sequencer's Icarus, reset and synthesis rows show zero failures, with the planted RTL fault caught. The seven open rows share one fault: with current sourced by the PMOS output device, ngspice's gmin and source stepping fail to find the operating point and its transient fallback ends with OUT off target, so phase_margin, gain_margin, phase_margin_mid, adjustment_full and mismatch_loop lose runs and two held-step rows start from an unsettled state. doc/failures.rst note 56 traces it to a loop that exists only along the homotopy's path (D, the mirror to GP, the sensor's PMOS replica, VRES1 and the MOS resistor M21 back into D) and records three attempts that left it open; the mend at its cause redraws the second stage's damping branch and is not built. The untrimmed offset also shows in the sequence: over the release_step row's ten mismatch samples the click at the gate release reads 0.10 mV to 2.00 mV, 6 of them above 1 mV, because the loop takes OUT to its own offset as soon as the gates let go; the pop and click rows run on nominal devices, and the offset calibration of the specification's next release is the part that brings this down (listed in `signoff/pending`).
 
-The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (5.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The devvolt bench plays the power-up with the sequence from rails at 0 V in 2 ns steps; the held states put the rail span across no single device (series devices and cascodes with gates at AGND), the start-up chain is cut at its foot, the sensor's MP2 has a cascode at AGND and a diode holds M21's source Y near D in the rail ramp (doc/failures.rst, notes 46 to 57). The mixed-signal run also holds the power-down and the re-enable, which found three more devices past 3.3 V at fast, mended as note 60 records. In overload the clipping clamp holds the output pair to 3.03 V. The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload and the output recovers within 0.43 us; it carries under 1 nA within full scale (note 34). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is not caught by adjustment_idle since the sensor's replicas grew (doc/failures.rst, note 38), though the sensor cell's idle_level and the driver's sensor_idle_level catch it; `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) is caught by quiescent_current; and the planted RTL fault (the hold released before bias-good) by sequencer_failures. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 47.7 degrees or more in the runs that converge. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
+The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (5.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The devvolt bench plays the power-up with the sequence from rails at 0 V in 2 ns steps; the held states put the rail span across no single device (series devices and cascodes with gates at AGND), the start-up chain is cut at its foot, the sensor's MP2 has a cascode at AGND and a diode holds M21's source Y near D in the rail ramp (doc/failures.rst, notes 46 to 57). The mixed-signal run also holds the power-down and the re-enable, which found three more devices past 3.3 V at fast, mended as note 60 records. In overload the clipping clamp holds the output pair to 3.03 V. The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload; the clamp carries under 1 nA within full scale (note 34). After an input of twice full scale, held 28 us with 10 us edges, OUT swings past AGND as the input returns and stays within 10 mV of AGND only from 4.05 us after the return, at slow in the +6 dB range with 20 nF (4.02 us with 5 pF, 2.68 us in the 0 dB range), which misses the project's own 2 us recovery row (note 61). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is not caught by adjustment_idle since the sensor's replicas grew (doc/failures.rst, note 38), though the sensor cell's idle_level and the driver's sensor_idle_level catch it; `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) is caught by quiescent_current; and the planted RTL fault (the hold released before bias-good) by sequencer_failures. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 47.7 degrees or more in the runs that converge. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
 `make stability` ran the held-current step at 17 held currents from 25 mA sourced to 25 mA sunk, with 5 pF, 1 nF, 4.7 nF and 20 nF, at the four corners and in both ranges, 544 cases with the extracted core, on commit 198bd8b (doc/stability.rst). 540 cases settle with at most 0.0015 mV peak to peak before and after the step. At slow in the +6 dB range with 0.5 mA sourced, every load needed ngspice's transient fallback for its operating point: three of these runs start from an unsettled state (up to 40.6 mV before the step, 0.0014 mV after it), and the one with 1 nF gave no figures. This is the operating-point fault of doc/failures.rst note 36, listed with mismatch_loop in signoff/pending. `make local` records the return ratios of the three Miller branches at 1 nF on schematic netlists (doc/local_loops.rst); it was not run again with the drawn core.
 
