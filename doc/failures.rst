@@ -1396,9 +1396,11 @@ already within 10 mV when the return ends, the whole window if it is still
 outside at the window's end). Its run at slow on commit dfb7fbd (signoff
 sim, schematic with the extracted second stage and sensor) reads 4.05 us
 in the +6 dB range with 20 nF, 4.02 us with 5 pF, and 2.68 us and 2.65 us
-in the 0 dB range, against the row's 2 us. No requirement of the
-specification sets a recovery time, so the circuit is unchanged; the row
-keeps its limit and stands in signoff/pending.
+in the 0 dB range, against the row's 2 us. The sign-off run on commit
+f8786e9 reads the same 4.05 us at worst, and 12 of its 16 runs exceed
+2 us; only fast and fast_low in the 0 dB range are within, 1.70 us at best.
+No requirement of the specification sets a recovery time, so the circuit
+is unchanged; the row keeps its limit and stands in signoff/pending.
 
 62 Power-up with EN high on rising rails
 ========================================

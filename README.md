@@ -62,7 +62,7 @@ The power sequence runs from the sequencer `rtl/jabot_seq.sv` in the chip's 1.2 
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other nine cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors), fast (ff, 1.8 V, 85 C, bcs) and fast_low (ff, 1.5 V, 85 C, bcs) corners unless the row names its own corners or is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. Benches that do not test the power sequence start with BIASEN, RELG and RELO high, the state that the sequencer reaches. All figures come from `signoff run signoff/jabot.toml` on commit 134f6d4 (run by `make check`; its values are in `build/signoff/jabot/spec/values.csv`, and where a row lost runs, the figure is the worst of the runs that gave one, read from their run folders); `.ci/run` runs the same command on a fresh clone. The rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because nine of the eleven cells have no layout yet; its notes name them, and the netlists in its run folders hold the extracted second stage and sensor.
+The table below gives every row of the specification and the project's own rows. Every figure comes from the whole transistor driver, in which the second stage and the sensor are their netlists extracted from the layout (devices and wiring capacitance) and the other nine cells are schematic netlists with estimated wire loads; the Source column says "extracted core" for this. Each figure is the worst over the typical, slow (ss, 1.5 V, -20 C, wcs resistors and capacitors), fast (ff, 1.8 V, 85 C, bcs) and fast_low (ff, 1.5 V, 85 C, bcs) corners unless the row names its own corners or is bound at typical only. In the load-current conditions a positive current is sunk by the NMOS output device and a negative one is sourced by the PMOS, and OUT is held at the receiver's voltage, -iload x 32 ohm, by a DC input. Benches that do not test the power sequence start with BIASEN, RELG and RELO high, the state that the sequencer reaches. All figures come from `signoff run signoff/jabot.toml` on commit f8786e9 (run by `make check`; its values are in `build/signoff/jabot/spec/values.csv`, and where a row lost runs, the figure is the worst of the runs that gave one, read from their run folders); `.ci/run` runs the same command on a fresh clone. The rows from the model say so in the Source column. signoff's own table (`build/signoff/jabot/spec/table.md`) calls these figures "met on the schematic", because nine of the eleven cells have no layout yet; its notes name them, and the netlists in its run folders hold the extracted second stage and sensor.
 
 | Row | Limit | Value | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ The table below gives every row of the specification and the project's own rows.
 | dynamic_range, A-weighted, 0.8 V peak, 0 dB (stretch) | >= 100 dB | 97.3 dB | fast | model from .noise | missed, listed in signoff/pending |
 | psrr_20k, worse rail at 20 kHz, 0 dB (stretch) | >= 40 dB | 36.5 dB (from VSS) | slow | model | missed, listed in signoff/pending |
 
-**State after the power sequence.** The sign-off run on commit 134f6d4 ends SIGNOFF OPEN: 55 of its 62 rows pass, and the seven that don't stand in `signoff/pending` with their best figures. The sequence's rows are met at every corner: the clicks read 0.073 mV to 0.101 mV at power-up and 0.088 mV to 0.137 mV at power-down on the mixed-signal bench, 0.155 mV and 0.170 mV at worst on the source-driven hold bench (0.169 mV with 20 nF), the power-down current 0.021 uA at fast, no device sees more than 3.26 V through the whole mixed-signal run or 3.21 V in the devvolt bench's power-up, and the sequencer's Icarus, reset and synthesis rows show zero failures, with the planted RTL fault caught. The seven open rows share one fault: with current sourced by the PMOS output device, ngspice's gmin and source stepping fail to find the operating point and its transient fallback ends with OUT off target, so phase_margin, gain_margin, phase_margin_mid, adjustment_full and mismatch_loop lose runs and two held-step rows start from an unsettled state. doc/failures.rst note 56 traces it to a loop that exists only along the homotopy's path (D, the mirror to GP, the sensor's PMOS replica, VRES1 and the MOS resistor M21 back into D) and records three attempts that left it open; the mend at its cause redraws the second stage's damping branch and is not built. The untrimmed offset also shows in the sequence: over the release_step row's ten mismatch samples the click at the gate release reads 0.10 mV to 2.00 mV, 6 of them above 1 mV, because the loop takes OUT to its own offset as soon as the gates let go; the pop and click rows run on nominal devices, and the offset calibration of the specification's next release is the part that brings this down (listed in `signoff/pending`).
+**State after the power sequence.** The sign-off run on commit f8786e9 ends SIGNOFF OPEN: 54 of its 62 rows pass, and the eight that don't stand in `signoff/pending` with their best figures. One is the project's own recovery row, whose measure now counts the undershoot after the return from overload: 12 of its 16 runs exceed 2 us, 4.05 us at worst (note 61); no requirement sets a recovery time, and the circuit is unchanged for it. The sequence's rows are met at every corner: the clicks read 0.073 mV to 0.101 mV at power-up and 0.088 mV to 0.137 mV at power-down on the mixed-signal bench, 0.155 mV and 0.170 mV at worst on the source-driven hold bench (0.169 mV with 20 nF), the power-down current 0.021 uA at fast, no device sees more than 3.26 V through the whole mixed-signal run or 3.21 V in the devvolt bench's power-up, and the sequencer's Icarus, reset and synthesis rows show zero failures, with the planted RTL fault caught. The other seven open rows share one fault: with current sourced by the PMOS output device, ngspice's gmin and source stepping fail to find the operating point and its transient fallback ends with OUT off target, so phase_margin, gain_margin, phase_margin_mid, adjustment_full and mismatch_loop lose runs and two held-step rows start from an unsettled state. doc/failures.rst note 56 traces it to a loop that exists only along the homotopy's path (D, the mirror to GP, the sensor's PMOS replica, VRES1 and the MOS resistor M21 back into D) and records three attempts that left it open; the mend at its cause redraws the second stage's damping branch and is not built. The untrimmed offset also shows in the sequence: over the release_step row's ten mismatch samples the click at the gate release reads 0.10 mV to 2.00 mV, 6 of them above 1 mV, because the loop takes OUT to its own offset as soon as the gates let go; the pop and click rows run on nominal devices, and the offset calibration of the specification's next release is the part that brings this down (listed in `signoff/pending`).
 
 The substrate current row starts 5 us after the rails begin their 1 us ramp, because the ramp charges the well junctions and resistor bodies through SUB (5.1 uA peak at the fast corner, printed by the bench as sub_ramp_ua), and that displacement current says nothing about a conduction path. The devvolt bench plays the power-up with the sequence from rails at 0 V in 2 ns steps; the held states put the rail span across no single device (series devices and cascodes with gates at AGND), the start-up chain is cut at its foot, the sensor's MP2 has a cascode at AGND and a diode holds M21's source Y near D in the rail ramp (doc/failures.rst, notes 46 to 57). The mixed-signal run also holds the power-down and the re-enable, which found three more devices past 3.3 V at fast, mended as note 60 records. In overload the clipping clamp holds the output pair to 3.03 V. The clipping clamp (`jabot_clamp`) feeds current into the noise-gain node RCC once OUT passes about 1.15 V, so the loop stays closed in overload; the clamp carries under 1 nA within full scale (note 34). After an input of twice full scale, held 28 us with 10 us edges, OUT swings past AGND as the input returns and stays within 10 mV of AGND only from 4.05 us after the return, at slow in the +6 dB range with 20 nF (4.02 us with 5 pF, 2.68 us in the 0 dB range), which misses the project's own 2 us recovery row (note 61). The GAIN pin drives a receiver in a p-well at AGND whose trip lies between 0.55 V and 0.70 V at the four corners and which draws under 0.6 uA at any level (notes 30 and 31). The planted fault `sensor_replica_wide` (the NMOS sensor replica drawn ten times too wide in both the schematic and the layout) is not caught by adjustment_idle since the sensor's replicas grew (doc/failures.rst, note 38), though the sensor cell's idle_level and the driver's sensor_idle_level catch it; `floating_pair_wide` (the floating class-AB PMOS MFP1 drawn three times too wide) is caught by quiescent_current; and the planted RTL fault (the hold released before bias-good) by sequencer_failures. The comparison run with A held at 1 loses its margin with 20 nF at 25 mA, where the driver with the sensor keeps 47.7 degrees or more in the runs that converge. Every open row and every part not built yet stands in `signoff/pending` with its reason and best figure, and `doc/failures.rst` records each design failure and each attempt.
 
